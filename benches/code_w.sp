@@ -1,0 +1,77 @@
+wrasse-tdc code_w bench: whole channel in mode W, four inputs after calibration
+* ----------------------------------------------------------------------------
+* code_w.sp           Whole channel, mode W linearity at four inputs
+* ----------------------------------------------------------------------------
+
+.include ../spice/saff.spice
+.include ../spice/ps_stage.spice
+.include ../spice/ps_entry.spice
+.include ../spice/tspc_div2.spice
+.include ../spice/coarse_ring.spice
+.include ../spice/pulse_former.spice
+.include ../spice/injector.spice
+.include ../spice/ps_ring.spice
+.include ../spice/completion.spice
+.include ../spice/handover.spice
+.include ../spice/tdc_core.spice
+.include ../spice/wrasse_tdc.spice
+
+* ----------------------------------------------------------------------------
+* Timeline (ns)
+* ----------------------------------------------------------------------------
+* range is high from power-up, so the start-up calibration sets K
+.param t_reset = 10n
+.param t_w0    = 140n   in_w0 = 0.3n
+.param t_w1    = 190n   in_w1 = 2.7n
+.param t_w2    = 240n   in_w2 = 9.1n
+.param t_w3    = 300n   in_w3 = 17.4n
+.param t_end   = 380n
+.param edge    = 30p
+
+* ----------------------------------------------------------------------------
+* Supply and sources
+* ----------------------------------------------------------------------------
+vdd     vdd  0  {vdd}
+vss     vss  0  0
+
+vclk    clk_s   0  pulse(0 {vdd} 2.5n {edge} {edge} 2.47n 5n)
+vrst    rst_s   0  pwl(0 0 {t_reset} 0 {t_reset + edge} {vdd})
+vrange  range_s 0  {vdd}
+vstart  start_s 0  pwl(0 0
++  {t_w0} 0 {t_w0 + edge} {vdd} {t_w0 + 5n} {vdd} {t_w0 + 5n + edge} 0
++  {t_w1} 0 {t_w1 + edge} {vdd} {t_w1 + 5n} {vdd} {t_w1 + 5n + edge} 0
++  {t_w2} 0 {t_w2 + edge} {vdd} {t_w2 + 5n} {vdd} {t_w2 + 5n + edge} 0
++  {t_w3} 0 {t_w3 + edge} {vdd} {t_w3 + 5n} {vdd} {t_w3 + 5n + edge} 0)
+vstop   stop_s  0  pwl(0 0
++  {t_w0 + in_w0} 0 {t_w0 + in_w0 + edge} {vdd} {t_w0 + in_w0 + 5n} {vdd} {t_w0 + in_w0 + 5n + edge} 0
++  {t_w1 + in_w1} 0 {t_w1 + in_w1 + edge} {vdd} {t_w1 + in_w1 + 5n} {vdd} {t_w1 + in_w1 + 5n + edge} 0
++  {t_w2 + in_w2} 0 {t_w2 + in_w2 + edge} {vdd} {t_w2 + in_w2 + 5n} {vdd} {t_w2 + in_w2 + 5n + edge} 0
++  {t_w3 + in_w3} 0 {t_w3 + in_w3 + edge} {vdd} {t_w3 + in_w3 + 5n} {vdd} {t_w3 + in_w3 + 5n + edge} 0)
+* source impedance of the pixel front end and the clock tree
+rclk    clk_s    clk    500
+rrst    rst_s    rst_n  1k
+rrange  range_s  range  1k
+rstart  start_s  start  1k
+rstop   stop_s   stop   1k
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+xdut  start stop range clk rst_n valid ready cal_busy overrange
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ code12 code13 code14 code15 raw_coarse0 raw_coarse1 raw_coarse2 raw_coarse3
++ raw_coarse4 raw_coarse5 raw_coarse6 raw_coarse7 raw_coarse8 raw_coarse9
++ raw_fine0 raw_fine1 raw_fine2 raw_fine3 raw_fine4 raw_fine5 raw_fine6
++ raw_fine7 raw_fine8 vdd vss wrasse_tdc
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* codes are logged by the sequencer's wrapper and fitted by codes.py
+.tran 10p {t_end}
+.save v(start) v(stop) v(xdut.done) v(valid)
+
+.control
+run
+.endc
+.end

@@ -1,0 +1,75 @@
+wrasse-tdc power bench: one 100 ns mode W conversion in a 250 ns slot
+* ----------------------------------------------------------------------------
+* power.sp            Core power at 4 MS/s in mode W
+* ----------------------------------------------------------------------------
+
+.include ../spice/saff.spice
+.include ../spice/ps_stage.spice
+.include ../spice/ps_entry.spice
+.include ../spice/tspc_div2.spice
+.include ../spice/coarse_ring.spice
+.include ../spice/pulse_former.spice
+.include ../spice/injector.spice
+.include ../spice/ps_ring.spice
+.include ../spice/completion.spice
+.include ../spice/handover.spice
+.include ../spice/tdc_core.spice
+.include ../spice/wrasse_tdc.spice
+
+* ----------------------------------------------------------------------------
+* Timeline (ns)
+* ----------------------------------------------------------------------------
+* One 250 ns slot begins at t_slot, after the start-up calibration.
+.param t_reset = 10n
+.param t_slot  = 150n   in_slot = 100n
+.param t_end   = 400n
+.param edge    = 30p
+
+* ----------------------------------------------------------------------------
+* Supply and sources
+* ----------------------------------------------------------------------------
+vdd     vdd  0  {vdd}
+vss     vss  0  0
+
+vclk    clk_s   0  pulse(0 {vdd} 2.5n {edge} {edge} 2.47n 5n)
+vrst    rst_s   0  pwl(0 0 {t_reset} 0 {t_reset + edge} {vdd})
+vrange  range_s 0  {vdd}
+vstart  start_s 0  pwl(0 0 {t_slot} 0 {t_slot + edge} {vdd} {t_slot + 5n} {vdd} {t_slot + 5n + edge} 0)
+vstop   stop_s  0  pwl(0 0 {t_slot + in_slot} 0 {t_slot + in_slot + edge} {vdd}
++                      {t_slot + in_slot + 5n} {vdd} {t_slot + in_slot + 5n + edge} 0)
+
+* source impedance of the pixel front end and the clock tree
+rclk    clk_s    clk    500
+rrst    rst_s    rst_n  1k
+rrange  range_s  range  1k
+rstart  start_s  start  1k
+rstop   stop_s   stop   1k
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+xdut  start stop range clk rst_n valid ready cal_busy overrange
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ code12 code13 code14 code15 raw_coarse0 raw_coarse1 raw_coarse2 raw_coarse3
++ raw_coarse4 raw_coarse5 raw_coarse6 raw_coarse7 raw_coarse8 raw_coarse9
++ raw_fine0 raw_fine1 raw_fine2 raw_fine3 raw_fine4 raw_fine5 raw_fine6
++ raw_fine7 raw_fine8 vdd vss wrasse_tdc
+
+* ----------------------------------------------------------------------------
+* Run and figures
+* ----------------------------------------------------------------------------
+* The sequencer is co-simulated logic and draws nothing here. Its power
+* comes from the routed report, so this bench gives the core alone.
+.tran 10p {t_end}
+.save v(start) v(stop) v(xdut.done) i(vdd)
+
+.meas tran core_current  avg i(vdd) from={t_slot} to={t_slot + 250n}
+.meas tran conversion    trig v(start) val={vdd/2} rise=1 td={t_slot - 1n}
++                        targ v(xdut.done) val={vdd/2} rise=1 td={t_slot - 1n}
+.meas tran core_mw       param='-core_current * vdd * 1e3'
+.meas tran conversion_ns param='conversion * 1e9'
+
+.control
+run
+.endc
+.end

@@ -1,0 +1,91 @@
+* ----------------------------------------------------------------------------
+* tdc_core.spice      Analog core of one wrasse-tdc channel
+* ----------------------------------------------------------------------------
+* Junctions use a 0.29 um diffusion run: ad = as = 0.29*W, pd = ps = 2*W + 0.58.
+
+.subckt tdc_core start stop arm mode cal_zero cal_set abort sample0 sample1
++ sample2 sample3 sample4 sample5 sample6 sample7 sample8 sample9 sample10
++ sample11 sample12 sample13 sample14 sample15 sample16 sample17 sample18
++ sample19 sample20 sample21 sample22 sample23 sample24 sample25 sample26
++ sample27 sample28 sample29 sample30 sample31 done clear busy lap_a lap_b
++ cnt0 cnt1 vdd vss
+
+* ---------------------------------------------------------------------------
+* Control inputs from the sequencer
+* ---------------------------------------------------------------------------
+* every logic input gets a two-inverter buffer, so the sequencer's cells
+* see one small gate and the core sees a real edge
+xarm1p  arm_i    arm      vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xarm1n  arm_i    arm      vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xarm2p  arm_c    arm_i    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xarm2n  arm_c    arm_i    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmod1p  mode_i   mode     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmod1n  mode_i   mode     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmod2p  mode_c   mode_i   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmod2n  mode_c   mode_i   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcal1p  cal_i    cal_zero vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcal1n  cal_i    cal_zero vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcal2p  cal_c    cal_i    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcal2n  cal_c    cal_i    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xset1p  set_i    cal_set  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xset1n  set_i    cal_set  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xset2p  set_c    set_i    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xset2n  set_c    set_i    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xabt1p  abort_i  abort    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xabt1n  abort_i  abort    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xabt2p  abort_c  abort_i  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xabt2n  abort_c  abort_i  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Pulse former and injector
+* ---------------------------------------------------------------------------
+xformer  start stop arm_c mode_c cal_c dff1_clk resid_end clear
++        lead trail run stop_c busy vdd vss  pulse_former
+xinject  lead trail clear inj vdd vss  injector
+
+* ---------------------------------------------------------------------------
+* Shrinking ring and completion
+* ---------------------------------------------------------------------------
+xring    inj clear tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
++ tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22
++ tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 inner0 inner1 inner2
++ inner3 inner4 inner5 inner6 inner7 inner8 inner9 inner10 inner11 inner12
++ inner13 inner14 inner15 inner16 inner17 inner18 inner19 inner20 inner21
++ inner22 inner23 inner24 inner25 inner26 inner27 inner28 inner29 inner30
++ inner31 lap_a lap_b vdd vss ps_ring
+xdetect  tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
++ tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24
++ tap25 tap26 tap27 tap28 tap29 tap30 tap31 inner0 inner1 inner2 inner3 inner4
++ inner5 inner6 inner7 inner8 inner9 inner10 inner11 inner12 inner13 inner14
++ inner15 inner16 inner17 inner18 inner19 inner20 inner21 inner22 inner23
++ inner24 inner25 inner26 inner27 inner28 inner29 inner30 inner31 abort_c
++ sample0 sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8
++ sample9 sample10 sample11 sample12 sample13 sample14 sample15 sample16
++ sample17 sample18 sample19 sample20 sample21 sample22 sample23 sample24
++ sample25 sample26 sample27 sample28 sample29 sample30 sample31 done clear
++ vdd vss completion
+
+* ---------------------------------------------------------------------------
+* Coarse ring, hand-over and count bits
+* ---------------------------------------------------------------------------
+* Ring node 1 clocks DFF1 and launches the calibration stop, node 2 clocks
+* DFF2 and node 0 clocks the count. Node 1 is the only one of the three
+* that idles low, so the calibration stop can only follow its first rising
+* edge after the ring starts, never the level it idles at.
+xcoarse  run resid_end count_clk dff1_clk dff2_clk vdd vss  coarse_ring
+xhand    stop_c dff1_clk dff2_clk set_c clear resid_end vdd vss  handover
+
+* count bits are held in reset whenever the coarse ring is stopped
+xcrsp  count_rst run      vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcrsn  count_rst run      vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbit0    count_clk count_rst cnt0 vdd vss  tspc_div2
+xcb0p  cnt0_b   cnt0     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcb0n  cnt0_b   cnt0     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbit1    cnt0_b count_rst cnt1 vdd vss  tspc_div2
+
+* wire estimates
+cwclr    clear      vss  20f
+cwinj    inj        vss  2f
+cwrun    run        vss  3f
+cwend    resid_end  vss  3f
+.ends

@@ -1,0 +1,174 @@
+// ----------------------------------------------------------------------------
+// sequencer_smoke.sv    Directed smoke test of the sequencer
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module sequencer_smoke;
+
+  localparam int FINE_A     = 90;
+  localparam int FINE_B     = 20;
+  localparam int K_EXPECTED = FINE_A - FINE_B + 1;
+  localparam int GUARD      = 511;
+  localparam int WAIT_LIMIT = 400;
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic        range = 1'b0;
+  logic        done = 1'b0;
+  logic        clear = 1'b0;
+  logic        busy = 1'b0;
+  logic        lap_a = 1'b0;
+  logic        lap_b = 1'b0;
+  logic        cnt0 = 1'b0;
+  logic        cnt1 = 1'b0;
+  logic [31:0] sample = '0;
+  logic        arm;
+  logic        mode;
+  logic        cal_zero;
+  logic        cal_set;
+  logic        abort;
+  logic [15:0] code;
+  logic [9:0]  raw_coarse;
+  logic [8:0]  raw_fine;
+  logic        valid;
+  logic        ready;
+  logic        cal_busy;
+  logic        overrange;
+
+  int passed = 0;
+
+  tdc_sequencer dut (.*);
+
+  always #2.5 clk = ~clk;
+
+  // --------------------------------------------------------------------------
+  // Core model
+  // --------------------------------------------------------------------------
+
+  // Coarse periods and ring laps are compressed to 0.1 ns steps so that
+  // long conversions stay inside the watchdog windows.
+  task automatic core_convert(input int fine, input int coarse, input bit hang);
+    int laps;
+    int stage;
+    laps  = fine / 32;
+    stage = fine % 32;
+    busy  = 1'b1;
+
+    for (int period = 1; period <= coarse; period++) begin
+      #0.1;
+      cnt0 = period[0];
+      cnt1 = period[1];
+    end
+
+    for (int lap = 0; lap < laps; lap++) begin
+      #0.1 lap_a = 1'b1;
+      #0.1 lap_a = 1'b0;
+      #0.1 lap_b = 1'b1;
+      #0.1 lap_b = 1'b0;
+    end
+    if (stage > 15) begin
+      #0.1 lap_a = 1'b1;
+      #0.1 lap_a = 1'b0;
+    end
+
+    if (!hang) begin
+      #0.2 sample = {32'h0000ffff, 32'h0000ffff} >> (32 - stage);
+      #0.3 done = 1'b1;
+      #1.0 core_clear();
+    end
+  endtask
+
+  task automatic core_clear();
+    clear  = 1'b1;
+    done   = 1'b0;
+    busy   = 1'b0;
+    sample = '0;
+    cnt0   = 1'b0;
+    cnt1   = 1'b0;
+    #2.0 clear = 1'b0;
+  endtask
+
+  always @(posedge cal_zero) core_convert(cal_set ? FINE_B : FINE_A, 0, 1'b0);
+
+  always @(posedge abort) #1.0 core_clear();
+
+  // --------------------------------------------------------------------------
+  // Checks
+  // --------------------------------------------------------------------------
+
+  task automatic wait_for_ready();
+    int cycles = 0;
+    while (!ready) begin
+      @(posedge clk);
+      cycles++;
+      if (cycles > WAIT_LIMIT) $fatal(1, "ready not reached after %0d cycles", WAIT_LIMIT);
+    end
+  endtask
+
+  task automatic expect_result(input string name, input int expected, input bit expect_over);
+    int cycles = 0;
+    while (!valid) begin
+      @(posedge clk);
+      cycles++;
+      if (cycles > WAIT_LIMIT) $fatal(1, "%s: no valid result", name);
+    end
+    $display("%-14s code=%0d raw_coarse=%0d raw_fine=%0d overrange=%0b",
+             name, code, raw_coarse, raw_fine, overrange);
+    if (overrange !== expect_over || (!expect_over && code !== 16'(expected)))
+      $fatal(1, "%s: expected code %0d overrange %0b", name, expected, expect_over);
+    passed++;
+    @(posedge clk);
+  endtask
+
+  task automatic external_conversion(input int fine, input int coarse, input bit hang);
+    @(posedge clk);
+    #1.3;
+    if (!arm) $fatal(1, "conversion requested while arm is low");
+    fork
+      core_convert(fine, coarse, hang);
+    join_none
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Sequence
+  // --------------------------------------------------------------------------
+
+  initial begin
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    #3;
+    if (abort !== 1'b1) $fatal(1, "abort not held during reset");
+    passed++;
+    #20 rst_n = 1'b1;
+
+    // calibration for mode F
+    wait_for_ready();
+    if (dut.k_factor !== 10'(K_EXPECTED)) $fatal(1, "K = %0d, expected %0d", dut.k_factor, K_EXPECTED);
+    $display("%-14s K=%0d", "calibration", dut.k_factor);
+    passed++;
+
+    external_conversion(300, 0, 1'b0);
+    expect_result("mode F", 300, 1'b0);
+
+    external_conversion(12, 0, 1'b1);
+    expect_result("mode F hang", 0, 1'b1);
+
+    // recalibration for mode W
+    range = 1'b1;
+    repeat (4) @(posedge clk);
+    if (!cal_busy) $fatal(1, "range change did not start a calibration");
+    wait_for_ready();
+    if (mode !== 1'b1) $fatal(1, "mode not set after calibration");
+
+    external_conversion(150, 37, 1'b0);
+    expect_result("mode W", 37 * K_EXPECTED + GUARD - 150, 1'b0);
+
+    external_conversion(40, 1000, 1'b0);
+    expect_result("mode W over", 0, 1'b1);
+
+    $display("sequencer smoke: %0d passed, 0 failed", passed);
+    $finish;
+  end
+
+endmodule

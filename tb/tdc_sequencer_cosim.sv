@@ -1,0 +1,101 @@
+// ----------------------------------------------------------------------------
+// tdc_sequencer_cosim.sv    Sequencer wrapper for the ngspice d_cosim model
+// ----------------------------------------------------------------------------
+//
+// The deck connects one input and one output bracket, first node on the
+// most significant bit. The Icarus shim of d_cosim packs each port into a
+// 32-bit word, so both vectors are split into ports of at most 32 bits. The
+// shim fills the ports in declaration order, so the brackets still see
+// din[41:0] and dout[43:0] below.
+//
+//   din      signal         dout     signal
+//   -------  -------------  -------  ---------------
+//   41       clk            43       arm
+//   40       rst_n          42       mode
+//   39       range          41       cal_zero
+//   38       done           40       cal_set
+//   37       clear          39       abort
+//   36       busy           38       valid
+//   35       lap_a          37       ready
+//   34       lap_b          36       cal_busy
+//   33       cnt0           35       overrange
+//   32       cnt1           34:19    code[15:0]
+//   31:0     sample[31:0]   18:9     raw_coarse[9:0]
+//                           8:0      raw_fine[8:0]
+
+`timescale 1ns/1ps
+
+module tdc_sequencer_cosim (
+  input  wire [9:0]  din_control,
+  input  wire [31:0] din_sample,
+  output wire [8:0]  dout_control,
+  output wire [15:0] dout_code,
+  output wire [18:0] dout_raw
+);
+
+  wire        clk;
+  wire        rst_n;
+  wire        range;
+  wire        done;
+  wire        clear;
+  wire        busy;
+  wire        lap_a;
+  wire        lap_b;
+  wire        cnt0;
+  wire        cnt1;
+  wire [31:0] sample;
+  wire        arm;
+  wire        mode;
+  wire        cal_zero;
+  wire        cal_set;
+  wire        abort;
+  wire        valid;
+  wire        ready;
+  wire        cal_busy;
+  wire        overrange;
+  wire [15:0] code;
+  wire [9:0]  raw_coarse;
+  wire [8:0]  raw_fine;
+
+  wire [41:0] din;
+  wire [43:0] dout;
+
+  assign din = {din_control, din_sample};
+  assign {clk, rst_n, range, done, clear, busy, lap_a, lap_b, cnt0, cnt1, sample} = din;
+
+  assign dout = {arm, mode, cal_zero, cal_set, abort, valid, ready, cal_busy, overrange,
+                 code, raw_coarse, raw_fine};
+  assign {dout_control, dout_code, dout_raw} = dout;
+
+  tdc_sequencer sequencer (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .range      (range),
+    .done       (done),
+    .clear      (clear),
+    .busy       (busy),
+    .lap_a      (lap_a),
+    .lap_b      (lap_b),
+    .cnt0       (cnt0),
+    .cnt1       (cnt1),
+    .sample     (sample),
+    .arm        (arm),
+    .mode       (mode),
+    .cal_zero   (cal_zero),
+    .cal_set    (cal_set),
+    .abort      (abort),
+    .code       (code),
+    .raw_coarse (raw_coarse),
+    .raw_fine   (raw_fine),
+    .valid      (valid),
+    .ready      (ready),
+    .cal_busy   (cal_busy),
+    .overrange  (overrange)
+  );
+
+  // result log, read by benches/codes.py; $strobe waits for the output registers
+  always @(posedge valid)
+    $strobe("result time_ns=%0.3f mode=%s code=%0d raw_coarse=%0d raw_fine=%0d overrange=%0d",
+             $realtime, mode ? "W" : "F", code, raw_coarse, raw_fine, overrange);
+
+endmodule
