@@ -12,6 +12,7 @@ wrasse-tdc code_w bench: whole channel in mode W, four inputs after calibration
 .include ../spice/injector.spice
 .include ../spice/ps_ring.spice
 .include ../spice/completion.spice
+.include ../spice/clear_timer.spice
 .include ../spice/handover.spice
 .include ../spice/tdc_core.spice
 .include ../spice/wrasse_tdc.spice
@@ -68,10 +69,8 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * Run
 * ----------------------------------------------------------------------------
 * codes are logged by the sequencer's wrapper and fitted by codes.py
-.tran 10p {t_end}
+.option noinit
+.tran 50p {t_end}
 .save v(start) v(stop) v(xdut.done) v(valid)
 
-.control
-run
-.endc
 .end

@@ -12,6 +12,7 @@ wrasse-tdc function bench: whole channel from reset, mode F then mode W
 .include ../spice/injector.spice
 .include ../spice/ps_ring.spice
 .include ../spice/completion.spice
+.include ../spice/clear_timer.spice
 .include ../spice/handover.spice
 .include ../spice/tdc_core.spice
 .include ../spice/wrasse_tdc.spice
@@ -73,7 +74,8 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
-.tran 10p {t_end}
+.option noinit
+.tran 50p {t_end}
 .save v(start) v(stop) v(xdut.done) v(valid)
 
 * the 1.5 ns mode F input: its start edge to its done
@@ -81,7 +83,4 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 +                    targ v(xdut.done) val={vdd/2} rise=1 td={t_f2 - 1n}
 .meas tran f_time_ns param='f_time * 1e9'
 
-.control
-run
-.endc
 .end

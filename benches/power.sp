@@ -12,6 +12,7 @@ wrasse-tdc power bench: one 100 ns mode W conversion in a 250 ns slot
 .include ../spice/injector.spice
 .include ../spice/ps_ring.spice
 .include ../spice/completion.spice
+.include ../spice/clear_timer.spice
 .include ../spice/handover.spice
 .include ../spice/tdc_core.spice
 .include ../spice/wrasse_tdc.spice
@@ -60,7 +61,8 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * ----------------------------------------------------------------------------
 * The sequencer is co-simulated logic and draws nothing here. Its power
 * comes from the routed report, so this bench gives the core alone.
-.tran 10p {t_end}
+.option noinit
+.tran 50p {t_end}
 .save v(start) v(stop) v(xdut.done) i(vdd)
 
 .meas tran core_current  avg i(vdd) from={t_slot} to={t_slot + 250n}
@@ -69,7 +71,4 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 .meas tran core_mw       param='-core_current * vdd * 1e3'
 .meas tran conversion_ns param='conversion * 1e9'
 
-.control
-run
-.endc
 .end

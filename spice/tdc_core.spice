@@ -58,12 +58,13 @@ xdetect  tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 + tap25 tap26 tap27 tap28 tap29 tap30 tap31 inner0 inner1 inner2 inner3 inner4
 + inner5 inner6 inner7 inner8 inner9 inner10 inner11 inner12 inner13 inner14
 + inner15 inner16 inner17 inner18 inner19 inner20 inner21 inner22 inner23
-+ inner24 inner25 inner26 inner27 inner28 inner29 inner30 inner31 abort_c
++ inner24 inner25 inner26 inner27 inner28 inner29 inner30 inner31 clear
 + sample0 sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8
 + sample9 sample10 sample11 sample12 sample13 sample14 sample15 sample16
 + sample17 sample18 sample19 sample20 sample21 sample22 sample23 sample24
-+ sample25 sample26 sample27 sample28 sample29 sample30 sample31 done clear
++ sample25 sample26 sample27 sample28 sample29 sample30 sample31 done
 + vdd vss completion
+xclear   done abort_c clear vdd vss  clear_timer
 
 * ---------------------------------------------------------------------------
 * Coarse ring, hand-over and count bits

@@ -94,8 +94,10 @@ module tdc_sequencer_cosim (
   );
 
   // result log, read by benches/codes.py; $strobe waits for the output registers
+  wire [7:0] mode_letter = mode ? "W" : "F";
+
   always @(posedge valid)
     $strobe("result time_ns=%0.3f mode=%s code=%0d raw_coarse=%0d raw_fine=%0d overrange=%0d",
-             $realtime, mode ? "W" : "F", code, raw_coarse, raw_fine, overrange);
+             $realtime, mode_letter, code, raw_coarse, raw_fine, overrange);
 
 endmodule

@@ -1,0 +1,70 @@
+==============================
+Channel integration: failures
+==============================
+
+Each entry gives the symptom, its cause and the fix, for failures met while
+joining the blocks into the whole channel.
+
+1. Lead inverted in the pulse former
+====================================
+
+Symptom
+   ``lead`` sat high after clear and fell at the start edge.
+Cause
+   The AO22 of three NAND gates is already positive, and three output
+   inverters followed it.
+Fix
+   Two output inverters, matched between ``lead`` and ``trail``.
+
+2. Result log refused by Icarus
+===============================
+
+Symptom
+   No result lines in the bench log; Icarus printed that only simple
+   signals may be passed to ``$strobe``.
+Cause
+   The mode letter was a conditional expression inside the ``$strobe`` call.
+Fix
+   The letter is a wire of its own in the co-simulation wrapper.
+
+3. Every whole-channel analysis ran twice
+=========================================
+
+Symptom
+   A 40 ns run took twice the time that ``rusage`` reported, with two
+   rounds of gmin stepping in the log.
+Cause
+   In batch mode ngspice runs the netlist's analysis and then again the
+   ``run`` of a ``.control`` section whenever ``.meas`` cards are present.
+Fix
+   The whole-channel decks have no ``.control`` section. Their figures
+   come from ``.meas`` cards and the post scripts.
+
+4. Time step held at 10 ps through idle periods
+===============================================
+
+Symptom
+   About 100 time points each nanosecond while the channel sat idle in
+   reset.
+Cause
+   ngspice caps the step at the print step of ``.tran`` (10 ps).
+Fix
+   A 50 ps print step. Edges are still resolved by the truncation-error
+   control, and the idle clock periods take far fewer points.
+
+5. Completion detector without supply in the channel
+====================================================
+
+Symptom
+   ``clear`` never rose, not even on ``abort``. Every node inside the
+   completion detector sat at 0 V, and the supply delivered no current to
+   it.
+Cause
+   ngspice maps the ports of a subcircuit with more than 100 ports wrongly
+   when a port has the name of a parameter: the 101-port detector's
+   ``vdd`` port was left unconnected because signoff defines
+   ``.param vdd``. A 100-port test subcircuit connects, a 101-port one does
+   not.
+Fix
+   No subcircuit has more than 100 ports. The self-timed clear moved out
+   of the completion detector into a block of its own (``clear_timer``).

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# test_cases.py       Tests of the cases bench judge
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import cases  # noqa: E402
+import codes  # noqa: E402
+
+
+def row(time, mode, overrange, code=100):
+    return codes.Result(time, mode, code, 1, 40, overrange)
+
+
+def test_good_and_flagged_windows_met():
+    results = [row(185, "F", 1), row(230, "F", 0)]
+    assert cases.judge(results, ["flagged:F:140:200", "good:F:200:250"]) == []
+
+
+def test_swapped_flag_is_missed_both_ways():
+    results = [row(185, "F", 0), row(230, "F", 1)]
+    assert cases.judge(results, ["flagged:F:140:200", "good:F:200:250"]) == \
+        ["flagged:F:140:200", "good:F:200:250"]
+
+
+def test_wrong_mode_and_extra_result_are_missed():
+    assert cases.judge([row(230, "W", 0)], ["good:F:200:250"]) == ["good:F:200:250"]
+    assert cases.judge([row(210, "F", 0), row(230, "F", 0)], ["good:F:200:250"]) == ["good:F:200:250"]
+
+
+def test_empty_window_is_missed():
+    assert cases.judge([row(100, "F", 0)], ["good:F:200:250"]) == ["good:F:200:250"]
+
+
+def test_garbled_expectation_fails():
+    for text in ("good:F:200", "fine:F:200:250", "good:X:200:250", "good:F:250:200", "good:F:a:b"):
+        with pytest.raises(codes.BadRun):
+            cases.parse_expectation(text)
+
+
+def test_command_fails_on_missing_log(tmp_path):
+    assert cases.main(["good:F:200:250", "--log", str(tmp_path / "absent.log")]) == 1
+
+
+def test_command_counts(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text("result time_ns=230.0 mode=F code=120 raw_coarse=0 raw_fine=120 overrange=0\n")
+    assert cases.main(["good:F:200:250", "flagged:F:140:200", "--log", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "cases_missed = 1" in out and "cases_met = 1" in out
