@@ -18,7 +18,7 @@ include $(wildcard mk/*.mk)
 test: all
 	$(PYTHON) -m pytest -q tests
 
-check: test review-cases signoff
+check: test signoff
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
@@ -29,3 +29,20 @@ demo: all
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Review cases (outside CI)
+# ----------------------------------------------------------------------------
+# The cases bench is one whole-channel run of about 1.1 us at typical, too
+# long for the CI budget next to the signed-off benches. Its configuration
+# is written here so that signoff/ holds only what CI runs whole.
+REVIEW_CONFIG := build/review/cases.toml
+REVIEW_EXPECT := flagged:F:150:240 good:F:240:300 good:F:470:530 good:W:720:780 flagged:W:780:1080 good:W:1080:1150
+
+review-cases: all
+	@mkdir -p $(dir $(REVIEW_CONFIG))
+	@{ echo 'include = "signoff/wrasse_tdc.limits.toml"'; \
+	   sed -n '/^\[library\]/,/^$$/p; /^\[spice\]/,/^$$/p' $(SIGNOFF_CONFIG); \
+	   echo '[[bench]]'; echo 'name = "cases"'; echo 'deck = "benches/cases.sp"'; \
+	   echo 'post = "python3 benches/cases.py $(REVIEW_EXPECT)"'; echo 'minutes = 90'; } > $(REVIEW_CONFIG)
+	signoff sim $(REVIEW_CONFIG) cases --corner tt

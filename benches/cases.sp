@@ -28,17 +28,17 @@ wrasse-tdc cases bench: faults of timing and control, each followed by a good co
 *   C  range change 2 ns into a conversion
 *   D  mode W start with no stop          watchdog, flagged code
 .param t_reset = 10n
-.param t_a     = 140n
-.param t_a_ok  = 200n
-.param t_b     = 250n
-.param t_b_rst = 255n
-.param t_b_ok  = 400n
-.param t_c     = 450n
-.param t_c_rng = 452n
-.param t_c_ok  = 610n
-.param t_d     = 660n
-.param t_d_ok  = 920n
-.param t_end   = 980n
+.param t_a     = 150n
+.param t_a_ok  = 240n
+.param t_b     = 300n
+.param t_b_rst = 305n
+.param t_b_ok  = 470n
+.param t_c     = 530n
+.param t_c_rng = 532n
+.param t_c_ok  = 720n
+.param t_d     = 780n
+.param t_d_ok  = 1080n
+.param t_end   = 1150n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------

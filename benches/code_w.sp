@@ -22,11 +22,11 @@ wrasse-tdc code_w bench: whole channel in mode W, four inputs after calibration
 * ----------------------------------------------------------------------------
 * range is high from power-up, so the start-up calibration sets K
 .param t_reset = 10n
-.param t_w0    = 140n   in_w0 = 0.3n
-.param t_w1    = 190n   in_w1 = 2.7n
-.param t_w2    = 240n   in_w2 = 9.1n
-.param t_w3    = 300n   in_w3 = 17.4n
-.param t_end   = 380n
+.param t_w0    = 230n   in_w0 = 0.3n
+.param t_w1    = 280n   in_w1 = 2.7n
+.param t_w2    = 335n   in_w2 = 9.1n
+.param t_w3    = 400n   in_w3 = 17.4n
+.param t_end   = 510n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------

@@ -23,13 +23,13 @@ wrasse-tdc function bench: whole channel from reset, mode F then mode W
 * Reset, then the start-up calibration. Three mode F inputs, a range
 * change with its calibration, then two mode W inputs.
 .param t_reset = 10n
-.param t_f0    = 140n   in_f0 = 0
-.param t_f1    = 190n   in_f1 = 0.25n
-.param t_f2    = 240n   in_f2 = 1.5n
-.param t_range = 290n
-.param t_w0    = 420n   in_w0 = 1n
-.param t_w1    = 470n   in_w1 = 6n
-.param t_end   = 530n
+.param t_f0    = 230n   in_f0 = 0
+.param t_f1    = 280n   in_f1 = 0.25n
+.param t_f2    = 330n   in_f2 = 1.5n
+.param t_range = 380n
+.param t_w0    = 600n   in_w0 = 1n
+.param t_w1    = 650n   in_w1 = 6n
+.param t_end   = 750n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------

@@ -22,8 +22,8 @@ wrasse-tdc power bench: one 100 ns mode W conversion in a 250 ns slot
 * ----------------------------------------------------------------------------
 * One 250 ns slot begins at t_slot, after the start-up calibration.
 .param t_reset = 10n
-.param t_slot  = 150n   in_slot = 100n
-.param t_end   = 400n
+.param t_slot  = 230n   in_slot = 100n
+.param t_end   = 480n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------

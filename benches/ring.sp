@@ -13,9 +13,9 @@ vdd   vdd   0  {vdd}
 
 * stimulus through 1k with 30 ps edges
 * The first run injects 0.5 ns, the second 1.5 ns after a fresh clear.
-vclr  clr_s   0  pwl(0 {vdd} 1.0n {vdd} 1.03n 0 14.0n 0 14.03n {vdd} 15.0n {vdd} 15.03n 0)
-vlead lead_s  0  pwl(0 0 1.3n 0 1.33n {vdd} 14.0n {vdd} 14.03n 0 15.3n 0 15.33n {vdd})
-vtrl  trail_s 0  pwl(0 0 1.80n 0 1.83n {vdd} 14.0n {vdd} 14.03n 0 16.80n 0 16.83n {vdd})
+vclr  clr_s   0  pwl(0 {vdd} 1.0n {vdd} 1.03n 0 19.0n 0 19.03n {vdd} 20.0n {vdd} 20.03n 0)
+vlead lead_s  0  pwl(0 0 1.3n 0 1.33n {vdd} 19.0n {vdd} 19.03n 0 20.3n 0 20.33n {vdd})
+vtrl  trail_s 0  pwl(0 0 1.80n 0 1.83n {vdd} 19.0n {vdd} 19.03n 0 21.80n 0 21.83n {vdd})
 rclr  clr_s   clear  1k
 rlead lead_s  lead   1k
 rtrl  trail_s trail  1k
@@ -74,7 +74,7 @@ xlap  lap_an  lap_a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.290 a
 xlbn  lap_bn  lap_b  0    0    sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xlbp  lap_bn  lap_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-.tran 20p 24.0n
+.tran 20p 29.0n
 
 .control
 set num_threads=1
@@ -152,6 +152,8 @@ meas tran r0b when v(tap0)=$&half rise=2 td=1.3n
 meas tran f0b when v(tap0)=$&half fall=2 td=1.3n
 meas tran r1b when v(tap1)=$&half rise=2 td=1.3n
 meas tran f1b when v(tap1)=$&half fall=2 td=1.3n
+meas tran r1c when v(tap1)=$&half rise=3 td=1.3n
+meas tran f1c when v(tap1)=$&half fall=3 td=1.3n
 meas tran lead1 when v(lead)=$&half rise=1
 meas tran trail1 when v(trail)=$&half rise=1
 
@@ -223,13 +225,15 @@ let delays[30] = delay30_ps
 let delays[31] = delay31_ps
 let delay_spread_ps = vecmax(delays) - vecmin(delays)
 
-* shrink over one lap from tap1 to tap1
-* The 0.5 ns input keeps the pulse wider than sixteen stages for this whole
-* lap, as in a conversion. Below that width the flip-flops load the taps
-* differently and the shrink changes.
-let loop_lead = r1b - r1
-let loop_trail = f1b - f1
-let lsb_ps = ((f1 - r1) - (f1b - r1b))/32*1e12
+* shrink over the second lap, from tap1 to tap1
+* The first lap shrinks about half as much again, because the flip-flops
+* start from their set state instead of a precharge. A conversion runs
+* mostly in later laps, so the LSB is taken from the second. The 0.5 ns
+* input keeps the pulse wider than sixteen stages through that lap.
+let loop_lead = r1c - r1b
+let loop_trail = f1c - f1b
+let lsb_ps = ((f1b - r1b) - (f1c - r1c))/32*1e12
+let first_lap_lsb_ps = ((f1 - r1) - (f1b - r1b))/32*1e12
 let stage_ps = (loop_lead + loop_trail)/64*1e12
 let ratio = stage_ps/lsb_ps
 
@@ -237,10 +241,10 @@ let ratio = stage_ps/lsb_ps
 let offset_stages = ((f0 - r0) - (trail1 - lead1) - 16*loop_lead/32)/(stage_ps*1e-12)
 
 * second run, widest input
-meas tran r0w when v(tap0)=$&half rise=1 td=15.3n
-meas tran f0w when v(tap0)=$&half fall=1 td=15.3n
-meas tran r1w when v(tap1)=$&half rise=1 td=15.3n
-meas tran r1wb when v(tap1)=$&half rise=2 td=15.3n
+meas tran r0w when v(tap0)=$&half rise=1 td=20.3n
+meas tran f0w when v(tap0)=$&half fall=1 td=20.3n
+meas tran r1w when v(tap1)=$&half rise=1 td=20.3n
+meas tran r1wb when v(tap1)=$&half rise=2 td=20.3n
 let entry_width_ps = (f0w - r0w)*1e12
 let gap_stages = ((r1wb - r1w)*1e12 - entry_width_ps)/stage_ps
 
@@ -248,6 +252,7 @@ let gap_stages = ((r1wb - r1w)*1e12 - entry_width_ps)/stage_ps
 let conversion_ns = ((1.5e-9 + offset_stages*stage_ps*1e-12)/(lsb_ps*1e-12) + 16)*stage_ps*1e-3 + 0.5
 
 print lsb_ps
+print first_lap_lsb_ps
 print delay0_ps
 print delay1_ps
 print delay2_ps

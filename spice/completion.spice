@@ -49,6 +49,8 @@ xff30     tap14  inner15  inner30  clear vss q30  qb30  vdd vss saff
 xff31     tap15  inner16  inner31  clear vss q31  qb31  vdd vss saff
 
 * sample buffers, q carries a dummy equal to the buffer on qb
+* A minimum first stage keeps the latch load small, the second drives a NOR4
+* input and a logic input.
 xps0    sm0       qb0       vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
 xns0    sm0       qb0       vss       vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xps0o   sample0   sm0       vdd       vdd  sky130_fd_pr__pfet_01v8  w=1.28  l=0.15  ad=0.371  as=0.371  pd=3.14  ps=3.14
@@ -243,6 +245,8 @@ xpy31   qy31      q31       vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.
 xny31   qy31      q31       vss       vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * or tree, first level nor4
+* 0.84 um nfets for a fast detecting edge. The series pfets only set the fall
+* of done, which the clear pulse allows for.
 xpa0    pa0       sample0   vdd       vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94
 xpb0    pb0       sample1   pa0       vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94
 xpc0    pc0       sample2   pb0       vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94
@@ -309,6 +313,7 @@ xnc7    or1_7     sample30  vss       vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.
 xnd7    or1_7     sample31  vss       vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
 
 * or tree, second level nand4
+* 1 um devices, one pfet switches on the detecting edge
 xqa0    or2_0     or1_0     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xqb0    or2_0     or1_1     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xqc0    or2_0     or1_2     vdd       vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58

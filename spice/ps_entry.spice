@@ -16,7 +16,7 @@ xni   inner inj   vss   vss   sky130_fd_pr__nfet_01v8  w=0.86  l=0.185 ad=0.249 
 
 * second gate, out = not inner
 * weak pull-up, slow rise of out on the leading edge
-xp2   out   inner vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.755 l=0.15  ad=0.219 as=0.219 pd=2.09  ps=2.09
+xp2   out   inner vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.715 l=0.15  ad=0.207 as=0.207 pd=2.01  ps=2.01
 * strong pull-down, fast fall of out on the trailing edge
 xn2   out   inner vss   vss   sky130_fd_pr__nfet_01v8  w=0.575 l=0.19  ad=0.167 as=0.167 pd=1.73  ps=1.73
 

@@ -6,8 +6,9 @@
 * (xp1, xn2). Widths and nfet lengths were fitted in the full ring with the
 * detector flip-flops attached, because their loads add a lead-trail
 * difference of their own. Do not resize the stage in a bare chain. The
-* LSB is most sensitive to the xp2 length. The next 5 nm step would raise
-* it by a quarter (ff_cold) to a half (tt, ss).
+* LSB is most sensitive to xp2. Its width was trimmed from 0.755 to 0.715
+* um to set the LSB of the second and later laps (see doc/notes/ring.rst);
+* 5 nm of width moves the tt LSB by about 0.5 ps.
 
 .subckt ps_stage in out inner clear vdd vss
 
@@ -24,7 +25,7 @@ xnt   inner vss   vss   vss   sky130_fd_pr__nfet_01v8  w=0.86  l=0.185 ad=0.249 
 
 * second gate, out = not inner
 * weak pull-up, slow rise of out on the leading edge
-xp2   out   inner vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.755 l=0.15  ad=0.219 as=0.219 pd=2.09  ps=2.09
+xp2   out   inner vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.715 l=0.15  ad=0.207 as=0.207 pd=2.01  ps=2.01
 * strong pull-down, fast fall of out on the trailing edge
 xn2   out   inner vss   vss   sky130_fd_pr__nfet_01v8  w=0.575 l=0.19  ad=0.167 as=0.167 pd=1.73  ps=1.73
 
