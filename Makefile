@@ -15,7 +15,7 @@ include $(wildcard mk/*.mk)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: all
+test: all rtl-smoke
 	$(PYTHON) -m pytest -q tests
 
 check: test signoff

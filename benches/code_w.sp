@@ -32,7 +32,11 @@ wrasse-tdc code_w bench: whole channel in mode W, four inputs after calibration
 * ----------------------------------------------------------------------------
 * Supply and sources
 * ----------------------------------------------------------------------------
-vdd     vdd  0  {vdd}
+* The supply ramps up and the transient starts from zero (uic), because
+* the operating point of the whole channel converges only after minutes
+* of gmin and source stepping. The reset that follows clears what the
+* latches took at power-up.
+vdd     vdd  0  pwl(0 0 1n {vdd})
 vss     vss  0  0
 
 vclk    clk_s   0  pulse(0 {vdd} 2.5n {edge} {edge} 2.47n 5n)
@@ -70,7 +74,11 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * ----------------------------------------------------------------------------
 * codes are logged by the sequencer's wrapper and fitted by codes.py
 .option noinit
-.tran 50p {t_end}
+.tran 50p {t_end} uic
 .save v(start) v(stop) v(xdut.done) v(valid)
 
+* batch mode runs nothing without a .control run, a .meas or a .print
+.control
+run
+.endc
 .end

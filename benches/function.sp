@@ -35,7 +35,11 @@ wrasse-tdc function bench: whole channel from reset, mode F then mode W
 * ----------------------------------------------------------------------------
 * Supply and sources
 * ----------------------------------------------------------------------------
-vdd     vdd  0  {vdd}
+* The supply ramps up and the transient starts from zero (uic), because
+* the operating point of the whole channel converges only after minutes
+* of gmin and source stepping. The reset that follows clears what the
+* latches took at power-up.
+vdd     vdd  0  pwl(0 0 1n {vdd})
 vss     vss  0  0
 
 vclk    clk_s   0  pulse(0 {vdd} 2.5n {edge} {edge} 2.47n 5n)
@@ -75,7 +79,7 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * Run and figures
 * ----------------------------------------------------------------------------
 .option noinit
-.tran 50p {t_end}
+.tran 50p {t_end} uic
 .save v(start) v(stop) v(xdut.done) v(valid)
 
 * the 1.5 ns mode F input: its start edge to its done

@@ -29,7 +29,11 @@ wrasse-tdc power bench: one 100 ns mode W conversion in a 250 ns slot
 * ----------------------------------------------------------------------------
 * Supply and sources
 * ----------------------------------------------------------------------------
-vdd     vdd  0  {vdd}
+* The supply ramps up and the transient starts from zero (uic), because
+* the operating point of the whole channel converges only after minutes
+* of gmin and source stepping. The reset that follows clears what the
+* latches took at power-up.
+vdd     vdd  0  pwl(0 0 1n {vdd})
 vss     vss  0  0
 
 vclk    clk_s   0  pulse(0 {vdd} 2.5n {edge} {edge} 2.47n 5n)
@@ -62,7 +66,7 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * The sequencer is co-simulated logic and draws nothing here. Its power
 * comes from the routed report, so this bench gives the core alone.
 .option noinit
-.tran 50p {t_end}
+.tran 50p {t_end} uic
 .save v(start) v(stop) v(xdut.done) i(vdd)
 
 .meas tran core_current  avg i(vdd) from={t_slot} to={t_slot + 250n}

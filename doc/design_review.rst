@@ -50,7 +50,9 @@ design carries and the run that covers it.
        decode reads the counter farther from the detecting stage, ``clear``
        resets every stage at once, and the capture registers are
        double-buffered.
-     - Review-case bench (section 4).
+     - Not yet. A sweep that places detections at taps 0, 7, 15, 16 and 31
+       and checks that no second capture follows is listed in
+       ``signoff/pending`` (``case-detect-taps``).
    * - R4
      - A late or missing stop hangs the channel; a reset or range change
        during a conversion has no effect on the core.
@@ -58,7 +60,10 @@ design carries and the run that covers it.
      - ``busy`` and ``abort`` ports, a watchdog of 45 ns (mode F) and 245 ns
        (mode W), overrange flags instead of wrapping, calibration only after
        ``busy`` is low, and ``clear`` flushing the power-up state.
-     - Review-case bench (section 4).
+     - ``make review-cases``: no stop in either mode, a reset and a range
+       change during a conversion and an unknown power-up ring state, each
+       followed by a conversion that must give a good code. It runs outside
+       CI because of its length, and its run is not recorded yet.
    * - R5
      - Rounding the calibration difference up changes nothing, so mode W
        steps back by 1 LSB at each coarse boundary.
@@ -86,9 +91,10 @@ design carries and the run that covers it.
    * - R9
      - Thirteen whole-channel runs and 80 model runs exceed the CI budget.
      - serious
-     - Nine whole-channel runs; the CPU time of the first whole-channel deck
-       is recorded in section 5.
-     - CI log duration.
+     - Nine whole-channel runs. The first whole-channel deck (``function``
+       at tt, 530 ns of circuit time) took 27.5 minutes of one core, above
+       the 15 minutes planned, so the budget is still open (listed).
+     - CI log duration and the ``cpu-budget`` pending row.
    * - R10
      - Sequencer clock power put the total above the plan's line.
      - minor
@@ -113,7 +119,8 @@ the state of each in this revision.
      - TSPC count bits lose their cleared state during a long idle.
      - Fixed. Both dividers are held in reset as a static level whenever
        the coarse ring is stopped, with every internal node driven.
-     - TSPC block bench (doc/notes/detect.rst).
+     - TSPC hold run of 300 ns at ss_hot with under 0.03 V drift, block
+       benches in doc/notes/detect.rst. A millisecond idle was not run.
    * - S2
      - The clocked watchdog can abort a good conversion or the next slot.
      - Open and listed in ``signoff/pending``.

@@ -68,3 +68,32 @@ Cause
 Fix
    No subcircuit has more than 100 ports. The self-timed clear moved out
    of the completion detector into a block of its own (``clear_timer``).
+
+6. A deck with neither .meas nor .control ran nothing
+=====================================================
+
+Symptom
+   The ``code_w`` bench ended at once with "no simulations run" at every
+   corner.
+Cause
+   Once the ``.control`` section was dropped (entry 3), a deck whose figures
+   come only from its post script had no ``.meas``, ``.print`` or ``run``,
+   and ngspice in batch mode then starts no analysis.
+Fix
+   Decks without ``.meas`` keep a ``.control`` section with ``run``. Decks
+   with ``.meas`` have none.
+
+7. LSB of the whole conversion below the ring bench's
+=====================================================
+
+Symptom
+   The first mode F run at tt converted 1.5 ns in about 47 ns and hit the
+   45 ns watchdog, and the calibration conversions took about half as long
+   again as the ring bench predicted.
+Cause
+   The ring bench took the LSB over the first lap, where every detector
+   flip-flop starts from its set state. From the second lap on they start
+   from a precharge and the shrink per stage was 4.5 to 4.9 ps, not 7.6.
+Fix
+   The ring bench measures the second lap, and ``xp2`` was trimmed to set
+   that LSB (doc/notes/ring.rst, section 5).

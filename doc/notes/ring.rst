@@ -33,7 +33,7 @@ Device              W/L           Role
 ==================  ============  ===========================================
 ``xpt``, ``xp1``    2.125/0.15    stacked pull-up of inner, trailing edge
 ``xn1``, ``xnt``    0.86/0.185    pull-down of inner, leading edge
-``xp2``             0.755/0.15    pull-up of out, leading edge
+``xp2``             0.715/0.15    pull-up of out, leading edge (section 5)
 ``xn2``             0.575/0.19    pull-down of out, trailing edge
 ``xcl``             0.42/0.15     clear
 tap buffer          0.42/0.42,    minimum first inverter, second drives a
@@ -55,9 +55,11 @@ devices, so the tt delay was left at 146 ps to keep ff_cold at 108 ps.
 3. Results
 ----------
 
-``benches/ring.sp`` was run with plain ngspice at each corner through a
-wrapper deck that adds the corner's models, temperature and supply. The
-figures are listed in the following table.
+``benches/ring.sp`` was first run with plain ngspice at each corner through a
+wrapper deck that adds the corner's models, temperature and supply, with
+``xp2`` at 0.755 um and the LSB taken over the first lap. Those figures are
+listed in the following table. Section 5 shows why they do not hold for a
+whole conversion.
 
 ==================  ======  =======  =======  =======
 Figure              tt      ss_hot   ss_cold  ff_cold
@@ -128,3 +130,36 @@ still high, the cleared replica drives ``trail_n`` high and ``inj`` rises
 again. It holds tap0 at 0.3 to 0.4 V against the clear nfet and injects a new
 pulse when clear is released. The pulse former must drop lead together with
 clear, as the bench does.
+
+5. Later-lap LSB and the xp2 trim
+---------------------------------
+
+A conversion of a 0.25, 0.75 and 1.5 ns input through the ring, the injector,
+the completion detector and the clear timer took 66, 169 and 322 stages at tt
+(``xp2`` at 0.755 um, plain ngspice, 20 ps print step). The slope is about
+205 stages per ns, an LSB of 4.9 ps, against 7.57 ps from the first lap of the
+ring bench. In the first lap every flip-flop starts from its set state, and
+from the second lap on it starts from a precharge, which loads the ring
+differently. The bench now takes ``lsb_ps`` from the second lap and prints the
+first lap as ``first_lap_lsb_ps``. The difference between the two is itself
+a nonlinearity of the fine code, which the model will have to show.
+
+Three widths of ``xp2`` were tried, each at the corners listed (ring bench,
+plain ngspice, LSB of the second lap, first lap in parentheses where the
+second lap had already fallen below sixteen stages).
+
+===========  ===========  ===========  ===========  ===========
+xp2 (um)     tt           ss_hot       ss_cold      ff_cold
+===========  ===========  ===========  ===========  ===========
+0.755        4.50                                   
+0.72         5.78                      (17.4)       5.54
+0.715        6.88         16.5         (18.5)       
+0.70         10.02                                  
+===========  ===========  ===========  ===========  ===========
+
+The LSB spread between ff_cold and ss is near 3:1 at one width, above the
+2.8:1 that the window of 5 to 14 ps allows, so no single width of ``xp2``
+meets ``fine_lsb`` at every corner. The width is set to 0.715 um, which
+gives 6.9 ps at tt and a mode F conversion of about 37 ns there, and the
+row stays open at the slow corners. The fallback is the two-bit trim of the
+asymmetry that the sequencer sets at calibration.

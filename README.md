@@ -39,16 +39,25 @@ is signed off. Until every row is met, the run ends in `SIGNOFF OPEN` and
 prints the open items of `signoff/pending`.
 
 One conversion sequence at typical (reset, calibration, three mode F inputs,
-a range change and two mode W inputs), with its codes printed:
+a range change and two mode W inputs), with its codes printed. It is one
+whole-channel transient of 750 ns and takes about half an hour of one core:
 
 ```
 make demo
 ```
 
-The tests, the review cases and the whole sign-off, as CI runs them:
+The tests and the whole sign-off, as CI runs them:
 
 ```
 make check
+```
+
+The fault cases of the design review (missing stops, reset and range change
+during a conversion, unknown power-up state) are one longer run at typical,
+kept outside CI:
+
+```
+make review-cases
 ```
 
 ## Repository
@@ -58,7 +67,7 @@ make check
 | spice/ | one analog block a file |
 | benches/ | ngspice decks and the scripts that read them |
 | rtl/, tb/ | sequencer and its co-simulation wrapper and smoke test |
-| model/ | sizing tables |
+| model/ | sizing tables (`make tables`) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the project's scripts; planted faults in tests/faults/ |
 | doc/ | design review, design notes and failure notes |
