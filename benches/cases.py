@@ -9,12 +9,11 @@ other result inside a window fails it.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from codes import BadRun, read_results  # noqa: E402
+from codes import BadRun, log_path, read_results  # noqa: E402
 
 
 def parse_expectation(text):
@@ -45,12 +44,7 @@ def main(argv=None):
     parser.add_argument("expectations", nargs="+")
     parser.add_argument("--log")
     args = parser.parse_args(argv)
-    if args.log:
-        path = Path(args.log)
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"], "run.log")
-    else:
-        parser.error("give the log, or run under signoff")
+    path = log_path(args.log, parser)
     try:
         results = read_results(path.read_text())
         missed = judge(results, args.expectations)

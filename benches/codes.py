@@ -71,6 +71,15 @@ def take(results, mode, count):
     return [result.code for result in chosen]
 
 
+def log_path(given, parser):
+    """The log named on the command line, else the run log of the signoff run."""
+    if given:
+        return Path(given)
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"], "run.log")
+    parser.error("give the log, or run under signoff")
+
+
 # ----------------------------------------------------------------------------
 # Line fit
 # ----------------------------------------------------------------------------
@@ -119,13 +128,7 @@ def main(argv=None):
     gain.add_argument("--w-inputs", type=float, nargs="+", required=True)
     gain.add_argument("--log")
     args = parser.parse_args(argv)
-
-    if args.log:
-        path = Path(args.log)
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"], "run.log")
-    else:
-        parser.error("give the log, or run under signoff")
+    path = log_path(args.log, parser)
     try:
         results = read_results(path.read_text())
         if args.command == "line":

@@ -97,3 +97,31 @@ Cause
 Fix
    The ring bench measures the second lap, and ``xp2`` was trimmed to set
    that LSB (doc/notes/ring.rst, section 5).
+
+8. Operating point of the whole channel took most of a run
+==========================================================
+
+Symptom
+   At ss_hot and ff_cold the function bench ran out of its 30 minutes with
+   no result logged. The log showed failed gmin and source stepping and the
+   transient fallback, and a note from signoff that a node may float.
+Cause
+   The latches of 35 flip-flops and the two rings give the operating point
+   many solutions, and Newton iteration found none of them quickly.
+Fix
+   The whole-channel decks ramp the supply in 1 ns and start the transient
+   from zero (``uic``). The reset that follows clears what the latches took
+   at power-up, and the bench time-out was raised to 100 minutes.
+
+9. Last mode F result logged as mode W
+======================================
+
+Symptom
+   At ff_cold the function bench found two mode F results where three were
+   expected, and a third result carried mode W.
+Cause
+   The sequencer reports a result about 35 ns after ``done``, and the range
+   change came before the last mode F result was reported. The co-simulation
+   wrapper labels each result with the mode at the time it is reported.
+Fix
+   The range change waits 100 ns after the last mode F start.

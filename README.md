@@ -28,7 +28,34 @@ and assembles the code.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the figures of the first cut, all from schematics
+(transistor netlists with estimated wire loads; no layout is drawn yet).
+Each comes from the CI sign-off run of the commit that added this table,
+bench and corner as named. A dash marks a figure that this run did not
+produce.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Fine LSB, second lap (ps) | 5 to 14 | 6.88 | 16.5 | 47.4 (*) | 5.79 | ring |
+| Fine LSB, first lap (ps) | | 12.6 | 16.1 | 18.5 | 8.47 | ring |
+| Stage delay (ps) | | 149 | 215 | 216 | 108 | ring |
+| Stage delay over LSB | | 21.7 | 13.0 | 4.5 (*) | 18.7 | ring |
+| Gap of the widest pulse (stages) | at least 1 | 6.26 | 9.14 | 10.1 | 2.61 | ring |
+| Mode W over mode F slope | 0.95 to 1.05 | 1.031 | 1.012 | 1.0515 | - | function |
+| Mode F conversion of 1.5 ns (ns) | at most 40 | 26.5 | 27.5 | 24.5 | 30.2 | function |
+| Mode W code error, four inputs (LSB) | 2 at tt, 4 | 1.14 | 0.58 | 1.67 | 0.31 | code_w |
+| Core power, 4 MS/s mode W (mW) | total at most 2 | CORE_MW | | | | power |
+
+(*) At ss_cold the pulse of the ring bench falls below sixteen stages within
+the second lap, so that lap no longer shrinks uniformly and the figure is not
+an LSB. At ff_cold the function bench logged its last mode F result after
+the range change, so no slope was formed in this run; the bench now waits
+for that result.
+
+Rows not met, parts not built yet (model, sequencer bench and flow, layout,
+datasheet) and three planted faults are listed in `signoff/pending`, which
+CI prints. The coarse ring runs at 0.88 ns (tt), 1.24 ns (ss) and 0.66 ns
+(ff_cold) per period, from the block benches in `doc/notes/detect.rst`.
 
 ## Use
 
@@ -40,7 +67,7 @@ prints the open items of `signoff/pending`.
 
 One conversion sequence at typical (reset, calibration, three mode F inputs,
 a range change and two mode W inputs), with its codes printed. It is one
-whole-channel transient of 750 ns and takes about half an hour of one core:
+whole-channel transient of 820 ns and takes about half an hour of one core:
 
 ```
 make demo
