@@ -21,17 +21,15 @@ wrasse-tdc function bench: whole channel from reset, mode F then mode W
 * Timeline (ns)
 * ----------------------------------------------------------------------------
 * Reset, then the start-up calibration. Three mode F inputs, a range
-* change with its calibration, then two mode W inputs. The range change
-* waits for the last mode F result, which the sequencer reports about
-* 35 ns after done, so that the result still carries mode F.
+* change with its calibration, then two mode W inputs.
 .param t_reset = 10n
 .param t_f0    = 230n   in_f0 = 0
 .param t_f1    = 280n   in_f1 = 0.25n
 .param t_f2    = 330n   in_f2 = 1.5n
-.param t_range = 430n
-.param t_w0    = 650n   in_w0 = 1n
-.param t_w1    = 700n   in_w1 = 6n
-.param t_end   = 820n
+.param t_range = 380n
+.param t_w0    = 600n   in_w0 = 1n
+.param t_w1    = 650n   in_w1 = 6n
+.param t_end   = 750n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------

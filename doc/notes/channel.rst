@@ -124,4 +124,6 @@ Cause
    change came before the last mode F result was reported. The co-simulation
    wrapper labels each result with the mode at the time it is reported.
 Fix
-   The range change waits 100 ns after the last mode F start.
+   Not applied yet. The range change must wait for the last mode F result
+   (about 100 ns after its start). The bench keeps the timeline of the CI
+   run that found it, and the ``function`` row stays in the pending list.

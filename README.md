@@ -49,8 +49,8 @@ produce.
 (*) At ss_cold the pulse of the ring bench falls below sixteen stages within
 the second lap, so that lap no longer shrinks uniformly and the figure is not
 an LSB. At ff_cold the function bench logged its last mode F result after
-the range change, so no slope was formed in this run; the bench now waits
-for that result.
+the range change, so no slope was formed in this run (doc/notes/channel.rst,
+entry 9).
 
 Rows not met, parts not built yet (model, sequencer bench and flow, layout,
 datasheet) and three planted faults are listed in `signoff/pending`, which
@@ -67,7 +67,7 @@ prints the open items of `signoff/pending`.
 
 One conversion sequence at typical (reset, calibration, three mode F inputs,
 a range change and two mode W inputs), with its codes printed. It is one
-whole-channel transient of 820 ns and takes about half an hour of one core:
+whole-channel transient of 750 ns and takes about half an hour of one core:
 
 ```
 make demo
