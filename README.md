@@ -44,7 +44,7 @@ produce.
 | Mode W over mode F slope | 0.95 to 1.05 | 1.031 | 1.012 | 1.0515 | - | function |
 | Mode F conversion of 1.5 ns (ns) | at most 40 | 26.5 | 27.5 | 24.5 | 30.2 | function |
 | Mode W code error, four inputs (LSB) | 2 at tt, 4 | 1.14 | 0.58 | 1.67 | 0.31 | code_w |
-| Core power, 4 MS/s mode W (mW) | total at most 2 | CORE_MW | | | | power |
+| Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.53 | | | | power |
 
 (*) At ss_cold the pulse of the ring bench falls below sixteen stages within
 the second lap, so that lap no longer shrinks uniformly and the figure is not
