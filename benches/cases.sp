@@ -90,8 +90,8 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 + raw_fine7 raw_fine8 vdd vss wrasse_tdc
 
 * unknown ring state at power-up
-.ic v(xdut.xcore.tap3)=1.8  v(xdut.xcore.tap4)=1.8  v(xdut.xcore.tap5)=1.8
-+   v(xdut.xcore.tap17)=1.8 v(xdut.xcore.tap18)=1.8 v(xdut.xcore.tap29)=1.8
+.ic v(xdut.xcore.xring.tap3)=1.8  v(xdut.xcore.xring.tap4)=1.8  v(xdut.xcore.xring.tap5)=1.8
++   v(xdut.xcore.xring.tap17)=1.8 v(xdut.xcore.xring.tap18)=1.8 v(xdut.xcore.xring.tap29)=1.8
 
 * ----------------------------------------------------------------------------
 * Run

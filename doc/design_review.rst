@@ -8,7 +8,10 @@ wrasse-tdc design review
 The plan was reviewed before design work against the requirements alone.
 Each finding below was shown by a concrete case worked through the plan,
 and the plan was fixed before the first circuit was written. A second
-reading of the plan added the cases in section 3. No requirement was eased.
+reading of the plan added the cases in section 3. The first cut was then
+reviewed by reading its netlists and by short block runs (section 4), and
+the plan revised after that review was read once more (section 5). No
+requirement was eased.
 
 2 Findings on the plan
 ======================
@@ -30,9 +33,10 @@ design carries and the run that covers it.
        tap before the pulse reaches it and signal completion about 0.4 ns
        after injection for every input.
      - blocking
-     - Each flip-flop is clocked by the trailing edge (the rising inner node
-       of its clock stage), so the leading edge has always passed its data
-       tap. The flip-flop precharges while the pulse covers its clock stage.
+     - Each flip-flop is clocked by the trailing edge (the falling tap of
+       its clock stage, through the tap's node inverter), so the leading
+       edge has always passed its data tap. The flip-flop precharges while
+       the pulse covers its clock stage.
      - ``function`` bench, mode F inputs of 0 and 0.25 ns, whose codes must
        differ by about 0.25 ns over the LSB.
    * - R2
@@ -42,6 +46,7 @@ design carries and the run that covers it.
      - The entry gate is stage 0 of the 32, an asymmetric pair with a NOR
        input, matched to the other stages.
      - ``ring`` bench prints all 32 tap-to-tap delays and their spread.
+       The tt run of this revision gives a spread of SPREAD_TT ps.
    * - R3
      - The pulse outlives ``done``, so a lap count can race the capture and
        the pulse re-enters after clear.
@@ -81,7 +86,8 @@ design carries and the run that covers it.
        was under 1 ps.
      - serious
      - Trailing-edge clocking needs one stage of gap for evaluation only.
-     - ``ring`` bench prints the gap of the widest pulse in stages.
+     - Project row ``ring_gap`` (at least 1.5 stages) on the ``ring``
+       bench at every corner.
    * - R8
      - A 9-bit synchronous counter on count bit 0 misses timing at the slow
        corner.
@@ -104,8 +110,8 @@ design carries and the run that covers it.
 3 Cases from the second reading
 ===============================
 
-The second reading of the plan raised five cases. The table below gives
-the state of each in this revision.
+The second reading of the plan raised five cases, numbered C1 to C5 here.
+The table below gives the state of each in this revision.
 
 .. list-table::
    :header-rows: 1
@@ -115,30 +121,166 @@ the state of each in this revision.
      - Case
      - State
      - Covered by
-   * - S1
+   * - C1
      - TSPC count bits lose their cleared state during a long idle.
      - Fixed. Both dividers are held in reset as a static level whenever
        the coarse ring is stopped, with every internal node driven.
      - TSPC hold run of 300 ns at ss_hot with under 0.03 V drift, block
        benches in doc/notes/detect.rst. A millisecond idle was not run.
-   * - S2
+   * - C2
      - The clocked watchdog can abort a good conversion or the next slot.
-     - Open and listed in ``signoff/pending``.
+     - Open (``case-watchdog-slot``). The plan's fix is finding T2.
      - None yet.
-   * - S3
+   * - C3
      - No timing check covers the ``done`` capture against the lap edges
        and ``clear`` in the routed sequencer.
-     - Not built yet (the flow is a later part). Listed.
+     - Not built yet (the flow is a later part). Listed as
+       ``case-done-capture``.
      - None yet.
-   * - S4
+   * - C4
      - Rows that call for the extracted PS ring could pass on the
        schematic ring.
-     - Not built yet (the layout is a later part). Listed.
+     - Not built yet (the layout is a later part). Listed as
+       ``case-extracted-ring``.
      - None yet.
-   * - S5
+   * - C5
      - K is measured over a different fine span from the one at a coarse
        boundary.
-     - Open and listed. The calibration stop now follows the first coarse
-       edge by the pulse former's delay instead of a quarter period, which
-       narrows but does not remove the shift.
+     - Open (``case-calibration-span``). The plan's fix is finding T4.
      - None yet.
+
+4 Review of the first cut
+=========================
+
+The first cut was reviewed by reading its netlists, benches and notes and
+by short single-block runs. The table below lists the ten findings, their
+fixes and their state in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix and state
+     - Covered by
+   * - S1
+     - The flip-flops loaded the ring nodes directly, and their input
+       capacitance depends on their state, so the shrink per stage ran from
+       15.7 ps in the first lap to 4.4 ps near the threshold at tt and small
+       inputs coded 4 to 5 LSB off a fitted line.
+     - blocking
+     - Fixed. Every ring node drives the next gate, its clear device and
+       one minimum inverter. Flip-flops, lap outputs and dummies hang behind
+       the inverters, and the replica stages carry the same inverters and
+       loads.
+     - ``ring`` bench: shrink of laps 1, 2 and 3 (row ``ring_laps``, within
+       5%) and the worst of eight conversions from 0 to 1.5 ns against their
+       line (row ``ring_line``, at most 2 LSB), at every corner.
+   * - S2
+     - The ring bench's ``lsb_ps`` (second lap) was not the LSB that the
+       codes use.
+     - blocking
+     - Fixed. ``lsb_ps`` is the slope of input against stages to detection,
+       fitted over the conversions that clear the first lap, with the
+       injector, completion detector and clear timer in place.
+     - Row ``fine_lsb`` on the new figure.
+   * - S3
+     - No sizing of the first-cut stage fits 5 to 14 ps at all four
+       corners (bare stage 6.25 to 18.3 ps).
+     - blocking
+     - Fixed. The shrink is made by two low-Vt pfet stacks of equal
+       topology, and low-Vt nfets keep the nfet lead-trail difference
+       within 2 ps at every corner. The bare stage spreads 1.89:1, so no
+       trim is needed (doc/notes/ring.rst).
+     - Row ``fine_lsb`` at every corner. The crossings are not run yet
+       (``crossings``).
+   * - S4
+     - The offset margin was about 5 ps, so a zero input clipped to code 0.
+     - serious
+     - STATE_S4
+     - Project row ``ring_zero_code`` (at least 3) at every corner. The
+       20-seed run is not built yet (``mismatch``).
+   * - S5
+     - The hand-over stops the coarse ring about 0.1 ns from an edge of the
+       count node, so a late DFF1 adds a coarse period.
+     - serious
+     - Open (``saff-aperture``, ``case-stop-sweep``).
+     - None yet.
+   * - S6
+     - A half-period guard leaves no slot margin at ss.
+     - serious
+     - Open. The guard is still half a period (``case-guard``).
+     - Model row ``slot_end`` (pending until the model exists).
+   * - S7
+     - Results were labelled with the sequencer's present mode, so a late
+       mode F result was taken as mode W.
+     - serious
+     - Open (``case-result-mode``).
+     - ``function`` at ff_cold.
+   * - S8
+     - The planted fault could not be caught while its row failed at the
+       slow corners.
+     - serious
+     - STATE_S8
+     - The faults check of ``signoff run``.
+   * - S9
+     - Whole-channel decks took 25 to 35 CPU-minutes each and CI 44
+       minutes.
+     - serious
+     - Open (``cpu-budget``).
+     - CI log duration.
+   * - S10
+     - The mode F watchdog fires after a finished conversion and reports a
+       result for a conversion that never started.
+     - serious
+     - Open (``case-watchdog-slot``).
+     - None yet.
+
+5 Review of the revised plan
+============================
+
+The revised plan was read once more by arithmetic alone. The table below
+gives its five findings and their state in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix and state
+     - Covered by
+   * - T1
+     - The mode F time left out the input and offset before the trailing
+       edge enters the ring.
+     - blocking
+     - Budget corrected in the plan. The ring's LSB now sits near the plan's
+       12.7 ps at ss, which sets the conversion time there.
+     - Row ``f_conversion_time`` at every corner.
+   * - T2
+     - A 200 ns conversion could overrun its slot at ss, and a clock-timed
+       watchdog has no valid setting.
+     - blocking
+     - Open (``case-guard``, ``case-watchdog-slot``).
+     - Model row ``slot_end``, and a no-stop slot followed by a good one.
+   * - T3
+     - A replica on the trailing-edge path would make m negative.
+     - serious
+     - Already so: the replica passes a rising tap edge, on the leading-edge
+       path.
+     - Project row ``ring_zero_code``.
+   * - T4
+     - Calibration spans a stretch of the fine ring about one lap away from
+       a coarse boundary's.
+     - serious
+     - Open (``case-calibration-span``).
+     - A stop sweep over one coarse period (not built yet).
+   * - T5
+     - Idle cuts alone cannot bring a whole-channel deck to 15 CPU-minutes.
+     - serious
+     - Accepted by the plan. Each bench's time is still to be recorded
+       (``cpu-budget``).
+     - CI log.

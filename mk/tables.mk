@@ -9,3 +9,8 @@ TABLES_BUILD    := build/tables
 
 tables:
 	$(PYTHON) model/tables.py --jobs 2 --out $(TABLES_BUILD)
+
+# bare ring stage at the four channel corners
+.PHONY: stage-table
+stage-table:
+	cd model && $(PYTHON) stage_table.py --out ../$(TABLES_BUILD)

@@ -2,51 +2,54 @@
 * completion.spice    Completion flip-flops and OR tree
 * ----------------------------------------------------------------------------
 
-.subckt completion tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22
-+ tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 inner0 inner1 inner2
-+ inner3 inner4 inner5 inner6 inner7 inner8 inner9 inner10 inner11 inner12
-+ inner13 inner14 inner15 inner16 inner17 inner18 inner19 inner20 inner21
-+ inner22 inner23 inner24 inner25 inner26 inner27 inner28 inner29 inner30
-+ inner31 clear sample0 sample1 sample2 sample3 sample4 sample5 sample6
-+ sample7 sample8 sample9 sample10 sample11 sample12 sample13 sample14
-+ sample15 sample16 sample17 sample18 sample19 sample20 sample21 sample22
-+ sample23 sample24 sample25 sample26 sample27 sample28 sample29 sample30
-+ sample31 done vdd vss
+.subckt completion tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11
++ tapb12 tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 tapb19 tapb20 tapb21 tapb22
++ tapb23 tapb24 tapb25 tapb26 tapb27 tapb28 tapb29 tapb30 tapb31 innerb0
++ innerb1 innerb2 innerb3 innerb4 innerb5 innerb6 innerb7 innerb8 innerb9
++ innerb10 innerb11 innerb12 innerb13 innerb14 innerb15 innerb16 innerb17
++ innerb18 innerb19 innerb20 innerb21 innerb22 innerb23 innerb24 innerb25
++ innerb26 innerb27 innerb28 innerb29 innerb30 innerb31 clear sample0 sample1
++ sample2 sample3 sample4 sample5 sample6 sample7 sample8 sample9 sample10
++ sample11 sample12 sample13 sample14 sample15 sample16 sample17 sample18
++ sample19 sample20 sample21 sample22 sample23 sample24 sample25 sample26
++ sample27 sample28 sample29 sample30 sample31 done vdd vss
 
 * detector flip-flops
-xff0      tap16  inner17  inner0   clear vss q0   qb0   vdd vss saff
-xff1      tap17  inner18  inner1   clear vss q1   qb1   vdd vss saff
-xff2      tap18  inner19  inner2   clear vss q2   qb2   vdd vss saff
-xff3      tap19  inner20  inner3   clear vss q3   qb3   vdd vss saff
-xff4      tap20  inner21  inner4   clear vss q4   qb4   vdd vss saff
-xff5      tap21  inner22  inner5   clear vss q5   qb5   vdd vss saff
-xff6      tap22  inner23  inner6   clear vss q6   qb6   vdd vss saff
-xff7      tap23  inner24  inner7   clear vss q7   qb7   vdd vss saff
-xff8      tap24  inner25  inner8   clear vss q8   qb8   vdd vss saff
-xff9      tap25  inner26  inner9   clear vss q9   qb9   vdd vss saff
-xff10     tap26  inner27  inner10  clear vss q10  qb10  vdd vss saff
-xff11     tap27  inner28  inner11  clear vss q11  qb11  vdd vss saff
-xff12     tap28  inner29  inner12  clear vss q12  qb12  vdd vss saff
-xff13     tap29  inner30  inner13  clear vss q13  qb13  vdd vss saff
-xff14     tap30  inner31  inner14  clear vss q14  qb14  vdd vss saff
-xff15     tap31  inner0   inner15  clear vss q15  qb15  vdd vss saff
-xff16     tap0   inner1   inner16  clear vss q16  qb16  vdd vss saff
-xff17     tap1   inner2   inner17  clear vss q17  qb17  vdd vss saff
-xff18     tap2   inner3   inner18  clear vss q18  qb18  vdd vss saff
-xff19     tap3   inner4   inner19  clear vss q19  qb19  vdd vss saff
-xff20     tap4   inner5   inner20  clear vss q20  qb20  vdd vss saff
-xff21     tap5   inner6   inner21  clear vss q21  qb21  vdd vss saff
-xff22     tap6   inner7   inner22  clear vss q22  qb22  vdd vss saff
-xff23     tap7   inner8   inner23  clear vss q23  qb23  vdd vss saff
-xff24     tap8   inner9   inner24  clear vss q24  qb24  vdd vss saff
-xff25     tap9   inner10  inner25  clear vss q25  qb25  vdd vss saff
-xff26     tap10  inner11  inner26  clear vss q26  qb26  vdd vss saff
-xff27     tap11  inner12  inner27  clear vss q27  qb27  vdd vss saff
-xff28     tap12  inner13  inner28  clear vss q28  qb28  vdd vss saff
-xff29     tap13  inner14  inner29  clear vss q29  qb29  vdd vss saff
-xff30     tap14  inner15  inner30  clear vss q30  qb30  vdd vss saff
-xff31     tap15  inner16  inner31  clear vss q31  qb31  vdd vss saff
+* Flip-flop j is clocked by the trailing edge at tap j and compares tap j+16
+* with inner j+17, all through the ring's node inverters, so data and clock
+* see equal paths. The inverters flip the polarity: d is innerb, db is tapb.
+xff0      innerb17  tapb16   tapb0    clear vss q0   qb0   vdd vss saff
+xff1      innerb18  tapb17   tapb1    clear vss q1   qb1   vdd vss saff
+xff2      innerb19  tapb18   tapb2    clear vss q2   qb2   vdd vss saff
+xff3      innerb20  tapb19   tapb3    clear vss q3   qb3   vdd vss saff
+xff4      innerb21  tapb20   tapb4    clear vss q4   qb4   vdd vss saff
+xff5      innerb22  tapb21   tapb5    clear vss q5   qb5   vdd vss saff
+xff6      innerb23  tapb22   tapb6    clear vss q6   qb6   vdd vss saff
+xff7      innerb24  tapb23   tapb7    clear vss q7   qb7   vdd vss saff
+xff8      innerb25  tapb24   tapb8    clear vss q8   qb8   vdd vss saff
+xff9      innerb26  tapb25   tapb9    clear vss q9   qb9   vdd vss saff
+xff10     innerb27  tapb26   tapb10   clear vss q10  qb10  vdd vss saff
+xff11     innerb28  tapb27   tapb11   clear vss q11  qb11  vdd vss saff
+xff12     innerb29  tapb28   tapb12   clear vss q12  qb12  vdd vss saff
+xff13     innerb30  tapb29   tapb13   clear vss q13  qb13  vdd vss saff
+xff14     innerb31  tapb30   tapb14   clear vss q14  qb14  vdd vss saff
+xff15     innerb0   tapb31   tapb15   clear vss q15  qb15  vdd vss saff
+xff16     innerb1   tapb0    tapb16   clear vss q16  qb16  vdd vss saff
+xff17     innerb2   tapb1    tapb17   clear vss q17  qb17  vdd vss saff
+xff18     innerb3   tapb2    tapb18   clear vss q18  qb18  vdd vss saff
+xff19     innerb4   tapb3    tapb19   clear vss q19  qb19  vdd vss saff
+xff20     innerb5   tapb4    tapb20   clear vss q20  qb20  vdd vss saff
+xff21     innerb6   tapb5    tapb21   clear vss q21  qb21  vdd vss saff
+xff22     innerb7   tapb6    tapb22   clear vss q22  qb22  vdd vss saff
+xff23     innerb8   tapb7    tapb23   clear vss q23  qb23  vdd vss saff
+xff24     innerb9   tapb8    tapb24   clear vss q24  qb24  vdd vss saff
+xff25     innerb10  tapb9    tapb25   clear vss q25  qb25  vdd vss saff
+xff26     innerb11  tapb10   tapb26   clear vss q26  qb26  vdd vss saff
+xff27     innerb12  tapb11   tapb27   clear vss q27  qb27  vdd vss saff
+xff28     innerb13  tapb12   tapb28   clear vss q28  qb28  vdd vss saff
+xff29     innerb14  tapb13   tapb29   clear vss q29  qb29  vdd vss saff
+xff30     innerb15  tapb14   tapb30   clear vss q30  qb30  vdd vss saff
+xff31     innerb16  tapb15   tapb31   clear vss q31  qb31  vdd vss saff
 
 * sample buffers, q carries a dummy equal to the buffer on qb
 * A minimum first stage keeps the latch load small, the second drives a NOR4

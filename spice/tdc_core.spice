@@ -46,19 +46,19 @@ xinject  lead trail clear inj vdd vss  injector
 * ---------------------------------------------------------------------------
 * Shrinking ring and completion
 * ---------------------------------------------------------------------------
-xring    inj clear tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
-+ tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22
-+ tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 inner0 inner1 inner2
-+ inner3 inner4 inner5 inner6 inner7 inner8 inner9 inner10 inner11 inner12
-+ inner13 inner14 inner15 inner16 inner17 inner18 inner19 inner20 inner21
-+ inner22 inner23 inner24 inner25 inner26 inner27 inner28 inner29 inner30
-+ inner31 lap_a lap_b vdd vss ps_ring
-xdetect  tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
-+ tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24
-+ tap25 tap26 tap27 tap28 tap29 tap30 tap31 inner0 inner1 inner2 inner3 inner4
-+ inner5 inner6 inner7 inner8 inner9 inner10 inner11 inner12 inner13 inner14
-+ inner15 inner16 inner17 inner18 inner19 inner20 inner21 inner22 inner23
-+ inner24 inner25 inner26 inner27 inner28 inner29 inner30 inner31 clear
+xring    inj clear tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10
++ tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 tapb19 tapb20 tapb21 tapb22
++ tapb23 tapb24 tapb25 tapb26 tapb27 tapb28 tapb29 tapb30 tapb31 innerb0 innerb1 innerb2
++ innerb3 innerb4 innerb5 innerb6 innerb7 innerb8 innerb9 innerb10 innerb11 innerb12
++ innerb13 innerb14 innerb15 innerb16 innerb17 innerb18 innerb19 innerb20 innerb21
++ innerb22 innerb23 innerb24 innerb25 innerb26 innerb27 innerb28 innerb29 innerb30
++ innerb31 lap_a lap_b vdd vss ps_ring
+xdetect  tapb0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12
++ tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 tapb19 tapb20 tapb21 tapb22 tapb23 tapb24
++ tapb25 tapb26 tapb27 tapb28 tapb29 tapb30 tapb31 innerb0 innerb1 innerb2 innerb3 innerb4
++ innerb5 innerb6 innerb7 innerb8 innerb9 innerb10 innerb11 innerb12 innerb13 innerb14
++ innerb15 innerb16 innerb17 innerb18 innerb19 innerb20 innerb21 innerb22 innerb23
++ innerb24 innerb25 innerb26 innerb27 innerb28 innerb29 innerb30 innerb31 clear
 + sample0 sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8
 + sample9 sample10 sample11 sample12 sample13 sample14 sample15 sample16
 + sample17 sample18 sample19 sample20 sample21 sample22 sample23 sample24

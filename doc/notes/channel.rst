@@ -95,8 +95,10 @@ Cause
    flip-flop starts from its set state. From the second lap on they start
    from a precharge and the shrink per stage was 4.5 to 4.9 ps, not 7.6.
 Fix
-   The ring bench measures the second lap, and ``xp2`` was trimmed to set
-   that LSB (doc/notes/ring.rst, section 5).
+   The ring bench measured the second lap and ``xp2`` was trimmed to it.
+   The cause itself was removed later: the flip-flops now hang behind node
+   inverters, so every lap shrinks alike, and the ring bench takes the LSB
+   from whole conversions (doc/notes/ring.rst).
 
 8. Operating point of the whole channel took most of a run
 ==========================================================
@@ -127,3 +129,18 @@ Fix
    Not applied yet. The range change must wait for the last mode F result
    (about 100 ns after its start). The bench keeps the timeline of the CI
    run that found it, and the ``function`` row stays in the pending list.
+
+10. Parallel runs killed for memory
+===================================
+
+Symptom
+   Two of eight whole-channel runs stopped without an error message while
+   eight ring runs ran beside them, and the kernel log named ngspice as the
+   process it killed for memory.
+Cause
+   One ngspice run of the whole channel holds about 1.8 GB and one of the
+   ring bench about 1.6 GB, almost all of it the model data of every device
+   instance. Sixteen runs need more than the 24 GB of the machine.
+Fix
+   At most twelve such runs are started at once on these machines. The CI
+   sign-off of the first cut ran on eight cores without this failure.

@@ -32,8 +32,8 @@ their order.
 ============================  =========  ============================================
 Port                          Direction  Function
 ============================  =========  ============================================
-``tap0`` to ``tap31``         in         ring stage outputs, one saff ``d`` each
-``inner0`` to ``inner31``     in         ring inner nodes, one saff ``clk`` and ``db``
+``tapb0`` to ``tapb31``       in         inverted taps, one saff ``clk`` and ``db``
+``innerb0`` to ``innerb31``   in         inverted inner nodes, one saff ``d``
 ``clear``                     in         sets every flip-flop to q = 1
 ``sample0`` to ``sample31``   out        1 when flip-flop j has detected
 ``done``                      out        OR of the samples
@@ -43,8 +43,10 @@ Port                          Direction  Function
 2.2 Operation
 ~~~~~~~~~~~~~
 
-Flip-flop j is clocked by ``inner(j)`` and compares ``tap(j+16)`` with
-``inner(j+17)`` (indices modulo 32). Its set input is ``clear``, so every
+Flip-flop j is clocked by ``tapb(j)``, which rises with the trailing edge at
+tap j, and compares ``innerb(j+17)`` with ``tapb(j+16)`` (indices modulo 32).
+All three come from the ring's node inverters, so the flip-flops never load
+a ring node. Its set input is ``clear``, so every
 flip-flop starts a conversion with q = 1. A flip-flop that finds the tap low
 goes to q = 0, and its ``qb`` is buffered by two inverters to ``sample(j)``.
 The ``q`` output carries a dummy inverter equal to the first buffer stage, so

@@ -13,153 +13,127 @@ with its second input tied off (``spice/ps_stage.spice``). Stage 0
 ``inj``, so the loop path through stage 0 matches a normal stage by
 construction.
 
+Every ring node, tap and inner, drives the next gate, its clear device (taps
+only) and one minimum inverter inside the stage, and nothing else. The
+completion flip-flops, the lap outputs and the dummies hang behind these
+inverters (``tapb`` and ``innerb``). Every inverter output carries the same
+load: one flip-flop clock input, one data input, one lap-output gate and
+1 fF. Flip-flop j is clocked by ``tapb`` j, which rises with the trailing
+edge at tap j, and compares ``innerb`` j+17 with ``tapb`` j+16.
+
+The shrink is made by the pfets. Both pull-ups are two-high stacks of the
+same low-Vt device, ``xpt`` and ``xp1`` at 2.125 um for the trailing edge and
+``xp2t`` and ``xp2`` at 1.86 um for the leading edge, so the pfet part of the
+LSB is set by a width ratio of like devices and follows the stage delay over
+the corners. The nfets are low-Vt too. With standard-Vt nfets the slow
+leading-edge slew at the input of ``xn1`` added an nfet part that grew from
+0.6 ps at ff_cold to 8.9 ps at ss_cold. The low-Vt devices, balanced in
+width, keep it within 1 ps.
+
 The injector (``spice/injector.spice``) buffers lead and trail through
 identical inverters, delays trail through 16 ``ps_stage`` instances, and forms
 ``inj`` = lead AND NOT (delayed trail) with a margin inverter, a NAND and an
-output inverter. Every replica node carries gate capacitors equal to the
-detector flip-flop and tap buffer inputs on a ring node, plus the same wire
-estimates. The margin m is made by the margin inverter together with the edge
-differences of the NAND and of the entry NOR.
+output inverter. The replica stages carry the ring's node inverters, and each
+inverter output the same load as in the ring, so a replica node sees exactly
+what a ring node sees.
 
-2. Sizing
----------
+2. Bare stage
+-------------
 
-The stage was fitted in the full ring with the 32 detector flip-flops attached,
-because their loads add a lead-trail difference of their own. The device sizes
-are listed in the following table (W/L in um).
+``make stage-table`` runs ``benches/tables/stage_chain.sp``, a chain of ten
+stages whose node inverters carry the ring's loads, at the four channel
+corners, and averages the half delays of stages 5 to 8. The following table
+gives its result for the present sizes (ps).
 
-==================  ============  ===========================================
-Device              W/L           Role
-==================  ============  ===========================================
-``xpt``, ``xp1``    2.125/0.15    stacked pull-up of inner, trailing edge
-``xn1``, ``xnt``    0.86/0.185    pull-down of inner, leading edge
-``xp2``             0.715/0.15    pull-up of out, leading edge (section 5)
-``xn2``             0.575/0.19    pull-down of out, trailing edge
-``xcl``             0.42/0.15     clear
-tap buffer          0.42/0.42,    minimum first inverter, second drives a
-                    0.42/0.84     logic input (n/p widths)
-dummy load          0.65/1.0      gate pair equal to the lap_a input
-==================  ============  ===========================================
+==========  ======  ======  =======  =======  ======  ======  ======  ======  ====
+Corner      n lead  p lead  p trail  n trail  stage   nfet    pfet    LSB     R
+==========  ======  ======  =======  =======  ======  ======  ======  ======  ====
+tt          83.39   84.45   74.32    84.56    163.37  -1.17   10.13   8.96    18.2
+ss_hot      124.92  120.26  106.44   126.49   239.06  -1.57   13.82   12.26   19.5
+ss_cold     95.21   110.83  97.94    96.29    200.14  -1.08   12.89   11.81   16.9
+ff_cold     59.24   61.64   53.88    60.44    117.60  -1.19   7.76    6.57    17.9
+==========  ======  ======  =======  =======  ======  ======  ======  ======  ====
 
-The injector uses 0.42/0.84 and 0.84/1.68 input buffers, 0.84 um series NAND
-nfets with 1.26 um pfets, a 0.84/1.26 margin inverter and a 1.0/1.3 output
-inverter (n/p widths, all 0.15 um long).
+The nfet part is n lead minus n trail and the pfet part p lead minus p trail.
+The LSB spreads 1.87:1 from ff_cold to ss_hot, inside the 2.4:1 above which
+the plan falls back to a trim, so no trim is built. The stage delay at
+ff_cold sets the loop condition: a 1.5 ns input plus sixteen leading-edge
+stages and the margin must leave a gap of at least 1.5 stages in 32 stages.
 
-The LSB is a small difference of large delays, so it is sensitive to the
-device lengths. Lengthening ``xp2`` by one 5 nm grid step would raise the LSB
-by a quarter at ff_cold and by half at tt and ss. The nfet lengths set how the
-LSB follows the corners, because in the ring a minimum-length ``xn2`` slowed
-the trailing edge far more at 1.62 V than a 0.19 um one of the same W/L. The ratio of stage delay between ff_cold and tt is 0.74 with these
-devices, so the tt delay was left at 146 ps to keep ff_cold at 108 ps.
+The sizes were found with the same chain in a scratch script. The following
+table lists the steps (LSB in ps, ff_cold / tt / ss_hot / ss_cold).
 
-3. Results
-----------
+=============================================  ==============================
+Step                                           Result
+=============================================  ==============================
+first-cut stage behind node inverters          9.8 / 13.9 / 19.6 / 25.1
+low-Vt nfets                                   7.7 / 10.1 / 12.0 / 17.7
+low-Vt pfet stacks on both gates, 0.35 um      nfet part -6 to -5 ps
+nfet widths balanced (0.71 and 0.645 um,       nfet part -0.7 to -0.2 ps,
+0.23 um), leading stack 1.86 um                6.9 / 9.2 / 12.4 / 11.8
+clear nfet 0.42 to 0.84 um                     7.4 / 10.0 / 13.7 / 13.2
+leading stack 1.89 um, xn1 0.70 um             6.6 / 9.0 / 12.3 / 11.8
+=============================================  ==============================
 
-``benches/ring.sp`` was first run with plain ngspice at each corner through a
-wrapper deck that adds the corner's models, temperature and supply, with
-``xp2`` at 0.755 um and the LSB taken over the first lap. Those figures are
-listed in the following table. Section 5 shows why they do not hold for a
-whole conversion.
+The clear nfet was doubled because at 0.42 um it held a tap only at 0.5 to
+0.66 V against a fully on leading stack, so a ring filled by a stuck pulse
+did not empty (section 4). Its drain loads the tap on both edges, and the
+leading stack was widened to bring the LSB back.
 
-==================  ======  =======  =======  =======
-Figure              tt      ss_hot   ss_cold  ff_cold
-==================  ======  =======  =======  =======
-stage_ps            146.2   207.5    218.8    108.2
-lsb_ps              7.57    10.41    11.18    5.65
-ratio               19.3    19.9     19.6     19.2
-gap_stages          5.84    8.88     9.27     2.23
-offset_stages       0.315   0.296    0.281    0.312
-delay_spread_ps     3.80    4.27     4.32     3.43
-conversion_ns       32.7    35.0     34.6     31.6
-==================  ======  =======  =======  =======
+3. Ring bench
+-------------
 
-``conversion_ns`` is the mode F estimate ((1.5 ns + m)/LSB + 16) t + 0.5 ns.
-The delay spread is taken in the first lap, where taps 1 to 16 are about 2%
-slower than taps 17 to 31 because the flip-flops that load them start idle
-instead of precharging. In the second lap the spread is 0.8 ps at tt and
-1.0 ps at ff_cold.
+``benches/ring.sp`` converts eight inputs from 0 to 1.5 ns through the
+injector, the ring, the completion detector and the clear timer, one slot
+each, with an abort at the end of every slot. ``benches/ring.py`` reads the
+waveforms and decodes each conversion as the sequencer does (the first set
+sample after a clear one, at ``done``). The stage count is the number of
+trailing-edge tap crossings up to the detecting flip-flop's clock.
+``lsb_ps`` is the slope of input against stage count over the conversions
+that clear the first lap. The script also prints the worst distance of any
+conversion from that line, the shrink per stage of laps 1 to 3 from the
+width of the 1.5 ns input at tap 0, the 32 leading-edge tap delays and the
+gap behind the widest pulse. A ring that never completes (a planted fault)
+gives no line, and then ``lsb_ps`` is the mean lap shrink, with a note.
 
-Three further checks were run in scratch decks. The following table lists
-them.
-
-==============================  ======  =======  =======  =======
-Check                           tt      ss_hot   ss_cold  ff_cold
-==============================  ======  =======  =======  =======
-ps_entry minus ps_stage, ps     <0.05   <0.05    <0.05    <0.05
-replica leading stage, ps       150.9   213.9    224.6    111.9
-ring leading stage, ps          150.0   212.7    224.4    111.1
-clear to ring empty, ps         385     600      530      285
-==============================  ======  =======  =======  =======
-
-The entry check compares both edges through ``ps_entry`` and ``ps_stage`` in
-two chains with identical loads. The clear check asserts clear while a 1 ns
-pulse circulates, with lead and trail falling at the same time, and waits until
-every tap is below 10% and every inner node above 90% of the supply.
+RESULTS
 
 4. Design failures
 ------------------
 
-**Chain-fitted stage too asymmetric in the ring.** Sizes fitted in an
-eight-stage chain gave an LSB of 17.0 ps and a stage delay of 160 ps at tt in
-the ring, against 7.6 ps and 146 ps in the chain. The detector flip-flops load
-the taps and inner nodes differently on the two edges, depending on whether
-they are precharging or have evaluated, which adds about 10 ps of lead-trail
-difference per stage. The stage was refitted in the full ring with the real
-flip-flops.
+**Chain-fitted stage too asymmetric in the ring.** In the first cut the
+detector flip-flops loaded the ring nodes directly. Their input capacitance
+depends on whether they are precharging or have evaluated, which added
+about 10 ps of lead-trail difference per stage and made every lap shrink
+differently. The node inverters now isolate them (section 1).
 
-**LSB depended on the input width.** With the same sizes the LSB at tt was
-17.0 ps for a 0.2 ns input and 19.9 ps for a 1.0 ns input. With 0.2 ns the
-pulse falls below sixteen stages within the measured lap, and flip-flops that
-have sampled a low tap load the ring differently. The small input of the bench
-is 0.5 ns, which keeps the whole measured lap above sixteen stages at every
-corner.
+**LSB sign changed over the corners.** With a minimum-length standard-Vt
+``xn2`` the LSB was negative at tt and both ss corners and positive at
+ff_cold. The nfet part of the LSB depends on the input slew, which differs
+between the edges. Low-Vt nfets of balanced width remove it.
 
-**LSB sign changed over the corners.** With ``xn2`` at 0.43/0.15 the ratio was
--21 at tt and -9 at both ss corners but +134 at ff_cold. The minimum-length
-nfet slowed the trailing edge at 1.62 V much more than at 1.98 V. ``xn2`` was
-made 0.575/0.19 and ``xn1`` 0.86/0.185, which gives a ratio of 19.2 to 19.9.
+**Sizing chain measured its own end.** The scratch sizing script averaged
+the half delays up to the last stage of its chain, which has no next stage
+to load it. Its LSB came out a third low (9.2 ps at tt for a stage that
+gives 13.5 ps in the ring). The committed chain measures stages 5 to 8 of
+ten, and its figures match the ring bench.
 
-**Injector margin too large.** The first injector gave m of 0.54 to 0.63
-stage. The trailing edge of ``inj`` passed a 0.42 um margin nfet and a single
-0.84 um NAND pfet, 104 ps in all at tt against 34 ps for the NAND on the
-leading side. The margin nfet was widened to 0.84 um, the NAND pfets to
-1.26 um and the output nfet to 1.0 um, which gives 0.28 to 0.32 stage.
+**Clear of one slot overlapped the next.** With slots of 9 ns plus 24 times
+the input, the clear that follows ``done`` at the slow corners still held
+the ring when the next slot's lead rose, so the 0.1 and 0.25 ns inputs
+entered narrow or wide and coded off the line by up to 4.3 LSB at ss_cold.
+Slots are now 12 ns plus 21 times the input.
+
+**Clear did not empty a filled ring.** The planted fault, which makes the
+pulse grow, filled the ring, and the abort at the end of the slot then
+stopped the transient (timestep too small) at ff_cold and ss_hot. With the
+input of a stage held high, the 0.42 um clear nfet held its tap at 0.5 to
+0.85 V, where the next stage still conducts, so the ring sat in a contested
+state. At 0.84 um the tap stays under 0.25 V at every corner. The abort of
+the ring bench also has 200 ps edges and the bench uses gear integration.
 
 **Clear does not hold with lead high.** When clear is asserted while lead is
 still high, the cleared replica drives ``trail_n`` high and ``inj`` rises
-again. It holds tap0 at 0.3 to 0.4 V against the clear nfet and injects a new
-pulse when clear is released. The pulse former must drop lead together with
-clear, as the bench does.
-
-5. Later-lap LSB and the xp2 trim
----------------------------------
-
-A conversion of a 0.25, 0.75 and 1.5 ns input through the ring, the injector,
-the completion detector and the clear timer took 66, 169 and 322 stages at tt
-(``xp2`` at 0.755 um, plain ngspice, 20 ps print step). The slope is about
-205 stages per ns, an LSB of 4.9 ps, against 7.57 ps from the first lap of the
-ring bench. In the first lap every flip-flop starts from its set state, and
-from the second lap on it starts from a precharge, which loads the ring
-differently. The bench now takes ``lsb_ps`` from the second lap and prints the
-first lap as ``first_lap_lsb_ps``. The difference between the two is itself
-a nonlinearity of the fine code, which the model will have to show.
-
-Three widths of ``xp2`` were tried, each at the corners listed (ring bench,
-plain ngspice, LSB of the second lap, first lap in parentheses where the
-second lap had already fallen below sixteen stages).
-
-===========  ===========  ===========  ===========  ===========
-xp2 (um)     tt           ss_hot       ss_cold      ff_cold
-===========  ===========  ===========  ===========  ===========
-0.755        4.50                                   
-0.72         5.78                      (17.4)       5.54
-0.715        6.88         16.5         (18.5)       
-0.70         10.02                                  
-===========  ===========  ===========  ===========  ===========
-
-The LSB spread between ff_cold and ss is near 3:1 at one width, above the
-2.8:1 that the window of 5 to 14 ps allows, so no single width of ``xp2``
-meets ``fine_lsb`` at every corner. The width is set to 0.715 um, which
-gives 6.9 ps at tt and a mode F conversion of about 37 ns there, and the
-row stays open at the slow corners. The fallback is the two-bit trim of the
-asymmetry that the sequencer sets at calibration.
+again. The pulse former must drop lead together with clear. The ring bench
+drops lead and trail 5 ns after the trailing edge, once the replica has
+passed it.
