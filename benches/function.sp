@@ -21,15 +21,18 @@ wrasse-tdc function bench: whole channel from reset, mode F then mode W
 * Timeline (ns)
 * ----------------------------------------------------------------------------
 * Reset, then the start-up calibration. Three mode F inputs, a range
-* change with its calibration, then two mode W inputs.
+* change with its calibration, then two mode W inputs. The range change
+* waits 100 ns after the 1.5 ns input, because the sequencer labels a
+* result with the mode at the time it reports it, 72 ns after the start at
+* ss_hot.
 .param t_reset = 10n
 .param t_f0    = 230n   in_f0 = 0
 .param t_f1    = 280n   in_f1 = 0.25n
 .param t_f2    = 330n   in_f2 = 1.5n
-.param t_range = 380n
-.param t_w0    = 600n   in_w0 = 1n
-.param t_w1    = 650n   in_w1 = 6n
-.param t_end   = 750n
+.param t_range = 430n
+.param t_w0    = 650n   in_w0 = 1n
+.param t_w1    = 700n   in_w1 = 6n
+.param t_end   = 800n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------

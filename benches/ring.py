@@ -207,15 +207,19 @@ def main(argv=None):
     try:
         wave = read_wave(Path(wave_path).read_text())
         ends = args.starts[1:] + [wave["time"][-1] * 1e9 + 1]
-        conversions, missed = [], []
+        conversions, missed, stops = [], [], []
         for t, s, e in zip(args.inputs, args.starts, ends):
             try:
                 conversions.append(convert(wave, vdd / 2, t * 1e3, s * 1e-9, e * 1e-9))
+                stops.append(conversions[-1].done_ns * 1e-9)
             except Missed as error:
                 missed.append(str(error))
-        # widest input first; a ring that grows or fills falls back to narrower ones
+                stops.append(wave["time"][-1])
+
+        # A pulse is followed until its own done, or to the end of the run
+        # where it never completes and so runs on through the later slots.
         order = sorted(range(len(args.inputs)), key=lambda i: -args.inputs[i])
-        edges = [slot_edges(wave, vdd / 2, args.starts[i] * 1e-9, ends[i] * 1e-9) for i in order]
+        edges = [slot_edges(wave, vdd / 2, args.starts[i] * 1e-9, stops[i]) for i in order]
         delays = next((d for d in (tap_delays(r) for r, _ in edges) if d), None)
         if delays is None:
             raise BadRun("no input made a whole pass of the ring")

@@ -14,22 +14,21 @@ wrasse-tdc ring bench: PS ring, injector, completion and clear timer
 * ----------------------------------------------------------------------------
 * Timeline (ns)
 * ----------------------------------------------------------------------------
-* One slot for each input. The conversion, its clear and the abort must all
-* end before the next slot: at ss_hot done comes 9.3 ns plus 13.1 times the
-* input after the slot starts, and the clear ends 3.5 ns after done. Lead
+* One slot for each input. The conversion and its clear must end before the
+* next slot: at ss_hot done comes 8.5 ns plus 20.7 times the input after the
+* slot starts, and the clear ends 3.5 ns after done. Lead
 * and trail fall 5 ns after the trailing edge, once the replica has passed
 * it, so inj stays low and the pulse former's own timing is not needed.
 .param t0 = 2n  in0 = 0n
-.param t1 = 17.5n  in1 = 0.1n
-.param t2 = 34.5n  in2 = 0.25n
-.param t3 = 53.75n  in3 = 0.5n
-.param t4 = 76.75n  in4 = 0.75n
-.param t5 = 103.5n  in5 = 1n
-.param t6 = 134n  in6 = 1.25n
-.param t7 = 168.25n  in7 = 1.5n
-.param t_end = 206.25n
+.param t1 = 16n  in1 = 0.1n
+.param t2 = 32.1n  in2 = 0.25n
+.param t3 = 51.35n  in3 = 0.5n
+.param t4 = 75.85n  in4 = 0.75n
+.param t5 = 105.6n  in5 = 1n
+.param t6 = 140.6n  in6 = 1.25n
+.param t7 = 180.85n  in7 = 1.5n
+.param t_end = 226.35n
 .param edge  = 30p
-.param aedge = 200p
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -37,19 +36,12 @@ wrasse-tdc ring bench: PS ring, injector, completion and clear timer
 vdd     vdd      0  {vdd}
 vss     vss      0  0
 
-* abort at power-up, and at the end of every slot, flushes the ring and sets
-* the flip-flops, so a slot that never completes cannot reach the next one
-* Its edges are 200 ps, as from a logic cell driving the clear timer: with
-* 30 ps edges the abort of a ring filled by a growing pulse stopped the
-* transient (timestep too small).
-vabort  abort_s  0  pwl(0 {vdd} 1n {vdd} {1n + aedge} 0
-+  {t1 - 1.5n} 0 {t1 - 1.5n + aedge} {vdd} {t1 - 1n} {vdd} {t1 - 1n + aedge} 0
-+  {t2 - 1.5n} 0 {t2 - 1.5n + aedge} {vdd} {t2 - 1n} {vdd} {t2 - 1n + aedge} 0
-+  {t3 - 1.5n} 0 {t3 - 1.5n + aedge} {vdd} {t3 - 1n} {vdd} {t3 - 1n + aedge} 0
-+  {t4 - 1.5n} 0 {t4 - 1.5n + aedge} {vdd} {t4 - 1n} {vdd} {t4 - 1n + aedge} 0
-+  {t5 - 1.5n} 0 {t5 - 1.5n + aedge} {vdd} {t5 - 1n} {vdd} {t5 - 1n + aedge} 0
-+  {t6 - 1.5n} 0 {t6 - 1.5n + aedge} {vdd} {t6 - 1n} {vdd} {t6 - 1n + aedge} 0
-+  {t7 - 1.5n} 0 {t7 - 1.5n + aedge} {vdd} {t7 - 1n} {vdd} {t7 - 1n + aedge} 0)
+* abort at power-up flushes the ring and sets the flip-flops. There is no
+* abort between slots: a ring that never completes (a planted fault) fills
+* and stays full, and the abort of a full ring stopped the transient at
+* ss_hot (timestep too small). Each slot is long enough for the clear that
+* follows its own done.
+vabort  abort_s  0  pwl(0 {vdd} 1n {vdd} {1n + edge} 0)
 vlead   lead_s   0  pwl(0 0
 +  {t0} 0 {t0 + edge} {vdd} {t0 + in0 + 5n} {vdd} {t0 + in0 + 5n + edge} 0
 +  {t1} 0 {t1 + edge} {vdd} {t1 + in1 + 5n} {vdd} {t1 + in1 + 5n + edge} 0
@@ -114,9 +106,8 @@ xdnp    done_n   done    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.2
 .save v(xring.tap0) v(xring.tap1) v(xring.tap2) v(xring.tap3) v(xring.tap4) v(xring.tap5) v(xring.tap6) v(xring.tap7) v(xring.tap8) v(xring.tap9) v(xring.tap10) v(xring.tap11) v(xring.tap12) v(xring.tap13) v(xring.tap14) v(xring.tap15) v(xring.tap16) v(xring.tap17) v(xring.tap18) v(xring.tap19) v(xring.tap20) v(xring.tap21) v(xring.tap22) v(xring.tap23) v(xring.tap24) v(xring.tap25) v(xring.tap26) v(xring.tap27) v(xring.tap28) v(xring.tap29) v(xring.tap30) v(xring.tap31)
 
 * 20 ps cap on the step: every ring edge spans several points. Gear
-* integration keeps a ring filled by a growing pulse (a planted fault)
-* from stopping the transient at the abort.
-.option method=gear
+* integration stopped at tt and ss_cold on a ring filled by a growing pulse
+* (the planted fault), so the default trapezoidal rule is kept.
 .tran 20p {t_end} 0 20p
 
 .control

@@ -46,7 +46,7 @@ design carries and the run that covers it.
      - The entry gate is stage 0 of the 32, an asymmetric pair with a NOR
        input, matched to the other stages.
      - ``ring`` bench prints all 32 tap-to-tap delays and their spread.
-       The tt run of this revision gives a spread of SPREAD_TT ps.
+       The ring bench of this revision gives 1.1 ps (tt) to 3.2 ps (ff_cold).
    * - R3
      - The pulse outlives ``done``, so a lap count can race the capture and
        the pulse re-enters after clear.
@@ -199,7 +199,10 @@ fixes and their state in this revision.
    * - S4
      - The offset margin was about 5 ps, so a zero input clipped to code 0.
      - serious
-     - STATE_S4
+     - Fixed at the four corners. The replica carries the ring's node
+       inverters and loads, and two lead inverters in the injector set the
+       margin to 0.39 to 0.78 stage, so a zero input codes 5 to 12 (ring
+       bench). Mismatch is not run yet.
      - Project row ``ring_zero_code`` (at least 3) at every corner. The
        20-seed run is not built yet (``mismatch``).
    * - S5
@@ -223,7 +226,9 @@ fixes and their state in this revision.
      - The planted fault could not be caught while its row failed at the
        slow corners.
      - serious
-     - STATE_S8
+     - Fixed. ``fine_lsb`` holds at the four corners on the schematic ring,
+       and the fault now swaps the stage's two pull-up stacks. In patched
+       copies the ring bench read -13.4 ps (ff_cold) and -27.6 ps (ss_hot).
      - The faults check of ``signoff run``.
    * - S9
      - Whole-channel decks took 25 to 35 CPU-minutes each and CI 44

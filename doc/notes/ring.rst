@@ -85,7 +85,8 @@ leading stack was widened to bring the LSB back.
 
 ``benches/ring.sp`` converts eight inputs from 0 to 1.5 ns through the
 injector, the ring, the completion detector and the clear timer, one slot
-each, with an abort at the end of every slot. ``benches/ring.py`` reads the
+each. Each slot is long enough for the clear that follows its own ``done``
+at ss_hot. ``benches/ring.py`` reads the
 waveforms and decodes each conversion as the sequencer does (the first set
 sample after a clear one, at ``done``). The stage count is the number of
 trailing-edge tap crossings up to the detecting flip-flop's clock.
@@ -96,7 +97,41 @@ width of the 1.5 ns input at tap 0, the 32 leading-edge tap delays and the
 gap behind the widest pulse. A ring that never completes (a planted fault)
 gives no line, and then ``lsb_ps`` is the mean lap shrink, with a note.
 
-RESULTS
+The following table gives the figures of the ring bench (schematic, wire
+estimates). They come from ``signoff sim signoff/wrasse_tdc.toml ring`` runs
+of this revision: ss_hot with the present slots, and tt, ss_cold and ff_cold
+with slots of 15.5 ns plus 15 times the input, whose conversions did not
+overlap at those corners.
+
+============================  ======  =======  =======  =======
+Figure                        tt      ss_hot   ss_cold  ff_cold
+============================  ======  =======  =======  =======
+``lsb_ps``                    8.73    12.02    11.70    6.35
+shrink of laps 1, 2, 3 (ps)   8.79    12.01    11.63    6.22
+                              8.71    12.05    11.64    6.34
+                              8.75    11.99    11.57    6.35
+lap spread (%)                0.94    0.45     0.54     2.16
+line error (LSB)              0.46    0.41     0.86     1.53
+leading stage (ps)            169.8   246.6    207.5    123.2
+stage over LSB                19.5    20.5     17.7     19.4
+tap delay spread (ps)         1.07    2.06     1.82     3.24
+gap of the widest pulse       7.69    10.4     9.39     4.41
+zero-input code               7       9        12       5
+offset margin (stages)        0.44    0.47     0.78     0.39
+1.5 ns input, lead to done    34.3    38.6     34.4     32.7
+(ns)
+============================  ======  =======  =======  =======
+
+The LSB spreads 1.89:1 from ff_cold to ss_hot, and every lap shrinks alike
+to within 2.2%. The offset margin is near the half stage aimed at, except at
+ss_cold. The 1.5 ns conversion at ss_hot leaves little room under the 40 ns
+of the mode F row once the pulse former is added, because the stage over
+LSB there is 20.5, above the 18.5 of the budget.
+
+With the planted fault (stacks swapped) the pulse grows by 13.4 ps per stage
+at ff_cold and 27.6 ps at ss_hot, no conversion completes, and ``lsb_ps``
+reads -13.4 and -27.6 ps (``signoff sim`` in a patched copy, ff_cold and
+ss_hot).
 
 4. Design failures
 ------------------
@@ -122,7 +157,10 @@ ten, and its figures match the ring bench.
 the input, the clear that follows ``done`` at the slow corners still held
 the ring when the next slot's lead rose, so the 0.1 and 0.25 ns inputs
 entered narrow or wide and coded off the line by up to 4.3 LSB at ss_cold.
-Slots are now 12 ns plus 21 times the input.
+Once the LSB at ss_hot came down to 12 ps, the wide inputs met the same
+overlap, and the 1.5 ns input outran its slot. Slots are now 14 ns plus 21
+times the input, from the ss_hot conversion times (8.5 ns plus 20.7 times
+the input to ``done``, and 3.5 ns more to the end of the clear).
 
 **Clear did not empty a filled ring.** The planted fault, which makes the
 pulse grow, filled the ring, and the abort at the end of the slot then
@@ -130,7 +168,8 @@ stopped the transient (timestep too small) at ff_cold and ss_hot. With the
 input of a stage held high, the 0.42 um clear nfet held its tap at 0.5 to
 0.85 V, where the next stage still conducts, so the ring sat in a contested
 state. At 0.84 um the tap stays under 0.25 V at every corner. The abort of
-the ring bench also has 200 ps edges and the bench uses gear integration.
+a full ring still stopped the transient at ss_hot, so the ring bench has no
+abort between slots, and a full ring stays full to the end of the run.
 
 **Clear does not hold with lead high.** When clear is asserted while lead is
 still high, the cleared replica drives ``trail_n`` high and ``inj`` rises
