@@ -226,9 +226,11 @@ fixes and their state in this revision.
      - The planted fault could not be caught while its row failed at the
        slow corners.
      - serious
-     - Fixed. ``fine_lsb`` holds at the four corners on the schematic ring,
-       and the fault now swaps the stage's two pull-up stacks. In patched
-       copies the ring bench read -13.4 ps (ff_cold) and -27.6 ps (ss_hot).
+     - Open in part. ``fine_lsb`` holds at the four corners on the
+       schematic ring, and the fault now swaps the stage's two pull-up
+       stacks. In patched copies the ring bench read -13.4 ps (ff_cold) and
+       -27.6 ps (ss_hot), but at other corners the transient stopped on the
+       filled ring, so the fault stays listed.
      - The faults check of ``signoff run``.
    * - S9
      - Whole-channel decks took 25 to 35 CPU-minutes each and CI 44

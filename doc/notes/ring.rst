@@ -99,9 +99,12 @@ gives no line, and then ``lsb_ps`` is the mean lap shrink, with a note.
 
 The following table gives the figures of the ring bench (schematic, wire
 estimates). They come from ``signoff sim signoff/wrasse_tdc.toml ring`` runs
-of this revision: ss_hot with the present slots, and tt, ss_cold and ff_cold
-with slots of 15.5 ns plus 15 times the input, whose conversions did not
-overlap at those corners.
+of this revision with gear integration: ss_hot with the present slots, and
+tt, ss_cold and ff_cold with slots of 15.5 ns plus 15 times the input, whose
+conversions did not overlap at those corners. The committed deck uses the
+trapezoidal rule (section 4), which gave 12.19 ps, a line error of 0.79 LSB
+and a zero-input code of 8 at ss_hot. The CI run of the same commit gives
+the figures that are judged.
 
 ============================  ======  =======  =======  =======
 Figure                        tt      ss_hot   ss_cold  ff_cold
@@ -130,8 +133,11 @@ LSB there is 20.5, above the 18.5 of the budget.
 
 With the planted fault (stacks swapped) the pulse grows by 13.4 ps per stage
 at ff_cold and 27.6 ps at ss_hot, no conversion completes, and ``lsb_ps``
-reads -13.4 and -27.6 ps (``signoff sim`` in a patched copy, ff_cold and
-ss_hot).
+reads -13.4 and -27.6 ps (``signoff sim`` in a patched copy with gear
+integration, ff_cold and ss_hot). The same runs stopped (timestep too small)
+at tt and ss_cold with gear integration, and at ff_cold and ss_cold with
+the trapezoidal rule, once the grown pulse had filled the ring. The fault is
+listed in ``signoff/pending`` until the bench survives a full ring.
 
 4. Design failures
 ------------------

@@ -32,7 +32,9 @@ and assembles the code.
 The table below gives the figures of this revision, all from schematics
 (transistor netlists with estimated wire loads; no layout is drawn yet).
 The ring figures come from `signoff sim signoff/wrasse_tdc.toml ring` runs
-at each corner (doc/notes/ring.rst, section 3), the whole-channel figures
+at each corner with gear integration (doc/notes/ring.rst, section 3, which
+also gives the trapezoidal run that the committed deck matches), the
+whole-channel figures
 from `signoff sim` runs of `function` and `code_w` at each corner, both of
 the commit that added this table. A dash marks a figure that its run did
 not produce. The CI log of the same commit holds the sign-off run.
@@ -46,12 +48,14 @@ not produce. The CI log of the same commit holds the sign-off run.
 | Stage delay over LSB | | 19.5 | 20.5 | 17.7 | 19.4 | ring |
 | Gap of the widest pulse (stages) | at least 1.5 | 7.69 | 10.4 | 9.39 | 4.41 | ring |
 | Code of a zero input | at least 3 | 7 | 9 | 12 | 5 | ring |
-| Mode W over mode F slope | 0.95 to 1.05 | FN_GAIN |
-| Mode F conversion of 1.5 ns (ns) | at most 40 | FN_TIME |
+| Mode W over mode F slope | 0.95 to 1.05 | 1.0102 | - | 0.991 | 1.0103 | function |
+| Mode F conversion of 1.5 ns (ns) | at most 40 | 33.8 | - | 34.2 | 31.5 | function |
 | Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.705 | 0.172 | 0.680 | 0.317 | code_w |
 | Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.53 (first cut) | | | | power |
 
-FN_NOTE
+At ss_hot the function bench gave no figures: its 6 ns mode W result comes
+after the end of the 800 ns deck, so its post script fails. The ring bench
+puts the 1.5 ns mode F conversion there at 38.6 ns from lead to done.
 
 Rows not met, parts not built yet (model, sequencer bench and flow, layout,
 datasheet) and three planted faults are listed in `signoff/pending`, which
