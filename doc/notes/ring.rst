@@ -23,17 +23,19 @@ edge at tap j, and compares ``innerb`` j+17 with ``tapb`` j+16.
 
 The shrink is made by the pfets. Both pull-ups are two-high stacks of the
 same low-Vt device, ``xpt`` and ``xp1`` at 2.125 um for the trailing edge and
-``xp2t`` and ``xp2`` at 1.86 um for the leading edge, so the pfet part of the
+``xp2t`` and ``xp2`` at 1.89 um for the leading edge, so the pfet part of the
 LSB is set by a width ratio of like devices and follows the stage delay over
 the corners. The nfets are low-Vt too. With standard-Vt nfets the slow
 leading-edge slew at the input of ``xn1`` added an nfet part that grew from
 0.6 ps at ff_cold to 8.9 ps at ss_cold. The low-Vt devices, balanced in
-width, keep it within 1 ps.
+width, keep it between -1.6 and -1.1 ps.
 
 The injector (``spice/injector.spice``) buffers lead and trail through
 identical inverters, delays trail through 16 ``ps_stage`` instances, and forms
 ``inj`` = lead AND NOT (delayed trail) with a margin inverter, a NAND and an
-output inverter. The replica stages carry the ring's node inverters, and each
+output inverter. Two inverters on the lead side of the NAND delay the
+leading edge by about a third of a stage, which sets the margin m near half
+a stage at every corner but ss_cold. The replica stages carry the ring's node inverters, and each
 inverter output the same load as in the ring, so a replica node sees exactly
 what a ring node sees.
 
@@ -56,7 +58,7 @@ ff_cold     59.24   61.64   53.88    60.44    117.60  -1.19   7.76    6.57    17
 
 The nfet part is n lead minus n trail and the pfet part p lead minus p trail.
 The LSB spreads 1.87:1 from ff_cold to ss_hot, inside the 2.4:1 above which
-the plan falls back to a trim, so no trim is built. The stage delay at
+the design would fall back to a trim, so no trim is built. The stage delay at
 ff_cold sets the loop condition: a 1.5 ns input plus sixteen leading-edge
 stages and the margin must leave a gap of at least 1.5 stages in 32 stages.
 
