@@ -31,31 +31,29 @@ and assembles the code.
 
 The table below gives the figures of this revision, all from schematics
 (transistor netlists with estimated wire loads; no layout is drawn yet).
-The ring figures come from `signoff sim signoff/wrasse_tdc.toml ring` runs
-at each corner with gear integration (doc/notes/ring.rst, section 3, which
-also gives the trapezoidal run that the committed deck matches), the
-whole-channel figures
-from `signoff sim` runs of `function` and `code_w` at each corner, both of
-the commit that added this table. A dash marks a figure that its run did
-not produce. The CI log of the same commit holds the sign-off run.
+The ring figures come from the sign-off run of a local `.ci/run` in a clean
+clone of commit b5e2132, and the whole-channel figures from `signoff sim`
+runs of `function` and `code_w` at each corner on the same circuits and
+benches. A dash marks a figure that its run did not produce.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Fine LSB, fitted over conversions (ps) | 5 to 14 | 8.73 | 12.02 | 11.70 | 6.35 | ring |
-| Shrink per stage, laps 1 to 3, spread (%) | at most 5 | 0.94 | 0.45 | 0.54 | 2.16 | ring |
-| Worst conversion from the fitted line (LSB) | at most 2 | 0.46 | 0.41 | 0.86 | 1.53 | ring |
-| Leading-edge stage delay (ps) | | 169.8 | 246.6 | 207.5 | 123.2 | ring |
-| Stage delay over LSB | | 19.5 | 20.5 | 17.7 | 19.4 | ring |
-| Gap of the widest pulse (stages) | at least 1.5 | 7.69 | 10.4 | 9.39 | 4.41 | ring |
-| Code of a zero input | at least 3 | 7 | 9 | 12 | 5 | ring |
+| Fine LSB, fitted over conversions (ps) | 5 to 14 | 8.88 | 12.19 | 11.78 | 6.44 | ring |
+| Shrink per stage, laps 1 to 3, spread (%) | at most 5 | 1.30 | 0.64 | 0.63 | 0.63 | ring |
+| Worst conversion from the fitted line (LSB) | at most 2 | 0.47 | 0.79 | 0.53 | 1.20 | ring |
+| Leading-edge stage delay (ps) | | 168.5 | 245.6 | 206.6 | 121.8 | ring |
+| Stage delay over LSB | | 19.0 | 20.1 | 17.5 | 18.9 | ring |
+| Gap of the widest pulse (stages) | at least 1.5 | 7.61 | 10.4 | 9.36 | 4.26 | ring |
+| Code of a zero input | at least 3 | 7 | 8 | 12 | 5 | ring |
 | Mode W over mode F slope | 0.95 to 1.05 | 1.0102 | - | 0.991 | 1.0103 | function |
 | Mode F conversion of 1.5 ns (ns) | at most 40 | 33.8 | - | 34.2 | 31.5 | function |
 | Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.705 | 0.172 | 0.680 | 0.317 | code_w |
 | Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.53 (first cut) | | | | power |
 
 At ss_hot the function bench gave no figures: its 6 ns mode W result comes
-after the end of the 800 ns deck, so its post script fails. The ring bench
-puts the 1.5 ns mode F conversion there at 38.6 ns from lead to done.
+after the end of the 800 ns deck, so its post script fails. A ring bench
+run at ss_hot (`signoff sim`, gear integration) put the 1.5 ns mode F
+conversion at 38.6 ns from lead to done.
 
 Rows not met, parts not built yet (model, sequencer bench and flow, layout,
 datasheet) and three planted faults are listed in `signoff/pending`, which
