@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 
 SIGNOFF_CONFIG := signoff/wrasse_tdc.toml
+RING_CONFIG    := signoff/ps_ring.toml
 PYTHON         ?= python3
 
-.PHONY: all check test review-cases demo signoff clean
+.PHONY: all check test review-cases demo signoff signoff-channel signoff-ring clean
 
 all: rtl
 
@@ -20,8 +21,16 @@ test: all rtl-smoke
 
 check: test signoff
 
+# The channel and the drawn ring are signed off side by side: the ring's
+# four runs take two cores while the channel's benches take six.
 signoff: all
-	signoff run $(SIGNOFF_CONFIG)
+	$(MAKE) -j2 -Oline --no-print-directory signoff-channel signoff-ring
+
+signoff-channel: all
+	signoff run -j 6 $(SIGNOFF_CONFIG)
+
+signoff-ring: all
+	signoff run -j 2 $(RING_CONFIG)
 
 # one conversion sequence at typical, codes printed
 demo: all

@@ -224,13 +224,17 @@ def main(argv=None):
         if delays is None:
             raise BadRun("no input made a whole pass of the ring")
         stage = sum(delays) / TAPS
-        widths = next((w for w in (tap0_widths(*e) for e in edges) if len(w) >= 4), None)
-        if widths is None:
-            raise BadRun("no input made four passes of tap 0")
+        # Laps 1 to 3 of the widest input that makes four passes of tap 0;
+        # a pulse that grows may fill the ring sooner, and then the input
+        # with the most passes gives what laps it has, two passes at least.
+        passes = [tap0_widths(*e) for e in edges]
+        widths = next((w for w in passes if len(w) >= 4), max(passes, key=len))
+        if len(widths) < 2:
+            raise BadRun("no input made two passes of tap 0")
         rises, falls0 = edges[0]
         gaps = [r - f for f in falls0[:1] for r in rises[0][1:2]]
         gap = gaps[0] * 1e12 / stage if gaps else 0.0
-        shrinks = [(widths[n] - widths[n + 1]) / TAPS for n in range(3)]
+        shrinks = [(widths[n] - widths[n + 1]) / TAPS for n in range(min(3, len(widths) - 1))]
         try:
             lsb, offset, worst = fit_lsb(conversions)
         except BadRun as error:
@@ -255,7 +259,9 @@ def main(argv=None):
     for n, shrink in enumerate(shrinks, start=1):
         print(f"shrink{n}_ps = {shrink:.4g}")
     mean_shrink = sum(shrinks) / len(shrinks)
-    if mean_shrink > 0:
+    if len(shrinks) < 3:
+        print(f"note: tap 0 saw {len(widths)} passes, so no lap spread is formed")
+    elif mean_shrink > 0:
         print(f"lap_spread_pct = {(max(shrinks) - min(shrinks)) / mean_shrink * 100:.4g}")
     if not gaps:
         print("note: the widest pulse never left a gap at tap 0")

@@ -19,15 +19,21 @@ wrasse-tdc ring bench: PS ring, injector, completion and clear timer
 * slot starts, and the clear ends 3.5 ns after done. Lead
 * and trail fall 5 ns after the trailing edge, once the replica has passed
 * it, so inj stays low and the pulse former's own timing is not needed.
-.param t0 = 2n  in0 = 0n
-.param t1 = 16n  in1 = 0.1n
-.param t2 = 32.1n  in2 = 0.25n
-.param t3 = 51.35n  in3 = 0.5n
-.param t4 = 75.85n  in4 = 0.75n
-.param t5 = 105.6n  in5 = 1n
-.param t6 = 140.6n  in6 = 1.25n
-.param t7 = 180.85n  in7 = 1.5n
-.param t_end = 226.35n
+*
+* Every edge and the end sit 2.371 ps off the picosecond lattice. With
+* edges on it, ngspice stopped at an edge (timestep too small, 2.5e-23 s)
+* in runs that differed only in the end time or a shift of 3 ps, with the
+* planted fault and without it (doc/notes/ring.rst, section 4).
+.param skew = 2.371p
+.param t0 = {2n + skew}  in0 = 0n
+.param t1 = {16n + skew}  in1 = 0.1n
+.param t2 = {32.1n + skew}  in2 = 0.25n
+.param t3 = {51.35n + skew}  in3 = 0.5n
+.param t4 = {75.85n + skew}  in4 = 0.75n
+.param t5 = {105.6n + skew}  in5 = 1n
+.param t6 = {140.6n + skew}  in6 = 1.25n
+.param t7 = {180.85n + skew}  in7 = 1.5n
+.param t_end = {226.35n + skew}
 .param edge  = 30p
 
 * ----------------------------------------------------------------------------
@@ -41,7 +47,7 @@ vss     vss      0  0
 * and stays full, and the abort of a full ring stopped the transient at
 * ss_hot (timestep too small). Each slot is long enough for the clear that
 * follows its own done.
-vabort  abort_s  0  pwl(0 {vdd} 1n {vdd} {1n + edge} 0)
+vabort  abort_s  0  pwl(0 {vdd} {1n + skew} {vdd} {1n + skew + edge} 0)
 vlead   lead_s   0  pwl(0 0
 +  {t0} 0 {t0 + edge} {vdd} {t0 + in0 + 5n} {vdd} {t0 + in0 + 5n + edge} 0
 +  {t1} 0 {t1 + edge} {vdd} {t1 + in1 + 5n} {vdd} {t1 + in1 + 5n + edge} 0
@@ -102,8 +108,33 @@ xlbp    lap_bn   lap_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.2
 xdnn    done_n   done    vss  vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xdnp    done_n   done    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-.save v(vdd) v(done) v(sample0) v(sample1) v(sample2) v(sample3) v(sample4) v(sample5) v(sample6) v(sample7) v(sample8) v(sample9) v(sample10) v(sample11) v(sample12) v(sample13) v(sample14) v(sample15) v(sample16) v(sample17) v(sample18) v(sample19) v(sample20) v(sample21) v(sample22) v(sample23) v(sample24) v(sample25) v(sample26) v(sample27) v(sample28) v(sample29) v(sample30) v(sample31)
+.save v(vdd) v(full) v(done) v(sample0) v(sample1) v(sample2) v(sample3) v(sample4) v(sample5) v(sample6) v(sample7) v(sample8) v(sample9) v(sample10) v(sample11) v(sample12) v(sample13) v(sample14) v(sample15) v(sample16) v(sample17) v(sample18) v(sample19) v(sample20) v(sample21) v(sample22) v(sample23) v(sample24) v(sample25) v(sample26) v(sample27) v(sample28) v(sample29) v(sample30) v(sample31)
 .save v(xring.tap0) v(xring.tap1) v(xring.tap2) v(xring.tap3) v(xring.tap4) v(xring.tap5) v(xring.tap6) v(xring.tap7) v(xring.tap8) v(xring.tap9) v(xring.tap10) v(xring.tap11) v(xring.tap12) v(xring.tap13) v(xring.tap14) v(xring.tap15) v(xring.tap16) v(xring.tap17) v(xring.tap18) v(xring.tap19) v(xring.tap20) v(xring.tap21) v(xring.tap22) v(xring.tap23) v(xring.tap24) v(xring.tap25) v(xring.tap26) v(xring.tap27) v(xring.tap28) v(xring.tap29) v(xring.tap30) v(xring.tap31)
+
+* A full ring: every tap high at once, which a working ring never shows
+* (the widest pulse leaves a gap of several stages). The product of the 32
+* taps over the supply, each held to 0..1 so that a wild trial point of
+* the solver cannot overflow it, is near 1 then and near 0 otherwise. The
+* run stops there: a full ring converts nothing more in this bench, which
+* has no abort between slots, and ngspice stopped at later edges of a
+* still, full ring (timestep too small). The source reads the taps and
+* loads none.
+bfull   full  0  v = max(0, min(1, v(xring.tap0)/v(vdd))) * max(0, min(1, v(xring.tap1)/v(vdd)))
++  * max(0, min(1, v(xring.tap2)/v(vdd))) * max(0, min(1, v(xring.tap3)/v(vdd)))
++  * max(0, min(1, v(xring.tap4)/v(vdd))) * max(0, min(1, v(xring.tap5)/v(vdd)))
++  * max(0, min(1, v(xring.tap6)/v(vdd))) * max(0, min(1, v(xring.tap7)/v(vdd)))
++  * max(0, min(1, v(xring.tap8)/v(vdd))) * max(0, min(1, v(xring.tap9)/v(vdd)))
++  * max(0, min(1, v(xring.tap10)/v(vdd))) * max(0, min(1, v(xring.tap11)/v(vdd)))
++  * max(0, min(1, v(xring.tap12)/v(vdd))) * max(0, min(1, v(xring.tap13)/v(vdd)))
++  * max(0, min(1, v(xring.tap14)/v(vdd))) * max(0, min(1, v(xring.tap15)/v(vdd)))
++  * max(0, min(1, v(xring.tap16)/v(vdd))) * max(0, min(1, v(xring.tap17)/v(vdd)))
++  * max(0, min(1, v(xring.tap18)/v(vdd))) * max(0, min(1, v(xring.tap19)/v(vdd)))
++  * max(0, min(1, v(xring.tap20)/v(vdd))) * max(0, min(1, v(xring.tap21)/v(vdd)))
++  * max(0, min(1, v(xring.tap22)/v(vdd))) * max(0, min(1, v(xring.tap23)/v(vdd)))
++  * max(0, min(1, v(xring.tap24)/v(vdd))) * max(0, min(1, v(xring.tap25)/v(vdd)))
++  * max(0, min(1, v(xring.tap26)/v(vdd))) * max(0, min(1, v(xring.tap27)/v(vdd)))
++  * max(0, min(1, v(xring.tap28)/v(vdd))) * max(0, min(1, v(xring.tap29)/v(vdd)))
++  * max(0, min(1, v(xring.tap30)/v(vdd))) * max(0, min(1, v(xring.tap31)/v(vdd)))
 
 * 20 ps cap on the step: every ring edge spans several points. Gear
 * integration stopped at tt and ss_cold on a ring filled by a growing pulse
@@ -112,6 +143,7 @@ xdnp    done_n   done    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.2
 
 .control
 set num_threads=1
+stop when v(full) gt 0.5
 run
 let half = v(vdd)[0]/2
 

@@ -144,6 +144,38 @@ def test_growing_pulse_gives_negative_shrink(tmp_path):
     assert values["lsb_ps"] == pytest.approx(values["shrink1_ps"])
 
 
+def test_ring_filled_after_three_passes(tmp_path):
+    # The pulse grows until it fills the ring: every tap stays high after
+    # the third pass of tap 0, as in a ring with its stacks swapped.
+    rows = ideal_ring([1.5e-9], [1e-9], stage=150e-12, lsb=-20e-12, offset=80e-12,
+                      threshold=0.0)
+    fill = 1e-9 + 3 * TAPS * 130e-12 + 1.7e-9
+    for row in rows:
+        if row[0] > fill:
+            row[4:] = [VDD] * TAPS
+    path = tmp_path / "wave.txt"
+    write_wave(path, rows)
+    result = run(path, [1.5], [1.0])
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert "lap_spread_pct" not in values
+    assert "shrink3_ps" not in values
+    assert values["lsb_ps"] == pytest.approx(-20.0, abs=1.0)
+
+
+def test_one_pass_fails(tmp_path):
+    # a ring that fills before tap 0 sees the pulse twice gives no shrink
+    rows = ideal_ring([1.5e-9], [1e-9], stage=150e-12, lsb=-20e-12, offset=80e-12,
+                      threshold=0.0)
+    fill = 1e-9 + TAPS * 130e-12 + 1.7e-9
+    for row in rows:
+        if row[0] > fill:
+            row[4:] = [VDD] * TAPS
+    path = tmp_path / "wave.txt"
+    write_wave(path, rows)
+    assert run(path, [1.5], [1.0]).returncode != 0
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------

@@ -133,13 +133,15 @@ ss_cold. The 1.5 ns conversion at ss_hot leaves little room under the 40 ns
 of the mode F row once the pulse former is added, because the stage over
 LSB there is 20.5, above the 18.5 of the budget.
 
-With the planted fault (stacks swapped) the pulse grows by 13.4 ps per stage
-at ff_cold and 27.6 ps at ss_hot, no conversion completes, and ``lsb_ps``
-reads -13.4 and -27.6 ps (``signoff sim`` in a patched copy with gear
-integration, ff_cold and ss_hot). The same runs stopped (timestep too small)
-at tt and ss_cold with gear integration, and at ff_cold and ss_cold with
-the trapezoidal rule, once the grown pulse had filled the ring. The fault is
-listed in ``signoff/pending`` until the bench survives a full ring.
+With the planted fault (stacks swapped) the pulse grows, fills the ring
+within three to four laps, and no conversion completes. The deck stops
+once every tap is high (a full ring converts nothing more), and
+``benches/ring.py`` then gives the shrink per stage of lap 1 as
+``lsb_ps``: -18.74 ps at tt, -27.64 at ss_hot, -23.12 at ss_cold and
+-13.36 at ff_cold (``signoff sim`` of the ring bench in a patched copy of
+this revision), so ``fine_lsb`` fails at every corner. Where tap 0 sees
+fewer than four passes (tt), no lap spread is printed and ``ring_laps``
+gives no value.
 
 4. Design failures
 ------------------
@@ -177,7 +179,27 @@ input of a stage held high, the 0.42 um clear nfet held its tap at 0.5 to
 0.85 V, where the next stage still conducts, so the ring sat in a contested
 state. At 0.84 um the tap stays under 0.25 V at every corner. The abort of
 a full ring still stopped the transient at ss_hot, so the ring bench has no
-abort between slots, and a full ring stays full to the end of the run.
+abort between slots; that stop may be the one of the next note, and an
+abort of a full ring is still to be shown (case-full-ring).
+
+**A still, full ring stopped the transient.** With the planted fault the
+ring bench stopped with "timestep too small" (a step of 2.5e-23 s) at
+ff_cold, ss_cold and ss_hot, each time exactly at an edge of lead or at
+the end of the run, once the grown pulse had filled the ring and every
+node stood still. The same stop then met the circuit without the fault: a
+copy of the deck that ended at 77 ns stopped at the lead edge of 75.85 ns
+at ss_hot, and so did the whole deck once every edge was moved by 3 ps.
+A first step of 2.5e-23 s is what ngspice takes after a breakpoint that
+lies within about 2.5e-22 s of another, so the stop is taken to be two
+breakpoints that the rounding of the time makes almost, but not quite,
+equal; which pair it is was not found, and neither a shunt of 1e12 ohm
+on every node nor 60 iterations a point moved it. Two changes stand:
+every edge and the end sit 2.371 ps off the picosecond lattice (copies
+with that shift, a 19 ps step cap or a 10 ps print step ran through at
+ss_hot, and the whole deck ran through at ss_hot, ss_cold and ff_cold),
+and the run stops once every tap is high, which only a full ring shows.
+With both, the patched ring ran through at all four corners. The shift
+alone still stopped the patched ring at ss_cold at 140.6 ns.
 
 **Clear does not hold with lead high.** When clear is asserted while lead is
 still high, the cleared replica drives ``trail_n`` high and ``inj`` rises

@@ -68,7 +68,11 @@ The project needs the sign-off command `signoff`, which is installed on the
 design machines, together with ngspice, Icarus Verilog and the sky130A PDK
 under `$PDK_ROOT`. Only a sign-off run whose last line reads `SIGNOFF PASS`
 is signed off. Until every row is met, the run ends in `SIGNOFF OPEN` and
-prints the open items of `signoff/pending`.
+prints the open items of `signoff/pending`. There are two configurations:
+`signoff/wrasse_tdc.toml` for the whole channel and `signoff/ps_ring.toml`
+for the PS ring alone, which will hold the fine LSB on the drawn ring once
+its layout exists. `make check` signs off both, side by side, and each
+prints its own last line.
 
 One conversion sequence at typical (reset, calibration, three mode F inputs,
 a range change and two mode W inputs), with its codes printed. It is one
@@ -100,6 +104,6 @@ make review-cases
 | benches/ | ngspice decks and the scripts that read them |
 | rtl/, tb/ | sequencer and its co-simulation wrapper and smoke test |
 | model/ | sizing tables (`make tables`, `make stage-table`) |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations of the channel and the ring, locked limits and the pending list |
 | tests/ | tests of the project's scripts; planted faults in tests/faults/ |
 | doc/ | design review, design notes and failure notes |
