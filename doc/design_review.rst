@@ -226,12 +226,13 @@ fixes and their state in this revision.
      - The planted fault could not be caught while its row failed at the
        slow corners.
      - serious
-     - Open in part. ``fine_lsb`` holds at the four corners on the
-       schematic ring, and the fault now swaps the stage's two pull-up
-       stacks. In patched copies the ring bench read -13.4 ps (ff_cold) and
-       -27.6 ps (ss_hot), but at other corners the transient stopped on the
-       filled ring, so the fault stays listed.
-     - The faults check of ``signoff run``.
+     - Fixed on the schematic ring. ``fine_lsb`` holds at the four
+       corners, and the fault swaps the stage's two pull-up stacks. The
+       ring bench now ends its run at a full ring and takes the lap-1
+       shrink from two passes of tap 0; in a patched copy it read -18.74
+       (tt), -27.64 (ss_hot), -23.12 (ss_cold) and -13.36 ps (ff_cold)
+       (``signoff sim``, ring note section 3).
+     - The faults check of ``signoff run`` in CI.
    * - S9
      - Whole-channel decks took 25 to 35 CPU-minutes each and CI 44
        minutes.
@@ -289,5 +290,7 @@ gives its five findings and their state in this revision.
      - Idle cuts alone cannot bring a whole-channel deck to 15 CPU-minutes.
      - serious
      - Accepted by the plan. Each bench's time is still to be recorded
-       (``cpu-budget``).
+       (``cpu-budget``). A record of the time points of ``function`` at tt
+       shows that three quarters of them are the idle floor of the 50 ps
+       step cap, so the cap is cut before the conversions.
      - CI log.
