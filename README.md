@@ -31,29 +31,28 @@ and assembles the code.
 
 The table below gives the figures of this revision, all from schematics
 (transistor netlists with estimated wire loads; no layout is drawn yet).
-The ring figures come from the sign-off run of a local `.ci/run` in a clean
-clone of commit b5e2132, and the whole-channel figures from `signoff sim`
-runs of `function` and `code_w` at each corner on the same circuits and
-benches. A dash marks a figure that its run did not produce.
+Every figure comes from the sign-off run of one local `.ci/run` in a clean
+clone of commit 5bc7472 (empty HOME, CI=true). A dash marks a figure that
+its run did not produce.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Fine LSB, fitted over conversions (ps) | 5 to 14 | 8.88 | 12.19 | 11.78 | 6.44 | ring |
-| Shrink per stage, laps 1 to 3, spread (%) | at most 5 | 1.30 | 0.64 | 0.63 | 0.63 | ring |
-| Worst conversion from the fitted line (LSB) | at most 2 | 0.47 | 0.79 | 0.53 | 1.20 | ring |
-| Leading-edge stage delay (ps) | | 168.5 | 245.6 | 206.6 | 121.8 | ring |
-| Stage delay over LSB | | 19.0 | 20.1 | 17.5 | 18.9 | ring |
-| Gap of the widest pulse (stages) | at least 1.5 | 7.61 | 10.4 | 9.36 | 4.26 | ring |
+| Fine LSB, fitted over conversions (ps) | 5 to 14 | 8.93 | 12.19 | 11.78 | 6.39 | ring |
+| Shrink per stage, laps 1 to 3, spread (%) | at most 5 | 0.79 | 0.45 | 0.48 | 1.01 | ring |
+| Worst conversion from the fitted line (LSB) | at most 2 | 1.00 | 0.79 | 0.53 | 1.43 | ring |
+| Leading-edge stage delay (ps) | | 168.6 | 245.6 | 206.6 | 121.8 | ring |
+| Stage delay over LSB | | 18.9 | 20.1 | 17.5 | 19.1 | ring |
+| Gap of the widest pulse (stages) | at least 1.5 | 7.60 | 10.4 | 9.36 | 4.23 | ring |
 | Code of a zero input | at least 3 | 7 | 8 | 12 | 5 | ring |
 | Mode W over mode F slope | 0.95 to 1.05 | 1.0102 | - | 0.991 | 1.0103 | function |
 | Mode F conversion of 1.5 ns (ns) | at most 40 | 33.8 | - | 34.2 | 31.5 | function |
 | Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.705 | 0.172 | 0.680 | 0.317 | code_w |
-| Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.53 (first cut) | | | | power |
+| Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.56 | | | | power |
 
 At ss_hot the function bench gave no figures: its 6 ns mode W result comes
-after the end of the 800 ns deck, so its post script fails. A ring bench
-run at ss_hot (`signoff sim`, gear integration) put the 1.5 ns mode F
-conversion at 38.6 ns from lead to done.
+after the end of the 800 ns deck, so its post script fails and voids the
+run. The deck's own measure of the 1.5 ns mode F conversion in that run
+printed 39.5 ns, inside the 40 ns of the row by half a nanosecond.
 
 Rows not met, parts not built yet (model, sequencer bench and flow, layout,
 datasheet) and three planted faults are listed in `signoff/pending`, which
@@ -76,7 +75,7 @@ prints its own last line.
 
 One conversion sequence at typical (reset, calibration, three mode F inputs,
 a range change and two mode W inputs), with its codes printed. It is one
-whole-channel transient of 800 ns and takes about half an hour of one core:
+whole-channel transient of 800 ns and takes 40 to 50 minutes of one core:
 
 ```
 make demo
