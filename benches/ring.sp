@@ -43,10 +43,9 @@ vdd     vdd      0  {vdd}
 vss     vss      0  0
 
 * abort at power-up flushes the ring and sets the flip-flops. There is no
-* abort between slots: a ring that never completes (a planted fault) fills
-* and stays full, and the abort of a full ring stopped the transient at
-* ss_hot (timestep too small). Each slot is long enough for the clear that
-* follows its own done.
+* abort between slots: a ring that never completes (a planted fault) fills,
+* and the run ends there (see full below). Each slot is long enough for
+* the clear that follows its own done.
 vabort  abort_s  0  pwl(0 {vdd} {1n + skew} {vdd} {1n + skew + edge} 0)
 vlead   lead_s   0  pwl(0 0
 +  {t0} 0 {t0 + edge} {vdd} {t0 + in0 + 5n} {vdd} {t0 + in0 + 5n + edge} 0
