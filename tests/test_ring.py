@@ -144,18 +144,22 @@ def test_growing_pulse_gives_negative_shrink(tmp_path):
     assert values["lsb_ps"] == pytest.approx(values["shrink1_ps"])
 
 
-def test_ring_filled_after_three_passes(tmp_path):
-    # The pulse grows until it fills the ring: every tap stays high after
-    # the third pass of tap 0, as in a ring with its stacks swapped.
+def filled_ring(path, laps):
+    """A pulse that grows by 20 ps a stage until, `laps` laps of the leading
+    edge after its start, every tap is held high, as in a ring with its
+    stacks swapped."""
     rows = ideal_ring([1.5e-9], [1e-9], stage=150e-12, lsb=-20e-12, offset=80e-12,
                       threshold=0.0)
-    fill = 1e-9 + 3 * TAPS * 130e-12 + 1.7e-9
+    fill = 1e-9 + laps * TAPS * 130e-12 + 1.7e-9
     for row in rows:
         if row[0] > fill:
             row[4:] = [VDD] * TAPS
-    path = tmp_path / "wave.txt"
     write_wave(path, rows)
-    result = run(path, [1.5], [1.0])
+    return run(path, [1.5], [1.0])
+
+
+def test_ring_filled_after_three_laps(tmp_path):
+    result = filled_ring(tmp_path / "wave.txt", laps=3)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert "lap_spread_pct" not in values
@@ -163,17 +167,9 @@ def test_ring_filled_after_three_passes(tmp_path):
     assert values["lsb_ps"] == pytest.approx(-20.0, abs=1.0)
 
 
-def test_one_pass_fails(tmp_path):
-    # a ring that fills before tap 0 sees the pulse twice gives no shrink
-    rows = ideal_ring([1.5e-9], [1e-9], stage=150e-12, lsb=-20e-12, offset=80e-12,
-                      threshold=0.0)
-    fill = 1e-9 + TAPS * 130e-12 + 1.7e-9
-    for row in rows:
-        if row[0] > fill:
-            row[4:] = [VDD] * TAPS
-    path = tmp_path / "wave.txt"
-    write_wave(path, rows)
-    assert run(path, [1.5], [1.0]).returncode != 0
+def test_ring_filled_after_one_lap_fails(tmp_path):
+    # tap 0 sees the pulse only once, so no shrink can be formed
+    assert filled_ring(tmp_path / "wave.txt", laps=1).returncode != 0
 
 
 # ----------------------------------------------------------------------------
