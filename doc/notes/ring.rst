@@ -189,10 +189,11 @@ the end of the run, once the grown pulse had filled the ring and every
 node stood still. The same stop then met the circuit without the fault: a
 copy of the deck that ended at 77 ns stopped at the lead edge of 75.85 ns
 at ss_hot, and so did the whole deck once every edge was moved by 3 ps.
-A first step of 2.5e-23 s is what ngspice takes after a breakpoint that
-lies within about 2.5e-22 s of another, so the stop is taken to be two
-breakpoints that the rounding of the time makes almost, but not quite,
-equal; which pair it is was not found, and neither a shunt of 1e12 ohm
+If ngspice's first step after a breakpoint is a tenth of the gap to the
+next one, a step of 2.5e-23 s points to two breakpoints about 2.5e-22 s
+apart, which the rounding of the time would make almost, but not quite,
+equal. That reading was not checked in the ngspice source, and no such
+pair was found, and neither a shunt of 1e12 ohm
 on every node nor 60 iterations a point moved it. Two changes stand:
 every edge and the end sit 2.371 ps off the picosecond lattice (copies
 with that shift, a 19 ps step cap or a 10 ps print step ran through at
