@@ -6,7 +6,7 @@ SIGNOFF_CONFIG := signoff/wrasse_tdc.toml
 RING_CONFIG    := signoff/ps_ring.toml
 PYTHON         ?= python3
 
-.PHONY: all check test review-cases demo signoff signoff-channel signoff-ring clean
+.PHONY: all check test review-cases demo power signoff signoff-channel signoff-ring clean
 
 all: rtl
 
@@ -32,26 +32,47 @@ signoff-channel: all
 signoff-ring: all
 	signoff run -j 2 $(RING_CONFIG)
 
-# one conversion sequence at typical, codes printed
-demo: all
-	signoff sim $(SIGNOFF_CONFIG) function --corner tt
-
 clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
-# Review cases (outside CI)
+# Runs outside CI
 # ----------------------------------------------------------------------------
-# The cases bench is one whole-channel run of about 1.1 us at typical, too
-# long for the CI budget next to the signed-off benches. Its configuration
-# is written here so that signoff/ holds only what CI runs whole.
-REVIEW_CONFIG := build/review/cases.toml
-REVIEW_EXPECT := flagged:F:150:240 good:F:240:300 good:F:470:530 good:W:720:780 flagged:W:780:1080 good:W:1080:1150
-
-review-cases: all
-	@mkdir -p $(dir $(REVIEW_CONFIG))
+# Each writes a configuration of one bench into build/, with the channel's
+# locked limits, library and simulator options, so that signoff/ holds only
+# what CI runs whole.
+# $(call bench_config,FILE,NAME,DECK,POST,MINUTES)
+define bench_config
+	@mkdir -p $(dir $(1))
 	@{ echo 'include = "signoff/wrasse_tdc.limits.toml"'; \
 	   sed -n '/^\[library\]/,/^$$/p; /^\[spice\]/,/^$$/p' $(SIGNOFF_CONFIG); \
-	   echo '[[bench]]'; echo 'name = "cases"'; echo 'deck = "benches/cases.sp"'; \
-	   echo 'post = "python3 benches/cases.py $(REVIEW_EXPECT)"'; echo 'minutes = 90'; } > $(REVIEW_CONFIG)
+	   echo '[[bench]]'; echo 'name = "$(2)"'; echo 'deck = "$(3)"'; \
+	   $(if $(4),echo 'post = "$(4)"';) echo 'minutes = $(5)'; } > $(1)
+endef
+
+# one short conversion sequence at typical, codes printed
+DEMO_CONFIG := build/demo/demo.toml
+DEMO_STARTS := F:160 W:340
+
+demo: all
+	$(call bench_config,$(DEMO_CONFIG),demo,benches/demo.sp,python3 benches/codes.py list --starts $(DEMO_STARTS),30)
+	signoff sim $(DEMO_CONFIG) demo --corner tt
+
+# Core power at typical. The power row also needs the routed sequencer's
+# report, which does not exist yet, so the run stays out of CI until then.
+POWER_CONFIG := build/power/power.toml
+
+power: all
+	$(call bench_config,$(POWER_CONFIG),power,benches/power.sp,,60)
+	signoff sim $(POWER_CONFIG) power --corner tt
+
+# The fault cases of the design review are one whole-channel run of about
+# 1.2 us at typical, too long for the CI budget next to the signed-off
+# benches.
+REVIEW_CONFIG := build/review/cases.toml
+REVIEW_EXPECT := flagged:F:150 good:F:240 good:F:470 good:F:520 good:F:560 good:F:620 good:W:800 \
+                 flagged:W:860 good:W:1110
+
+review-cases: all
+	$(call bench_config,$(REVIEW_CONFIG),cases,benches/cases.sp,python3 benches/cases.py $(REVIEW_EXPECT),90)
 	signoff sim $(REVIEW_CONFIG) cases --corner tt

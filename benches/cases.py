@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
 # cases.py            Judges the logged results of the cases bench
 # ----------------------------------------------------------------------------
-"""Each expectation is KIND:MODE:FROM:TO (ns). KIND is good (one unflagged
-result of that mode in the window) or flagged (one overrange result). Any
-other result inside a window fails it.
+"""Each expectation is KIND:MODE:START, with START the conversion's start
+edge in ns. KIND is good (an unflagged result of that mode) or flagged (an
+overrange result). Conversions run one at a time, so the results answer the
+expected starts in order. A result before its own start, of the wrong mode
+or flag, a start without a result and a result left over are each missed.
 
-    python3 benches/cases.py flagged:F:140:200 good:F:200:250 ... [--log LOG]
+    python3 benches/cases.py flagged:F:150 good:F:240 ... [--log LOG]
 """
 
 import argparse
@@ -18,24 +20,31 @@ from codes import BadRun, log_path, read_results  # noqa: E402
 
 def parse_expectation(text):
     try:
-        kind, mode, start, end = text.split(":")
-        start, end = float(start), float(end)
+        kind, mode, start = text.split(":")
+        start = float(start)
     except ValueError as error:
-        raise BadRun(f"expectation {text!r} is not KIND:MODE:FROM:TO") from error
-    if kind not in ("good", "flagged") or mode not in ("F", "W") or end <= start:
-        raise BadRun(f"expectation {text!r} is not KIND:MODE:FROM:TO")
-    return kind, mode, start, end
+        raise BadRun(f"expectation {text!r} is not KIND:MODE:START") from error
+    if kind not in ("good", "flagged") or mode not in ("F", "W"):
+        raise BadRun(f"expectation {text!r} is not KIND:MODE:START")
+    return kind, mode, start
 
 
 def judge(results, expectations):
-    """Names of the expectations that were not met."""
+    """The expectations that were not met, and any result left over."""
+    parsed = sorted(((parse_expectation(text), text) for text in expectations),
+                    key=lambda item: item[0][2])
+    results = sorted(results, key=lambda result: result.time_ns)
     missed = []
-    for text in expectations:
-        kind, mode, start, end = parse_expectation(text)
-        inside = [result for result in results if start <= result.time_ns < end]
-        wanted = bool(kind == "flagged")
-        if len(inside) != 1 or inside[0].mode != mode or bool(inside[0].overrange) != wanted:
+    for index, ((kind, mode, start), text) in enumerate(parsed):
+        if index >= len(results):
             missed.append(text)
+            continue
+        result = results[index]
+        if (result.time_ns <= start or result.mode != mode
+                or bool(result.overrange) != (kind == "flagged")):
+            missed.append(text)
+    for result in results[len(parsed):]:
+        missed.append(f"result at {result.time_ns} ns")
     return missed
 
 
@@ -57,7 +66,7 @@ def main(argv=None):
     for text in missed:
         print(f"# missed {text}")
     print(f"cases_missed = {len(missed)}")
-    print(f"cases_met = {len(args.expectations) - len(missed)}")
+    print(f"cases_met = {len(args.expectations) - len([text for text in missed if ':' in text])}")
     return 0
 
 

@@ -15,7 +15,7 @@ wrasse-tdc cases bench: faults of timing and control, each followed by a good co
 .include ../spice/clear_timer.spice
 .include ../spice/handover.spice
 .include ../spice/tdc_core.spice
-.include ../spice/wrasse_tdc.spice
+.include channel.spice
 
 * ----------------------------------------------------------------------------
 * Timeline (ns)
@@ -24,21 +24,25 @@ wrasse-tdc cases bench: faults of timing and control, each followed by a good co
 * calibration. Each case below is followed by a 0.5 ns (mode F) or 2 ns
 * (mode W) conversion that must give a good code.
 *   A  mode F start with no stop          watchdog, flagged code
-*   B  reset 5 ns into a conversion       calibration again
-*   C  range change 2 ns into a conversion
-*   D  mode W start with no stop          watchdog, flagged code
+*   B  reset 5 ns into a conversion       calibration again, no result
+*   E  1.49 ns mode F, next start 40 ns after it, about 2 ns after re-arm
+*   C  range change 2 ns into a mode F conversion, which finishes first
+*   D  mode W start with no stop          watchdog at about 205 ns, flagged
+* The starts are repeated in the Makefile's REVIEW_EXPECT.
 .param t_reset = 10n
 .param t_a     = 150n
 .param t_a_ok  = 240n
 .param t_b     = 300n
 .param t_b_rst = 305n
 .param t_b_ok  = 470n
-.param t_c     = 530n
-.param t_c_rng = 532n
-.param t_c_ok  = 720n
-.param t_d     = 780n
-.param t_d_ok  = 1080n
-.param t_end   = 1150n
+.param t_e     = 520n
+.param t_e_ok  = 560n
+.param t_c     = 620n
+.param t_c_rng = 622n
+.param t_c_ok  = 800n
+.param t_d     = 860n
+.param t_d_ok  = 1110n
+.param t_end   = 1180n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------
@@ -60,6 +64,8 @@ vstart  start_s 0  pwl(0 0
 +  {t_a_ok} 0 {t_a_ok + edge} {vdd} {t_a_ok + 5n} {vdd} {t_a_ok + 5n + edge} 0
 +  {t_b}    0 {t_b + edge}    {vdd} {t_b + 5n}    {vdd} {t_b + 5n + edge}    0
 +  {t_b_ok} 0 {t_b_ok + edge} {vdd} {t_b_ok + 5n} {vdd} {t_b_ok + 5n + edge} 0
++  {t_e}    0 {t_e + edge}    {vdd} {t_e + 5n}    {vdd} {t_e + 5n + edge}    0
++  {t_e_ok} 0 {t_e_ok + edge} {vdd} {t_e_ok + 5n} {vdd} {t_e_ok + 5n + edge} 0
 +  {t_c}    0 {t_c + edge}    {vdd} {t_c + 5n}    {vdd} {t_c + 5n + edge}    0
 +  {t_c_ok} 0 {t_c_ok + edge} {vdd} {t_c_ok + 5n} {vdd} {t_c_ok + 5n + edge} 0
 +  {t_d}    0 {t_d + edge}    {vdd} {t_d + 5n}    {vdd} {t_d + 5n + edge}    0
@@ -68,6 +74,8 @@ vstop   stop_s  0  pwl(0 0
 +  {t_a_ok + 0.5n} 0 {t_a_ok + 0.5n + edge} {vdd} {t_a_ok + 5n} {vdd} {t_a_ok + 5n + edge} 0
 +  {t_b + 1.5n}    0 {t_b + 1.5n + edge}    {vdd} {t_b + 5n}    {vdd} {t_b + 5n + edge}    0
 +  {t_b_ok + 0.5n} 0 {t_b_ok + 0.5n + edge} {vdd} {t_b_ok + 5n} {vdd} {t_b_ok + 5n + edge} 0
++  {t_e + 1.49n}   0 {t_e + 1.49n + edge}   {vdd} {t_e + 5n}    {vdd} {t_e + 5n + edge}    0
++  {t_e_ok + 0.5n} 0 {t_e_ok + 0.5n + edge} {vdd} {t_e_ok + 5n} {vdd} {t_e_ok + 5n + edge} 0
 +  {t_c + 1.5n}    0 {t_c + 1.5n + edge}    {vdd} {t_c + 5n}    {vdd} {t_c + 5n + edge}    0
 +  {t_c_ok + 2n}   0 {t_c_ok + 2n + edge}   {vdd} {t_c_ok + 6n} {vdd} {t_c_ok + 6n + edge} 0
 +  {t_d_ok + 2n}   0 {t_d_ok + 2n + edge}   {vdd} {t_d_ok + 6n} {vdd} {t_d_ok + 6n + edge} 0)
@@ -98,11 +106,13 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * ----------------------------------------------------------------------------
 * results are logged by the sequencer's wrapper and judged by cases.py
 .option noinit
-.tran 50p {t_end} uic
+* 1 ns step cap for the idle stretches, as in the function bench
+.tran 50p {t_end} 0 1n uic
 .save v(start) v(stop) v(xdut.done) v(valid)
 
 * batch mode runs nothing without a .control run, a .meas or a .print
 .control
 run
+rusage totaltime
 .endc
 .end

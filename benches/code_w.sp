@@ -15,18 +15,19 @@ wrasse-tdc code_w bench: whole channel in mode W, four inputs after calibration
 .include ../spice/clear_timer.spice
 .include ../spice/handover.spice
 .include ../spice/tdc_core.spice
-.include ../spice/wrasse_tdc.spice
+.include channel.spice
 
 * ----------------------------------------------------------------------------
 * Timeline (ns)
 * ----------------------------------------------------------------------------
-* range is high from power-up, so the start-up calibration sets K
+* range is high from power-up, so the start-up calibration sets K. The
+* starts are repeated in the post script's --starts.
 .param t_reset = 10n
-.param t_w0    = 230n   in_w0 = 0.3n
-.param t_w1    = 280n   in_w1 = 2.7n
-.param t_w2    = 335n   in_w2 = 9.1n
-.param t_w3    = 400n   in_w3 = 17.4n
-.param t_end   = 510n
+.param t_w0    = 200n   in_w0 = 0.3n
+.param t_w1    = 255n   in_w1 = 2.7n
+.param t_w2    = 315n   in_w2 = 9.1n
+.param t_w3    = 380n   in_w3 = 17.4n
+.param t_end   = 480n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------
@@ -74,11 +75,15 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * ----------------------------------------------------------------------------
 * codes are logged by the sequencer's wrapper and fitted by codes.py
 .option noinit
-.tran 50p {t_end} uic
+* The print step of .tran would cap the time step at 50 ps through every
+* idle stretch. A 1 ns cap leaves the step to the truncation error while
+* edges are in flight.
+.tran 50p {t_end} 0 1n uic
 .save v(start) v(stop) v(xdut.done) v(valid)
 
 * batch mode runs nothing without a .control run, a .meas or a .print
 .control
 run
+rusage totaltime
 .endc
 .end

@@ -4,8 +4,14 @@
 """Reads the results that the sequencer's co-simulation wrapper logs and
 prints the bench figures:
 
-    python3 benches/codes.py line --inputs 0.3 2.7 9.1 17.4 [--log LOG]
-    python3 benches/codes.py gain --f-inputs 0 0.25 1.5 --w-inputs 1 6 [--log LOG]
+    python3 benches/codes.py line --inputs 0.3 2.7 9.1 17.4 --starts 150 200 255 320 [--log LOG]
+    python3 benches/codes.py gain --f-inputs 0 0.25 1.5 --f-starts 180 230 280
+                                  --w-inputs 1 6 --w-starts 520 570 [--log LOG]
+    python3 benches/codes.py list --starts F:200 W:400 [--log LOG]
+
+Starts are the deck's start edges in ns. The results answer the starts in
+order, and a result left over, a start left without one, a result before its
+own start or of another mode fails the run.
 
 LOG defaults to $SIGNOFF_DIR/run.log.
 """
@@ -60,15 +66,59 @@ def read_results(text):
     return results
 
 
-def take(results, mode, count):
-    """The first count results of a mode, none flagged."""
-    chosen = [result for result in results if result.mode == mode][:count]
-    if len(chosen) < count:
-        raise BadRun(f"{len(chosen)} mode {mode} results logged, {count} expected")
-    flagged = [result for result in chosen if result.overrange]
-    if flagged:
-        raise BadRun(f"mode {mode} result at {flagged[0].time_ns} ns is flagged overrange")
-    return [result.code for result in chosen]
+@dataclass
+class Input:
+    start_ns: float
+    mode: str
+
+
+def match(results, inputs):
+    """The code of each input, from the result that answers its start.
+
+    Conversions run one at a time, so the k-th result answers the k-th start.
+    Each result must come after its own start and carry its mode, and no
+    result may be left over.
+    """
+    order = sorted(range(len(inputs)), key=lambda index: inputs[index].start_ns)
+    results = sorted(results, key=lambda result: result.time_ns)
+    if len(results) > len(inputs):
+        raise BadRun(f"result at {results[len(inputs)].time_ns} ns matches no input "
+                     f"({len(results)} results for {len(inputs)} starts)")
+    if len(results) < len(inputs):
+        missing = inputs[order[len(results)]].start_ns
+        raise BadRun(f"no result for the start at {missing} ns "
+                     f"({len(results)} results for {len(inputs)} starts)")
+    codes = [0] * len(inputs)
+    for result, index in zip(results, order):
+        owner = inputs[index]
+        if result.time_ns <= owner.start_ns:
+            raise BadRun(f"result at {result.time_ns} ns comes before its start at "
+                         f"{owner.start_ns} ns")
+        if result.mode != owner.mode:
+            raise BadRun(f"mode {result.mode} result at {result.time_ns} ns answers the "
+                         f"mode {owner.mode} start at {owner.start_ns} ns")
+        if result.overrange:
+            raise BadRun(f"result at {result.time_ns} ns is flagged overrange")
+        codes[index] = result.code
+    return codes
+
+
+def parse_start(text):
+    """MODE:START, as in F:200."""
+    try:
+        mode, start = text.split(":")
+        start = float(start)
+    except ValueError as error:
+        raise BadRun(f"start {text!r} is not MODE:START") from error
+    if mode not in ("F", "W"):
+        raise BadRun(f"start {text!r} is not MODE:START")
+    return Input(start, mode)
+
+
+def inputs_of(mode, starts, count):
+    if len(starts) != count:
+        raise BadRun(f"{len(starts)} mode {mode} starts given for {count} inputs")
+    return [Input(start, mode) for start in starts]
 
 
 def log_path(given, parser):
@@ -122,23 +172,38 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     line = commands.add_parser("line")
     line.add_argument("--inputs", type=float, nargs="+", required=True)
+    line.add_argument("--starts", type=float, nargs="+", required=True)
     line.add_argument("--log")
     gain = commands.add_parser("gain")
     gain.add_argument("--f-inputs", type=float, nargs="+", required=True)
+    gain.add_argument("--f-starts", type=float, nargs="+", required=True)
     gain.add_argument("--w-inputs", type=float, nargs="+", required=True)
+    gain.add_argument("--w-starts", type=float, nargs="+", required=True)
     gain.add_argument("--log")
+    listing = commands.add_parser("list")
+    listing.add_argument("--starts", nargs="+", required=True)
+    listing.add_argument("--log")
     args = parser.parse_args(argv)
     path = log_path(args.log, parser)
     try:
         results = read_results(path.read_text())
-        if args.command == "line":
-            codes = take(results, "W", len(args.inputs))
+        if args.command == "list":
+            inputs = [parse_start(text) for text in args.starts]
+            counts = {"F": 0, "W": 0}
+            for item, code in zip(inputs, match(results, inputs)):
+                print(f"{item.mode.lower()}_code{counts[item.mode]} = {code}")
+                counts[item.mode] += 1
+        elif args.command == "line":
+            codes = match(results, inputs_of("W", args.starts, len(args.inputs)))
             for index, code in enumerate(codes):
                 print(f"code{index} = {code}")
             print(f"error_lsb = {line_error(args.inputs, codes):.3f}")
         else:
-            f_codes = take(results, "F", len(args.f_inputs))
-            w_codes = take(results, "W", len(args.w_inputs))
+            f_inputs = inputs_of("F", args.f_starts, len(args.f_inputs))
+            w_inputs = inputs_of("W", args.w_starts, len(args.w_inputs))
+            codes = match(results, f_inputs + w_inputs)
+            f_codes = codes[:len(f_inputs)]
+            w_codes = codes[len(f_inputs):]
             ratio, f_slope, w_slope = gain_ratio(args.f_inputs, f_codes, args.w_inputs, w_codes)
             for index, code in enumerate(f_codes):
                 print(f"f_code{index} = {code}")

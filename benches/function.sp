@@ -15,24 +15,25 @@ wrasse-tdc function bench: whole channel from reset, mode F then mode W
 .include ../spice/clear_timer.spice
 .include ../spice/handover.spice
 .include ../spice/tdc_core.spice
-.include ../spice/wrasse_tdc.spice
+.include channel.spice
 
 * ----------------------------------------------------------------------------
 * Timeline (ns)
 * ----------------------------------------------------------------------------
 * Reset, then the start-up calibration. Three mode F inputs, a range
-* change with its calibration, then two mode W inputs. The range change
-* waits 100 ns after the 1.5 ns input, because the sequencer labels a
-* result with the mode at the time it reports it, 72 ns after the start at
-* ss_hot.
+* change with its calibration, then two mode W inputs. The range changes
+* 20 ns into the 1.5 ns conversion, which must still finish in mode F.
+* The mode W inputs are 70 ns apart. At ss_hot the 1 ns input is done
+* 46 ns after its start, and a start 1.4 ns after busy fell was lost.
+* The starts are repeated in the post script's --f-starts and --w-starts.
 .param t_reset = 10n
-.param t_f0    = 230n   in_f0 = 0
-.param t_f1    = 280n   in_f1 = 0.25n
-.param t_f2    = 330n   in_f2 = 1.5n
-.param t_range = 430n
-.param t_w0    = 650n   in_w0 = 1n
-.param t_w1    = 700n   in_w1 = 6n
-.param t_end   = 800n
+.param t_f0    = 200n   in_f0 = 0
+.param t_f1    = 250n   in_f1 = 0.25n
+.param t_f2    = 300n   in_f2 = 1.5n
+.param t_range = 320n
+.param t_w0    = 520n   in_w0 = 1n
+.param t_w1    = 590n   in_w1 = 6n
+.param t_end   = 690n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------
@@ -82,7 +83,10 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * Run and figures
 * ----------------------------------------------------------------------------
 .option noinit
-.tran 50p {t_end} uic
+* The print step of .tran would cap the time step at 50 ps through every
+* idle stretch. A 1 ns cap leaves the step to the truncation error while
+* edges are in flight.
+.tran 50p {t_end} 0 1n uic
 .save v(start) v(stop) v(xdut.done) v(valid)
 
 * the 1.5 ns mode F input: its start edge to its done

@@ -15,15 +15,15 @@ wrasse-tdc power bench: one 100 ns mode W conversion in a 250 ns slot
 .include ../spice/clear_timer.spice
 .include ../spice/handover.spice
 .include ../spice/tdc_core.spice
-.include ../spice/wrasse_tdc.spice
+.include channel.spice
 
 * ----------------------------------------------------------------------------
 * Timeline (ns)
 * ----------------------------------------------------------------------------
 * One 250 ns slot begins at t_slot, after the start-up calibration.
 .param t_reset = 10n
-.param t_slot  = 230n   in_slot = 100n
-.param t_end   = 480n
+.param t_slot  = 200n   in_slot = 100n
+.param t_end   = 450n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------
@@ -66,7 +66,10 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * The sequencer is co-simulated logic and draws nothing here. Its power
 * comes from the routed report, so this bench gives the core alone.
 .option noinit
-.tran 50p {t_end} uic
+* The print step of .tran would cap the time step at 50 ps through every
+* idle stretch. A 1 ns cap leaves the step to the truncation error while
+* edges are in flight.
+.tran 50p {t_end} 0 1n uic
 .save v(start) v(stop) v(xdut.done) i(vdd)
 
 .meas tran core_current  avg i(vdd) from={t_slot} to={t_slot + 250n}

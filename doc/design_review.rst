@@ -62,13 +62,17 @@ design carries and the run that covers it.
      - A late or missing stop hangs the channel; a reset or range change
        during a conversion has no effect on the core.
      - blocking
-     - ``busy`` and ``abort`` ports, a watchdog of 45 ns (mode F) and 245 ns
-       (mode W), overrange flags instead of wrapping, calibration only after
-       ``busy`` is low, and ``clear`` flushing the power-up state.
-     - ``make review-cases``: no stop in either mode, a reset and a range
-       change during a conversion and an unknown power-up ring state, each
-       followed by a conversion that must give a good code. It runs outside
-       CI because of its length, and its run is not recorded yet.
+     - ``busy``, ``start_flag``, ``handed`` and ``abort`` ports, a watchdog
+       of 45 ns (mode F) and, in mode W, a check at 205 ns for a handed-over
+       stop with a 300 ns backstop, overrange flags instead of wrapping, a
+       range change and calibration only after ``busy`` is low, and
+       ``clear`` flushing the power-up state.
+     - Sequencer smoke test (``make test``). ``make review-cases``: no stop
+       in either mode, a reset and a range change during a conversion, a
+       conversion started about 2 ns after the re-arm of the last, and an
+       unknown power-up ring state, each followed by a conversion that must
+       give a good code. It runs outside CI because of its length, and its
+       run is not recorded yet.
    * - R5
      - Rounding the calibration difference up changes nothing, so mode W
        steps back by 1 LSB at each coarse boundary.
@@ -129,8 +133,10 @@ The table below gives the state of each in this revision.
        benches in doc/notes/detect.rst. A millisecond idle was not run.
    * - C2
      - The clocked watchdog can abort a good conversion or the next slot.
-     - Open (``case-watchdog-slot``). The plan's fix is finding T2.
-     - None yet.
+     - Fixed in the sequencer and the core (finding S10). The abort is
+       gated by the start flag and capture bank of its own conversion.
+     - Sequencer smoke test. The transistor-level run of the cases bench is
+       not recorded yet (``case-watchdog-slot``).
    * - C3
      - No timing check covers the ``done`` capture against the lap edges
        and ``clear`` in the routed sequencer.
@@ -220,8 +226,12 @@ fixes and their state in this revision.
      - Results were labelled with the sequencer's present mode, so a late
        mode F result was taken as mode W.
      - serious
-     - Open (``case-result-mode``).
-     - ``function`` at ff_cold.
+     - Fixed. A range change waits until no conversion is in flight, each
+       result carries the mode latched at its own start, and the bench
+       scripts match results to starts in order and fail on a result left
+       over or of the wrong mode.
+     - ``function`` at every corner, whose range change now falls 20 ns
+       into the 1.5 ns mode F conversion. Sequencer smoke test.
    * - S8
      - The planted fault could not be caught while its row failed at the
        slow corners.
@@ -237,14 +247,24 @@ fixes and their state in this revision.
      - Whole-channel decks took 25 to 35 CPU-minutes each and CI 44
        minutes.
      - serious
-     - Open (``cpu-budget``).
-     - CI log duration.
+     - Partly fixed. Every whole-channel deck caps its step at 1 ns instead
+       of the 50 ps print step, and the idle stretches are shorter. The
+       ``function`` deck at tt took 842 s of one core (channel note, entry
+       11). The conversions themselves are still 1.5 to 3 CPU-minutes each
+       (``cpu-budget``).
+     - Each bench's run time in the CI log.
    * - S10
      - The mode F watchdog fires after a finished conversion and reports a
        result for a conversion that never started.
      - serious
-     - Open (``case-watchdog-slot``).
-     - None yet.
+     - Fixed. The watchdog times each start of the core's start flag and
+       stops on that conversion's capture, and its abort is gated without a
+       clock by the flag and bank select of that conversion (sequencer note,
+       entry 4).
+     - Sequencer smoke test: a done 4 ns before the watchdog followed 2 ns
+       after clear by the next start. The bench scripts fail on a result
+       that matches no start. ``make review-cases`` at transistor level (not
+       recorded yet).
 
 5 Review of the revised plan
 ============================
@@ -272,8 +292,12 @@ gives its five findings and their state in this revision.
      - A 200 ns conversion could overrun its slot at ss, and a clock-timed
        watchdog has no valid setting.
      - blocking
-     - Open (``case-guard``, ``case-watchdog-slot``).
-     - Model row ``slot_end``, and a no-stop slot followed by a good one.
+     - Partly fixed. The mode W watchdog checks for a handed-over stop at
+       about 205 ns and aborts only a conversion that has none, with a
+       300 ns backstop. The quarter-period guard is still open
+       (``case-guard``).
+     - Model row ``slot_end`` (not built), and a no-stop slot followed by a
+       good one in the sequencer smoke test and the cases bench.
    * - T3
      - A replica on the trailing-edge path would make m negative.
      - serious
@@ -289,8 +313,8 @@ gives its five findings and their state in this revision.
    * - T5
      - Idle cuts alone cannot bring a whole-channel deck to 15 CPU-minutes.
      - serious
-     - Accepted by the plan. Each bench's time is still to be recorded
-       (``cpu-budget``). A record of the time points of ``function`` at tt
-       shows that three quarters of them are the idle floor of the 50 ps
-       step cap, so the cap is cut before the conversions.
+     - Accepted by the plan. The step cap was cut first, since three
+       quarters of the time points of ``function`` at tt were the idle floor
+       of the 50 ps cap. Each bench's time is recorded in the channel note
+       (entry 11) and the CI log (``cpu-budget``).
      - CI log.

@@ -12,6 +12,8 @@ module tdc_sequencer (
   input  logic        done,
   input  logic        clear,
   input  logic        busy,
+  input  logic        start_flag,
+  input  logic        handed,
   input  logic        lap_a,
   input  logic        lap_b,
   input  logic        cnt0,
@@ -35,16 +37,18 @@ module tdc_sequencer (
   // Parameters
   // --------------------------------------------------------------------------
 
-  localparam int         CLK_NS       = 5;
-  localparam int         SYNC_CYCLES  = 2;
-  localparam int         F_LIMIT_NS   = 45;
-  localparam int         W_LIMIT_NS   = 245;
-  localparam int         FLUSH_CYCLES = 4;
-  localparam logic [9:0] GUARD        = 10'd511;
+  localparam int         CLK_NS        = 5;
+  localparam int         SYNC_CYCLES   = 2;
+  localparam int         F_LIMIT_NS    = 45;
+  localparam int         W_CHECK_NS    = 205;
+  localparam int         W_BACKSTOP_NS = 300;
+  localparam int         FLUSH_CYCLES  = 4;
+  localparam logic [9:0] GUARD         = 10'd511;
 
-  // Watchdog compare values, counted from the synchronised busy rising
-  localparam logic [5:0] F_LAST = 6'(F_LIMIT_NS / CLK_NS - SYNC_CYCLES - 1);
-  localparam logic [5:0] W_LAST = 6'(W_LIMIT_NS / CLK_NS - SYNC_CYCLES - 1);
+  // Watchdog compare values, counted from the synchronised start flag
+  localparam logic [5:0] F_LAST  = 6'(F_LIMIT_NS / CLK_NS - SYNC_CYCLES - 1);
+  localparam logic [5:0] W_CHECK = 6'(W_CHECK_NS / CLK_NS - SYNC_CYCLES - 1);
+  localparam logic [5:0] W_LAST  = 6'(W_BACKSTOP_NS / CLK_NS - SYNC_CYCLES - 1);
 
   typedef struct packed {
     logic [31:0] sample;
@@ -130,13 +134,16 @@ module tdc_sequencer (
   // --------------------------------------------------------------------------
 
   logic [1:0] capture_pipe;
+  logic [1:0] start_pipe;
+  logic [1:0] handed_pipe;
   logic [1:0] busy_pipe;
   logic [1:0] range_pipe;
   logic       capture_seen;
-  logic       busy_seen;
+  logic       start_seen;
   logic [1:0] quiet_count;
   logic       new_capture;
-  logic       busy_rise;
+  logic       new_start;
+  logic       handed_sync;
   logic       busy_quiet;
   logic       range_sync;
 
@@ -144,22 +151,27 @@ module tdc_sequencer (
     if (!reset_n) begin
       capture_pipe <= '0;
       capture_seen <= 1'b0;
+      start_pipe   <= '0;
+      start_seen   <= 1'b0;
+      handed_pipe  <= '0;
       busy_pipe    <= '0;
-      busy_seen    <= 1'b0;
       range_pipe   <= '0;
       quiet_count  <= '0;
     end else begin
       capture_pipe <= {capture_pipe[0], write_sel};
       capture_seen <= capture_pipe[1];
+      start_pipe   <= {start_pipe[0], start_flag};
+      start_seen   <= start_pipe[1];
+      handed_pipe  <= {handed_pipe[0], handed};
       busy_pipe    <= {busy_pipe[0], busy};
-      busy_seen    <= busy_pipe[1];
       range_pipe   <= {range_pipe[0], range};
       if (busy_pipe[1])        quiet_count <= '0;
       else if (!quiet_count[1]) quiet_count <= quiet_count + 2'd1;
     end
 
   assign new_capture = capture_pipe[1] ^ capture_seen;
-  assign busy_rise   = busy_pipe[1] & ~busy_seen;
+  assign new_start   = start_pipe[1] ^ start_seen;
+  assign handed_sync = handed_pipe[1];
   assign busy_quiet  = quiet_count[1];
   assign range_sync  = range_pipe[1];
 
@@ -204,14 +216,31 @@ module tdc_sequencer (
 
   logic       watch_run;
   logic [5:0] watch_count;
+  logic       watch_mode;
+  logic       watch_flag;
+  logic       watch_sel;
+  logic       watch_late;
   logic       watch_fire;
   logic       flush_run;
   logic [2:0] flush_count;
   logic       timeout;
+  logic       abort_hold;
   logic       abort_again;
 
-  assign watch_fire = watch_run && (watch_count == (mode ? W_LAST : F_LAST));
+  // Mode W checks for a handed-over stop at W_CHECK and gives a fine
+  // conversion that never completes until W_LAST. A start or a capture in
+  // the same cycle wins over the count, so a fire always times the
+  // conversion that is still running.
+  assign watch_late = watch_mode ? (watch_count == W_LAST || (watch_count == W_CHECK && !handed_sync))
+                                 : (watch_count == F_LAST);
+  assign watch_fire = watch_run && watch_late && !new_start && !new_capture;
   assign timeout    = flush_run && (flush_count == 3'd1) && !new_capture;
+
+  // The abort names its conversion by the start flag and the capture bank
+  // at that conversion's start. Both inputs gate it without a clock, so a
+  // done or a new start that beats the synchronisers still drops it, and an
+  // abort never reaches the next conversion.
+  assign abort = !reset_n || (abort_hold && (start_flag == watch_flag) && (write_sel == watch_sel));
 
   // A done that races the abort still gives a valid capture, so the
   // overrange result is only reported when no capture follows within
@@ -220,17 +249,23 @@ module tdc_sequencer (
     if (!reset_n) begin
       watch_run   <= 1'b0;
       watch_count <= '0;
+      watch_mode  <= 1'b0;
+      watch_flag  <= 1'b0;
+      watch_sel   <= 1'b0;
       flush_run   <= 1'b0;
       flush_count <= '0;
       abort_again <= 1'b0;
-      abort       <= 1'b1;
+      abort_hold  <= 1'b1;
     end else begin
-      if (new_capture || watch_fire) begin
-        watch_run   <= 1'b0;
-        watch_count <= '0;
-      end else if (busy_rise) begin
+      if (new_start) begin
         watch_run   <= 1'b1;
         watch_count <= 6'd1;
+        watch_mode  <= mode;
+        watch_flag  <= start_pipe[1];
+        watch_sel   <= capture_pipe[1];
+      end else if (new_capture || watch_fire) begin
+        watch_run   <= 1'b0;
+        watch_count <= '0;
       end else if (watch_run) begin
         watch_count <= watch_count + 6'd1;
       end
@@ -246,7 +281,7 @@ module tdc_sequencer (
       end
 
       abort_again <= watch_fire;
-      abort       <= watch_fire | abort_again;
+      abort_hold  <= watch_fire | abort_again;
     end
 
   // --------------------------------------------------------------------------
@@ -288,7 +323,8 @@ module tdc_sequencer (
       CAL_ARM_B:  state_next = CAL_CONV_B;
       CAL_CONV_B: if (decode_valid && decode_cal && !cal_good) state_next = CAL_WAIT_A;
                   else if (decode_valid && decode_cal)        state_next = RUN;
-      RUN:        if (range_sync != mode) state_next = CAL_WAIT_A;
+      RUN:        if (range_sync != mode && busy_quiet && !watch_run && !flush_run)
+                    state_next = CAL_WAIT_A;
       default:    state_next = CAL_WAIT_A;
     endcase
   end
@@ -342,6 +378,7 @@ module tdc_sequencer (
   logic [9:0]  sum_coarse;
   logic        sum_over;
   logic [20:0] sum_value;
+  logic        result_mode;
 
   function automatic logic [20:0] k_multiple(input logic [1:0] digit, input logic [9:0] k,
                                              input logic [11:0] k3);
@@ -428,6 +465,7 @@ module tdc_sequencer (
       sum_over       <= 1'b0;
       sum_value      <= '0;
       valid          <= 1'b0;
+      result_mode    <= 1'b0;
       overrange      <= 1'b0;
       code           <= '0;
       raw_coarse     <= '0;
@@ -441,7 +479,7 @@ module tdc_sequencer (
       fetch_timeout <= !new_capture;
       fetch_cal     <= state == CAL_CONV_A || state == CAL_CONV_B;
       fetch_report  <= state == RUN;
-      fetch_mode    <= mode;
+      fetch_mode    <= watch_mode;
 
       decode_valid  <= fetch_valid;
       decode_cal    <= fetch_cal;
@@ -469,14 +507,15 @@ module tdc_sequencer (
       // code
       valid <= sum_valid;
       if (sum_valid) begin
-        raw_fine   <= sum_fine;
-        raw_coarse <= sum_coarse;
+        result_mode <= sum_mode;
+        raw_fine    <= sum_fine;
+        raw_coarse  <= sum_coarse;
         if (sum_over || (sum_mode && |sum_value[20:16])) begin
-          overrange <= 1'b1;
-          code      <= 16'hffff;
+          overrange   <= 1'b1;
+          code        <= 16'hffff;
         end else begin
-          overrange <= 1'b0;
-          code      <= sum_mode ? sum_value[15:0] : {7'd0, sum_fine};
+          overrange   <= 1'b0;
+          code        <= sum_mode ? sum_value[15:0] : {7'd0, sum_fine};
         end
       end
     end

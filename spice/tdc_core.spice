@@ -7,8 +7,8 @@
 + sample2 sample3 sample4 sample5 sample6 sample7 sample8 sample9 sample10
 + sample11 sample12 sample13 sample14 sample15 sample16 sample17 sample18
 + sample19 sample20 sample21 sample22 sample23 sample24 sample25 sample26
-+ sample27 sample28 sample29 sample30 sample31 done clear busy lap_a lap_b
-+ cnt0 cnt1 vdd vss
++ sample27 sample28 sample29 sample30 sample31 done clear busy start_flag handed
++ lap_a lap_b cnt0 cnt1 vdd vss
 
 * ---------------------------------------------------------------------------
 * Control inputs from the sequencer
@@ -75,6 +75,21 @@ xclear   done abort_c clear vdd vss  clear_timer
 * edge after the ring starts, never the level it idles at.
 xcoarse  run resid_end count_clk dff1_clk dff2_clk vdd vss  coarse_ring
 xhand    stop_c dff1_clk dff2_clk set_c clear resid_end vdd vss  handover
+
+* ---------------------------------------------------------------------------
+* Conversion flags for the sequencer's watchdog
+* ---------------------------------------------------------------------------
+* start_flag toggles on every rising busy, so the sequencer can tell two
+* conversions apart even when busy stays low for less than one clk period
+* between them. A saff with its outputs crossed back onto its inputs is the
+* toggle: its NAND latch is static, so the flag holds through long idle
+* stretches, and it has no reset because only its changes count.
+xflag  flag_b  start_flag  busy  vss  vss  start_flag  flag_b  vdd vss  saff
+* handed follows resid_end: high once the hand-over pair has passed the stop
+xhnd1p handed_b resid_end vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhnd1n handed_b resid_end vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhnd2p handed   handed_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhnd2n handed   handed_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * count bits are held in reset whenever the coarse ring is stopped
 xcrsp  count_rst run      vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26

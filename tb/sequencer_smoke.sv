@@ -18,6 +18,8 @@ module sequencer_smoke;
   logic        done = 1'b0;
   logic        clear = 1'b0;
   logic        busy = 1'b0;
+  logic        start_flag = 1'b0;
+  logic        handed = 1'b0;
   logic        lap_a = 1'b0;
   logic        lap_b = 1'b0;
   logic        cnt0 = 1'b0;
@@ -37,6 +39,8 @@ module sequencer_smoke;
   logic        overrange;
 
   int passed = 0;
+  int results = 0;
+  int aborts = 0;                 // the reset abort counts as the first
 
   tdc_sequencer dut (.*);
 
@@ -47,13 +51,19 @@ module sequencer_smoke;
   // --------------------------------------------------------------------------
 
   // Coarse periods and ring laps are compressed to 0.1 ns steps so that
-  // long conversions stay inside the watchdog windows.
-  task automatic core_convert(input int fine, input int coarse, input bit hang);
+  // long conversions stay inside the watchdog windows. Every conversion
+  // still takes the 6 ns of the offset pulse's first pass, as the core's
+  // shortest does. late_ns holds done back, and a conversion without
+  // hand_over never reports a handed stop.
+  task automatic core_convert(input int fine, input int coarse, input bit hang,
+                              input int late_ns = 0, input bit hand_over = 1'b1);
     int laps;
     int stage;
-    laps  = fine / 32;
-    stage = fine % 32;
-    busy  = 1'b1;
+    laps       = fine / 32;
+    stage      = fine % 32;
+    busy       = 1'b1;
+    start_flag = ~start_flag;
+    #6.0;
 
     for (int period = 1; period <= coarse; period++) begin
       #0.1;
@@ -72,6 +82,9 @@ module sequencer_smoke;
       #0.1 lap_a = 1'b0;
     end
 
+    if (mode && hand_over) handed = 1'b1;
+    #(late_ns);
+
     if (!hang) begin
       #0.2 sample = {32'h0000ffff, 32'h0000ffff} >> (32 - stage);
       #0.3 done = 1'b1;
@@ -83,6 +96,7 @@ module sequencer_smoke;
     clear  = 1'b1;
     done   = 1'b0;
     busy   = 1'b0;
+    handed = 1'b0;
     sample = '0;
     cnt0   = 1'b0;
     cnt1   = 1'b0;
@@ -91,7 +105,12 @@ module sequencer_smoke;
 
   always @(posedge cal_zero) core_convert(cal_set ? FINE_B : FINE_A, 0, 1'b0);
 
-  always @(posedge abort) #1.0 core_clear();
+  always @(posedge abort) begin
+    aborts++;
+    #1.0 core_clear();
+  end
+
+  always @(posedge valid) results++;
 
   // --------------------------------------------------------------------------
   // Checks
@@ -121,13 +140,26 @@ module sequencer_smoke;
     @(posedge clk);
   endtask
 
-  task automatic external_conversion(input int fine, input int coarse, input bit hang);
+  task automatic external_conversion(input int fine, input int coarse, input bit hang,
+                                     input int late_ns = 0, input bit hand_over = 1'b1);
     @(posedge clk);
     #1.3;
     if (!arm) $fatal(1, "conversion requested while arm is low");
     fork
-      core_convert(fine, coarse, hang);
+      core_convert(fine, coarse, hang, late_ns, hand_over);
     join_none
+  endtask
+
+  // no result and no abort for a number of cycles
+  task automatic expect_quiet(input string name, input int cycles);
+    int results_before;
+    int aborts_before;
+    results_before = results;
+    aborts_before  = aborts;
+    repeat (cycles) @(posedge clk);
+    if (results != results_before) $fatal(1, "%s: a result matches no conversion", name);
+    if (aborts != aborts_before) $fatal(1, "%s: an abort reached no running conversion", name);
+    passed++;
   endtask
 
   // --------------------------------------------------------------------------
@@ -154,6 +186,18 @@ module sequencer_smoke;
     external_conversion(12, 0, 1'b1);
     expect_result("mode F hang", 0, 1'b1);
 
+    // done just before the 45 ns watchdog, the next start 2 ns after clear
+    external_conversion(200, 0, 1'b0, 30);
+    wait (done);
+    #3.2;
+    fork
+      core_convert(100, 0, 1'b0);
+    join_none
+    expect_result("mode F late", 200, 1'b0);
+    expect_result("mode F next", 100, 1'b0);
+    if (aborts != 2) $fatal(1, "mode F late: %0d aborts, 2 expected", aborts);
+    expect_quiet("mode F late", 60);
+
     // recalibration for mode W
     range = 1'b1;
     repeat (4) @(posedge clk);
@@ -166,6 +210,31 @@ module sequencer_smoke;
 
     external_conversion(40, 1000, 1'b0);
     expect_result("mode W over", 0, 1'b1);
+
+    // no stop in one slot, a good conversion in the next
+    external_conversion(0, 0, 1'b1, 0, 1'b0);
+    expect_result("mode W no stop", 0, 1'b1);
+    if (aborts != 3) $fatal(1, "mode W no stop: %0d aborts, 3 expected", aborts);
+    external_conversion(150, 37, 1'b0);
+    expect_result("mode W next", 37 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_quiet("mode W next", 60);
+
+    // a handed-over conversion with a slow fine stage runs past the check
+    external_conversion(150, 37, 1'b0, 240);
+    expect_result("mode W long", 37 * K_EXPECTED + GUARD - 150, 1'b0);
+    if (aborts != 3) $fatal(1, "mode W long: %0d aborts, 3 expected", aborts);
+
+    // range change while a conversion runs: it finishes in its own mode
+    external_conversion(150, 37, 1'b0, 60);
+    repeat (2) @(posedge clk);
+    range = 1'b0;
+    expect_result("mode W range", 37 * K_EXPECTED + GUARD - 150, 1'b0);
+    if (dut.result_mode !== 1'b1) $fatal(1, "mode W range: result labelled mode F");
+    wait_for_ready();
+    if (mode !== 1'b0) $fatal(1, "mode not cleared after calibration");
+    external_conversion(300, 0, 1'b0);
+    expect_result("mode F again", 300, 1'b0);
+    if (dut.result_mode !== 1'b0) $fatal(1, "mode F again: result labelled mode W");
 
     $display("sequencer smoke: %0d passed, 0 failed", passed);
     $finish;

@@ -6,27 +6,28 @@
 // most significant bit. The Icarus shim of d_cosim packs each port into a
 // 32-bit word, so both vectors are split into ports of at most 32 bits. The
 // shim fills the ports in declaration order, so the brackets still see
-// din[41:0] and dout[43:0] below.
+// din[43:0] and dout[43:0] below.
 //
 //   din      signal         dout     signal
 //   -------  -------------  -------  ---------------
-//   41       clk            43       arm
-//   40       rst_n          42       mode
-//   39       range          41       cal_zero
-//   38       done           40       cal_set
-//   37       clear          39       abort
-//   36       busy           38       valid
-//   35       lap_a          37       ready
-//   34       lap_b          36       cal_busy
-//   33       cnt0           35       overrange
-//   32       cnt1           34:19    code[15:0]
-//   31:0     sample[31:0]   18:9     raw_coarse[9:0]
-//                           8:0      raw_fine[8:0]
+//   43       clk            43       arm
+//   42       rst_n          42       mode
+//   41       range          41       cal_zero
+//   40       done           40       cal_set
+//   39       clear          39       abort
+//   38       busy           38       valid
+//   37       start_flag     37       ready
+//   36       handed         36       cal_busy
+//   35       lap_a          35       overrange
+//   34       lap_b          34:19    code[15:0]
+//   33       cnt0           18:9     raw_coarse[9:0]
+//   32       cnt1           8:0      raw_fine[8:0]
+//   31:0     sample[31:0]
 
 `timescale 1ns/1ps
 
 module tdc_sequencer_cosim (
-  input  wire [9:0]  din_control,
+  input  wire [11:0] din_control,
   input  wire [31:0] din_sample,
   output wire [8:0]  dout_control,
   output wire [15:0] dout_code,
@@ -39,6 +40,8 @@ module tdc_sequencer_cosim (
   wire        done;
   wire        clear;
   wire        busy;
+  wire        start_flag;
+  wire        handed;
   wire        lap_a;
   wire        lap_b;
   wire        cnt0;
@@ -57,11 +60,12 @@ module tdc_sequencer_cosim (
   wire [9:0]  raw_coarse;
   wire [8:0]  raw_fine;
 
-  wire [41:0] din;
+  wire [43:0] din;
   wire [43:0] dout;
 
   assign din = {din_control, din_sample};
-  assign {clk, rst_n, range, done, clear, busy, lap_a, lap_b, cnt0, cnt1, sample} = din;
+  assign {clk, rst_n, range, done, clear, busy, start_flag, handed, lap_a, lap_b, cnt0, cnt1,
+          sample} = din;
 
   assign dout = {arm, mode, cal_zero, cal_set, abort, valid, ready, cal_busy, overrange,
                  code, raw_coarse, raw_fine};
@@ -74,6 +78,8 @@ module tdc_sequencer_cosim (
     .done       (done),
     .clear      (clear),
     .busy       (busy),
+    .start_flag (start_flag),
+    .handed     (handed),
     .lap_a      (lap_a),
     .lap_b      (lap_b),
     .cnt0       (cnt0),
@@ -94,7 +100,9 @@ module tdc_sequencer_cosim (
   );
 
   // result log, read by benches/codes.py; $strobe waits for the output registers
-  wire [7:0] mode_letter = mode ? "W" : "F";
+  // The mode is that of the result's own conversion, which the sequencer
+  // keeps beside the code but does not bring out.
+  wire [7:0] mode_letter = sequencer.result_mode ? "W" : "F";
 
   always @(posedge valid)
     $strobe("result time_ns=%0.3f mode=%s code=%0d raw_coarse=%0d raw_fine=%0d overrange=%0d",

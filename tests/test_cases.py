@@ -16,39 +16,51 @@ def row(time, mode, overrange, code=100):
     return codes.Result(time, mode, code, 1, 40, overrange)
 
 
-def test_good_and_flagged_windows_met():
+def test_good_and_flagged_met():
     results = [row(185, "F", 1), row(230, "F", 0)]
-    assert cases.judge(results, ["flagged:F:140:200", "good:F:200:250"]) == []
+    assert cases.judge(results, ["flagged:F:140", "good:F:200"]) == []
+
+
+def test_expectations_are_taken_by_start():
+    results = [row(185, "F", 1), row(230, "F", 0)]
+    assert cases.judge(results, ["good:F:200", "flagged:F:140"]) == []
 
 
 def test_swapped_flag_is_missed_both_ways():
     results = [row(185, "F", 0), row(230, "F", 1)]
-    assert cases.judge(results, ["flagged:F:140:200", "good:F:200:250"]) == \
-        ["flagged:F:140:200", "good:F:200:250"]
+    assert cases.judge(results, ["flagged:F:140", "good:F:200"]) == ["flagged:F:140", "good:F:200"]
 
 
-def test_wrong_mode_and_extra_result_are_missed():
-    assert cases.judge([row(230, "W", 0)], ["good:F:200:250"]) == ["good:F:200:250"]
-    assert cases.judge([row(210, "F", 0), row(230, "F", 0)], ["good:F:200:250"]) == ["good:F:200:250"]
+def test_wrong_mode_is_missed():
+    assert cases.judge([row(230, "W", 0)], ["good:F:200"]) == ["good:F:200"]
 
 
-def test_empty_window_is_missed():
-    assert cases.judge([row(100, "F", 0)], ["good:F:200:250"]) == ["good:F:200:250"]
+def test_extra_result_is_missed():
+    missed = cases.judge([row(210, "F", 0), row(230, "F", 0)], ["good:F:200"])
+    assert missed == ["result at 230 ns"]
+
+
+def test_result_before_its_start_is_missed():
+    assert cases.judge([row(100, "F", 0)], ["good:F:200"]) == ["good:F:200"]
+
+
+def test_start_without_result_is_missed():
+    assert cases.judge([row(230, "F", 0)], ["good:F:200", "good:F:300"]) == ["good:F:300"]
 
 
 def test_garbled_expectation_fails():
-    for text in ("good:F:200", "fine:F:200:250", "good:X:200:250", "good:F:250:200", "good:F:a:b"):
+    for text in ("good:F", "fine:F:200", "good:X:200", "good:F:a", "good:F:200:250"):
         with pytest.raises(codes.BadRun):
             cases.parse_expectation(text)
 
 
 def test_command_fails_on_missing_log(tmp_path):
-    assert cases.main(["good:F:200:250", "--log", str(tmp_path / "absent.log")]) == 1
+    assert cases.main(["good:F:200", "--log", str(tmp_path / "absent.log")]) == 1
 
 
 def test_command_counts(tmp_path, capsys):
     path = tmp_path / "run.log"
     path.write_text("result time_ns=230.0 mode=F code=120 raw_coarse=0 raw_fine=120 overrange=0\n")
-    assert cases.main(["good:F:200:250", "flagged:F:140:200", "--log", str(path)]) == 0
+    assert cases.main(["good:F:200", "flagged:F:140", "--log", str(path)]) == 0
     out = capsys.readouterr().out
-    assert "cases_missed = 1" in out and "cases_met = 1" in out
+    assert "cases_missed = 2" in out and "cases_met = 0" in out

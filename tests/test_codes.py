@@ -52,25 +52,62 @@ def test_falling_mode_f_codes_fail():
         codes.gain_ratio([0, 0.25, 1.5], [220, 45, 10], [1, 6], [700, 1400])
 
 
-# read-back
+# read-back and matching by time
 
-def test_results_are_taken_in_order_by_mode():
-    text = log(row("F", 10), row("W", 700), row("F", 45), row("W", 1400))
+def inputs(*pairs):
+    return [codes.Input(start, mode) for mode, start in pairs]
+
+
+def test_results_are_matched_to_their_starts():
+    text = log(row("F", 10, time=60), row("F", 45, time=110), row("W", 700, time=400),
+               row("W", 1400, time=460))
     results = codes.read_results(text)
-    assert codes.take(results, "F", 2) == [10, 45]
-    assert codes.take(results, "W", 2) == [700, 1400]
+    assert codes.match(results, inputs(("F", 20), ("F", 70), ("W", 350), ("W", 420))) == [10, 45, 700, 1400]
+
+
+def test_matching_keeps_the_order_of_the_inputs():
+    results = codes.read_results(log(row("W", 700, time=400), row("F", 10, time=60)))
+    assert codes.match(results, inputs(("W", 350), ("F", 20))) == [700, 10]
 
 
 def test_missing_result_fails():
-    results = codes.read_results(log(row("W", 700)))
-    with pytest.raises(codes.BadRun):
-        codes.take(results, "W", 4)
+    results = codes.read_results(log(row("W", 700, time=400)))
+    with pytest.raises(codes.BadRun, match="no result for the start at 420"):
+        codes.match(results, inputs(("W", 350), ("W", 420)))
+
+
+def test_extra_result_fails():
+    results = codes.read_results(log(row("F", 10, time=60), row("F", 65535, time=75)))
+    with pytest.raises(codes.BadRun, match="matches no input"):
+        codes.match(results, inputs(("F", 20)))
+
+
+def test_result_before_its_start_fails():
+    results = codes.read_results(log(row("F", 10, time=15), row("F", 12, time=80)))
+    with pytest.raises(codes.BadRun, match="before its start"):
+        codes.match(results, inputs(("F", 20), ("F", 70)))
+
+
+def test_result_of_the_wrong_mode_fails():
+    results = codes.read_results(log(row("W", 140, time=60)))
+    with pytest.raises(codes.BadRun, match="answers the mode F start"):
+        codes.match(results, inputs(("F", 20)))
+
+
+def test_result_after_the_next_start_is_kept_in_order():
+    results = codes.read_results(log(row("W", 700, time=430), row("W", 1400, time=470)))
+    assert codes.match(results, inputs(("W", 350), ("W", 420))) == [700, 1400]
 
 
 def test_flagged_result_fails():
-    results = codes.read_results(log(row("W", 700), row("W", 800, overrange=1)))
+    results = codes.read_results(log(row("W", 700, time=400), row("W", 800, overrange=1, time=460)))
+    with pytest.raises(codes.BadRun, match="overrange"):
+        codes.match(results, inputs(("W", 350), ("W", 420)))
+
+
+def test_start_count_must_match_inputs():
     with pytest.raises(codes.BadRun):
-        codes.take(results, "W", 2)
+        codes.inputs_of("W", [350.0, 420.0], 3)
 
 
 def test_garbled_result_fails():
@@ -83,15 +120,34 @@ def test_garbled_result_fails():
 def test_command_fails_on_empty_log(tmp_path, capsys):
     path = tmp_path / "run.log"
     path.write_text("no results here\n")
-    assert codes.main(["line", "--inputs", "0.3", "2.7", "9.1", "17.4", "--log", str(path)]) == 1
+    assert codes.main(["line", "--inputs", "0.3", "2.7", "9.1", "17.4",
+                       "--starts", "1", "2", "3", "4", "--log", str(path)]) == 1
 
 
 def test_command_fails_on_missing_log(tmp_path):
-    assert codes.main(["line", "--inputs", "1", "2", "--log", str(tmp_path / "absent.log")]) == 1
+    assert codes.main(["line", "--inputs", "1", "2", "--starts", "1", "2",
+                       "--log", str(tmp_path / "absent.log")]) == 1
 
 
 def test_command_prints_error(tmp_path, capsys):
     path = tmp_path / "run.log"
-    path.write_text(log(row("W", 0), row("W", 100), row("W", 204), row("W", 300)))
-    assert codes.main(["line", "--inputs", "0", "1", "2", "3", "--log", str(path)]) == 0
+    path.write_text(log(row("W", 0, time=20), row("W", 100, time=70), row("W", 204, time=120),
+                        row("W", 300, time=170)))
+    assert codes.main(["line", "--inputs", "0", "1", "2", "3", "--starts", "10", "60", "110", "160",
+                       "--log", str(path)]) == 0
     assert "error_lsb = 2.800" in capsys.readouterr().out
+
+
+def test_list_prints_codes_by_mode(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log(row("F", 112, time=240), row("W", 860, time=500)))
+    assert codes.main(["list", "--starts", "F:200", "W:420", "--log", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "f_code0 = 112" in out and "w_code0 = 860" in out
+
+
+def test_list_refuses_garbled_start(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(log(row("F", 112, time=240)))
+    assert codes.main(["list", "--starts", "X:200", "--log", str(path)]) == 1
+    assert codes.main(["list", "--starts", "F200", "--log", str(path)]) == 1

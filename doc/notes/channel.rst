@@ -126,9 +126,10 @@ Cause
    change came before the last mode F result was reported. The co-simulation
    wrapper labels each result with the mode at the time it is reported.
 Fix
-   Not applied yet. The range change must wait for the last mode F result
-   (about 100 ns after its start). The bench keeps the timeline of the CI
-   run that found it, and the ``function`` row stays in the pending list.
+   The sequencer finishes the conversion in flight before it changes range,
+   and each result carries the mode of its own conversion (sequencer note,
+   entry 5). The ``function`` bench now changes range 20 ns into its 1.5 ns
+   conversion.
 
 10. Parallel runs killed for memory
 ===================================
@@ -144,3 +145,44 @@ Cause
 Fix
    At most twelve such runs are started at once on these machines. The CI
    sign-off of the first cut ran on eight cores without this failure.
+
+11. Whole-channel decks near the CI limit
+=========================================
+
+Symptom
+   A local ``.ci/run`` took about 100 minutes on 8 cores and the CI run
+   of the same design 114 minutes, against a limit of 120. A record of the
+   time points of ``function`` at tt held 24,617 points, about 18,000 of
+   them at the idle floor of one point every 44 ps.
+Cause
+   The 50 ps print step of ``.tran`` capped the time step through every
+   idle stretch (entry 4), about 450 ns of each deck was idle, and the
+   ``power`` deck ran in CI although its row cannot be judged before the
+   routed sequencer's report exists.
+Fix
+   Every whole-channel deck gives ``.tran`` an explicit 1 ns maximum step,
+   the idle stretches are shorter, and the ``power`` deck runs outside CI
+   (``make power``). The table below gives the ``function`` runs at tt that
+   checked the change (``signoff sim``, one run at a time beside other
+   work on 8 cores).
+
+   ==========================  ==========  ========  =====================  =========
+   Design and deck             Step cap    Length    Codes F / W            CPU (s)
+   ==========================  ==========  ========  =====================  =========
+   main 240f12b                50 ps       800 ns    6 35 175 / 595 1163    1082
+   main 240f12b                1 ns        1000 ns   6 35 175 / 595 1163    not kept
+   this revision               1 ns        690 ns    6 34 175 / 595 1163    842
+   ==========================  ==========  ========  =====================  =========
+
+   The step cap moves no code of the same design. In this revision the
+   start flag's flip-flop loads ``busy``, and the inputs fall at other
+   phases of ``clk``, so the 0.25 ns input codes one less. The cap saves
+   less than the point count suggests, because the conversions' points
+   cost far more than the idle ones: a whole-channel conversion still
+   takes 1.5 to 3 CPU-minutes.
+
+   ngspice lowers ``trtol`` from 7 to 1 in any circuit with XSPICE
+   devices. Restoring 7 (``set xtrtol=7``) cut the points of the first
+   250 ns of ``function`` from 4,119 to 2,365, but the first calibration
+   conversion then took 39.4 ns instead of 30.7 ns and the zero input's
+   conversion 1.6 ns longer, so the default of 1 stays.

@@ -44,3 +44,51 @@ Fix
    add, separate sum and code stages, and stage registers without load
    enables. That estimate (no clock tree, no routing, no derate) showed
    +0.01 ns; the flow with its 5% derate is not built yet.
+
+4. Abort after a finished conversion
+====================================
+
+Symptom
+   At ff_cold a 1.49 ns mode F input was done 30 ns after its start and
+   ``busy`` fell at 31 ns, yet ``abort`` rose 42.5 ns after the start, and
+   the sequencer then reported a second result, flagged overrange, with no
+   start behind it.
+Cause
+   The watchdog counted from the synchronised rise of ``busy`` and was only
+   cancelled by the synchronised capture, which came two to three clock
+   cycles after ``done``. A ``busy`` low for less than a clock period
+   between two conversions was never seen, so one count could span two
+   conversions, and the abort could land on the next one.
+Fix
+   The core toggles ``start_flag`` on every rising ``busy`` and reports
+   ``handed`` once the hand-over pair has passed the stop. The watchdog
+   starts on each synchronised change of the flag and stops on the
+   conversion's capture. A start or a capture in the same cycle wins over
+   the count. The ``abort`` output is gated, without a clock, by the start
+   flag and the capture bank select that were current when the timed
+   conversion started, so a ``done`` or a new start that has not yet passed
+   the synchronisers still drops the abort. In mode W the watchdog aborts
+   at about 205 ns only a conversion with no stop handed over, and a
+   handed-over conversion runs to a 300 ns backstop. The smoke test holds
+   the cases (a done 4 ns before the mode F watchdog with the next start
+   2 ns after ``clear``, a mode W slot without a stop followed by a good
+   one, a handed-over conversion that runs past 205 ns) and fails on any
+   result or abort that matches no conversion.
+
+5. Results labelled with the present mode
+=========================================
+
+Symptom
+   At ff_cold the last mode F result of the ``function`` bench was logged
+   as mode W (channel note, entry 9).
+Cause
+   The sequencer left the run state on a range change at once, while a
+   conversion was still in flight, and the co-simulation wrapper labelled a
+   result with the sequencer's ``mode`` at the time of the report.
+Fix
+   A range change takes effect only once ``busy`` has been low for two
+   cycles and no conversion is timed or flushed, so the conversion in
+   flight finishes in its own mode. Each result carries the mode latched at
+   its own start through the pipeline (``result_mode``, kept internal), and
+   the wrapper logs that. The bench scripts match results to inputs by
+   their order and time and fail on a result left over.

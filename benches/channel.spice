@@ -1,7 +1,9 @@
 * ----------------------------------------------------------------------------
-* wrasse_tdc.spice    Channel top: analog core and co-simulated sequencer
+* channel.spice       Channel testbench top with co-simulated sequencer
 * ----------------------------------------------------------------------------
-* The sequencer runs in Icarus through d_cosim. Build it first (make rtl).
+* The analog core is the IP. The sequencer runs in Icarus through d_cosim
+* (build it first with make rtl), and the bridges, the sequencer cells'
+* drive resistance and its input loads stand in for the synthesised logic.
 * Every bridge and the co-simulation get explicit 10 ps delays, because
 * XSPICE defaults to 1 ns. The input bridges have one threshold at half the
 * supply: a band between two thresholds passes each edge as 0, x, 1, which
@@ -18,25 +20,27 @@ xcore  start stop arm mode cal_zero cal_set abort sample0 sample1 sample2
 + sample3 sample4 sample5 sample6 sample7 sample8 sample9 sample10 sample11
 + sample12 sample13 sample14 sample15 sample16 sample17 sample18 sample19
 + sample20 sample21 sample22 sample23 sample24 sample25 sample26 sample27
-+ sample28 sample29 sample30 sample31 done clear busy lap_a lap_b cnt0 cnt1
-+ vdd vss tdc_core
++ sample28 sample29 sample30 sample31 done clear busy start_flag handed lap_a
++ lap_b cnt0 cnt1 vdd vss tdc_core
 
 * ---------------------------------------------------------------------------
 * Sequencer
 * ---------------------------------------------------------------------------
-atoseq  [ clk rst_n range done clear busy lap_a lap_b cnt0 cnt1 sample31
+atoseq  [ clk rst_n range done clear busy start_flag handed lap_a lap_b cnt0 cnt1 sample31
 +  sample30 sample29 sample28 sample27 sample26 sample25 sample24 sample23
 +  sample22 sample21 sample20 sample19 sample18 sample17 sample16 sample15
 +  sample14 sample13 sample12 sample11 sample10 sample9 sample8 sample7
 +  sample6 sample5 sample4 sample3 sample2 sample1 sample0 ]
-+       [ d_clk d_rst_n d_range d_done d_clear d_busy d_lap_a d_lap_b d_cnt0
++       [ d_clk d_rst_n d_range d_done d_clear d_busy d_start_flag d_handed
++  d_lap_a d_lap_b d_cnt0
 +  d_cnt1 d_sample31 d_sample30 d_sample29 d_sample28 d_sample27 d_sample26
 +  d_sample25 d_sample24 d_sample23 d_sample22 d_sample21 d_sample20
 +  d_sample19 d_sample18 d_sample17 d_sample16 d_sample15 d_sample14
 +  d_sample13 d_sample12 d_sample11 d_sample10 d_sample9 d_sample8 d_sample7
 +  d_sample6 d_sample5 d_sample4 d_sample3 d_sample2 d_sample1 d_sample0 ]
 +  to_logic
-aseq    [ d_clk d_rst_n d_range d_done d_clear d_busy d_lap_a d_lap_b d_cnt0
+aseq    [ d_clk d_rst_n d_range d_done d_clear d_busy d_start_flag d_handed
++  d_lap_a d_lap_b d_cnt0
 +  d_cnt1 d_sample31 d_sample30 d_sample29 d_sample28 d_sample27 d_sample26
 +  d_sample25 d_sample24 d_sample23 d_sample22 d_sample21 d_sample20
 +  d_sample19 d_sample18 d_sample17 d_sample16 d_sample15 d_sample14
@@ -74,6 +78,8 @@ rabort  abort_l     abort     2k
 cldone     done     vss  2f
 clclear    clear    vss  2f
 clbusy     busy     vss  2f
+clflag     start_flag vss 2f
+clhanded   handed   vss  2f
 cllap_a    lap_a    vss  2f
 cllap_b    lap_b    vss  2f
 clcnt0     cnt0     vss  2f

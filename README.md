@@ -73,9 +73,10 @@ for the PS ring alone, which will hold the fine LSB on the drawn ring once
 its layout exists. `make check` signs off both, side by side, and each
 prints its own last line.
 
-One conversion sequence at typical (reset, calibration, three mode F inputs,
-a range change and two mode W inputs), with its codes printed. It is one
-whole-channel transient of 800 ns and takes 40 to 50 minutes of one core:
+One short conversion sequence at typical (reset and calibration, a 1 ns
+mode F input, a range change with its calibration and a 2 ns mode W input),
+with its codes printed. It is one whole-channel transient of 440 ns, six
+conversions in all, and takes about 10 minutes of one core:
 
 ```
 make demo
@@ -88,11 +89,19 @@ make check
 ```
 
 The fault cases of the design review (missing stops, reset and range change
-during a conversion, unknown power-up state) are one longer run at typical,
-kept outside CI:
+during a conversion, a start about 2 ns after the re-arm of the last, unknown
+power-up state) are one longer run at typical, kept outside CI:
 
 ```
 make review-cases
+```
+
+The core's power at typical (one 100 ns mode W conversion and the idle rest
+of its 250 ns slot) runs outside CI until the routed sequencer's power report
+exists, because the power row needs both:
+
+```
+make power
 ```
 
 ## Repository
@@ -100,7 +109,7 @@ make review-cases
 | Folder | Contents |
 |---|---|
 | spice/ | one analog block a file |
-| benches/ | ngspice decks and the scripts that read them |
+| benches/ | ngspice decks, the channel testbench top with the co-simulated sequencer (channel.spice), and the scripts that read them |
 | rtl/, tb/ | sequencer and its co-simulation wrapper and smoke test |
 | model/ | sizing tables (`make tables`, `make stage-table`) |
 | signoff/ | sign-off configurations of the channel and the ring, locked limits and the pending list |
