@@ -1,0 +1,17 @@
+# ----------------------------------------------------------------------------
+# layout.mk           GDS of the drawn PS ring
+# ----------------------------------------------------------------------------
+
+LAYOUT_BUILD    := build/gds
+LAYOUT_CELLS    := ps_stage ps_entry ps_ring
+LAYOUT_GDS      := $(addprefix $(LAYOUT_BUILD)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+.PHONY: layout
+
+all: layout
+
+layout: $(LAYOUT_GDS)
+
+# one run of the script writes all three files
+$(LAYOUT_GDS) &: layout/ps_ring.py
+	$(PYTHON) layout/ps_ring.py --out $(LAYOUT_BUILD)
