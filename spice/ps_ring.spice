@@ -413,74 +413,4 @@ xkp31_3 vdd      innerb31 vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=
 xgn31   vss      innerb31 vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgp31   vdd      innerb31 vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-* node inverter outputs to the detector flip-flops
-cwt0    tapb0    vss  1f
-cwt1    tapb1    vss  1f
-cwt2    tapb2    vss  1f
-cwt3    tapb3    vss  1f
-cwt4    tapb4    vss  1f
-cwt5    tapb5    vss  1f
-cwt6    tapb6    vss  1f
-cwt7    tapb7    vss  1f
-cwt8    tapb8    vss  1f
-cwt9    tapb9    vss  1f
-cwt10   tapb10   vss  1f
-cwt11   tapb11   vss  1f
-cwt12   tapb12   vss  1f
-cwt13   tapb13   vss  1f
-cwt14   tapb14   vss  1f
-cwt15   tapb15   vss  1f
-cwt16   tapb16   vss  1f
-cwt17   tapb17   vss  1f
-cwt18   tapb18   vss  1f
-cwt19   tapb19   vss  1f
-cwt20   tapb20   vss  1f
-cwt21   tapb21   vss  1f
-cwt22   tapb22   vss  1f
-cwt23   tapb23   vss  1f
-cwt24   tapb24   vss  1f
-cwt25   tapb25   vss  1f
-cwt26   tapb26   vss  1f
-cwt27   tapb27   vss  1f
-cwt28   tapb28   vss  1f
-cwt29   tapb29   vss  1f
-cwt30   tapb30   vss  1f
-cwt31   tapb31   vss  1f
-cwi0    innerb0  vss  1f
-cwi1    innerb1  vss  1f
-cwi2    innerb2  vss  1f
-cwi3    innerb3  vss  1f
-cwi4    innerb4  vss  1f
-cwi5    innerb5  vss  1f
-cwi6    innerb6  vss  1f
-cwi7    innerb7  vss  1f
-cwi8    innerb8  vss  1f
-cwi9    innerb9  vss  1f
-cwi10   innerb10 vss  1f
-cwi11   innerb11 vss  1f
-cwi12   innerb12 vss  1f
-cwi13   innerb13 vss  1f
-cwi14   innerb14 vss  1f
-cwi15   innerb15 vss  1f
-cwi16   innerb16 vss  1f
-cwi17   innerb17 vss  1f
-cwi18   innerb18 vss  1f
-cwi19   innerb19 vss  1f
-cwi20   innerb20 vss  1f
-cwi21   innerb21 vss  1f
-cwi22   innerb22 vss  1f
-cwi23   innerb23 vss  1f
-cwi24   innerb24 vss  1f
-cwi25   innerb25 vss  1f
-cwi26   innerb26 vss  1f
-cwi27   innerb27 vss  1f
-cwi28   innerb28 vss  1f
-cwi29   innerb29 vss  1f
-cwi30   innerb30 vss  1f
-cwi31   innerb31 vss  1f
-cwla    lap_a    vss  1f
-cwlb    lap_b    vss  1f
 .ends
