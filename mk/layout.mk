@@ -15,3 +15,10 @@ layout: $(LAYOUT_GDS)
 # one run of the script writes all three files
 $(LAYOUT_GDS) &: layout/ps_ring.py
 	$(PYTHON) layout/ps_ring.py --out $(LAYOUT_BUILD)
+
+# picture for doc/notes/layout.rst, committed, so outside 'all'
+KLAYOUT         ?= klayout
+.PHONY: layout-plot
+
+layout-plot: $(LAYOUT_BUILD)/ps_ring.gds
+	$(KLAYOUT) -zz -rd gds=$< -rd png=doc/ps_ring_layout.png -r layout/plot.py
