@@ -18,7 +18,7 @@ only) and one minimum inverter inside the stage, and nothing else. The
 completion flip-flops, the lap outputs and the dummies hang behind these
 inverters (``tapb`` and ``innerb``). Every inverter output carries the same
 load: one flip-flop clock input, one data input, one lap-output gate and
-1 fF. Flip-flop j is clocked by ``tapb`` j, which rises with the trailing
+the wiring of the drawn ring (``doc/notes/layout.rst``). Flip-flop j is clocked by ``tapb`` j, which rises with the trailing
 edge at tap j, and compares ``innerb`` j+17 with ``tapb`` j+16.
 
 The shrink is made by the pfets. Both pull-ups are two-high stacks of the
