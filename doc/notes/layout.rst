@@ -76,13 +76,12 @@ Magic, ``signoff extract signoff/ps_ring.toml ps_ring``).
 ==================  =========================  ===========  ================
 Wires               Route                      Length (um)  Capacitance (fF)
 ==================  =========================  ===========  ================
-tap 0 to 6, 8 to    met3 lane, two rows        16.5         8.2 to 8.4
-14 and alike in B
+28 other taps       met3 lane, two rows        16.5         8.2 to 8.4
 tap 7, tap 23       met3 8.7, met4 detour 7.8  16.5         7.8
 tap 15, tap 31      met3 8.7, met4 across 7.8  16.5         8.8
 inner (32)          inside the stage           \-           4.0 to 4.1
-tapb (32)           met2, stage and load       21.7         3.6 to 3.7
-innerb (32)         met2, stage and load       21.7         5.6 to 5.7
+tapb (32)           met2, stage and load       14.2         3.6 to 3.7
+innerb (32)         met2, stage and load       21.1         5.6 to 5.7
 ==================  =========================  ===========  ================
 
 The capacitance of a tap node includes its ``out`` and ``in`` tracks inside
@@ -98,13 +97,13 @@ drc,lvs,pex``: KLayout's deck of the PDK and Magic's full rules for DRC, and
 Magic with netgen on the flattened layout for LVS. The table below gives
 the result on the present script.
 
-==========  ===================  ====================  ================
-Cell        DRC (both decks)     LVS                   Wiring (fF)
-==========  ===================  ====================  ================
-ps_stage    no violation         12 devices, 8 ports   17.7
-ps_entry    no violation         12 devices, 9 ports   18.3
-ps_ring     no violation         672 devices, 70 ports 877.4
-==========  ===================  ====================  ================
+==========  ===================  ======================  ================
+Cell        DRC (both decks)     LVS                     Wiring (fF)
+==========  ===================  ======================  ================
+ps_stage    no violation         12 devices, 8 ports     17.7
+ps_entry    no violation         12 devices, 9 ports     18.3
+ps_ring     no violation         672 devices, 70 ports   877.4
+==========  ===================  ======================  ================
 
 Antenna and density rules are not run. The planted fault
 (``tests/faults/layout_contact.patch``) leaves out the via that lands the
@@ -227,7 +226,7 @@ Symptom
    LVS of ``ps_ring`` found one nfet_01v8 fewer than the schematic and the
    nets of tap 15 and its neighbour merged, while DRC was clean.
 Cause
-   The met4 run of the tap 15 wire was placed 0.35 um below the ``out``
+   The met4 run of the tap 15 wire was placed 0.35 um above the ``out``
    track of row 0, and the met3 pad of its via overlapped the via pad of the
    tap 16 wire in the same lane. Two clear devices then fell in parallel and
    were merged. An overlap on one layer is no DRC error.
