@@ -19,11 +19,12 @@ gates and the dummy loads.
 The stage cell is a single row between a vss rail (bottom) and a vdd rail
 (top), each over its own tap strip. The nfets sit in a row above the vss
 rail and the pfets in the n-well below the vdd rail, and the two rows are
-joined through a channel of seven met2 tracks. The first gate, the second
-gate, the node inverters and the clear device follow each other from left
-to right. The low-Vt devices of the two gates share one LVTN area, which
-stops 1.2 um short of the standard-Vt node inverters. Gates tied to vss are
-contacted below the nfet row and strapped to the rail in li1. ``ps_entry``
+joined through a channel of up to seven met2 tracks. The first gate, the
+second gate, the node inverters and the clear device follow each other from
+left to right. The low-Vt devices of the two gates share one LVTN area,
+which stops 1.2 um short of the gates of the standard-Vt node inverters.
+Gates tied to vss are contacted below the nfet row and strapped to the rail
+in li1. ``ps_entry``
 is the same cell with the tied-off gates driven from the ``inj`` track and
 the input track named ``loop``.
 
@@ -63,7 +64,7 @@ the two lanes are joined above the top row.
 ~~~~~~~~~~~~~~
 
 Each inter-stage wire is a met3 lane from the ``out`` track of one stage to
-the ``in`` track of the next, two lanes for each column. Two wires would be
+the ``in`` track of the next, two lanes for each column. Four wires would be
 shorter than the others: the turn at the bottom of a column (tap 7 and tap
 23), which joins two neighbouring rows, and the two wires that cross between
 the columns (tap 15 and tap 31, the latter closing the loop). The turns get
