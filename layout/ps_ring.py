@@ -519,7 +519,7 @@ def lane_of(row, slot):
     return lane if row == "A" else -lane
 
 
-def ring(stage_cell, entry_cell, drop_via=None):
+def ring(stage_cell, entry_cell):
     top = gdstk.Cell("ps_ring")
     dummy, lap = load(False), load(True)
     where = location()
@@ -564,10 +564,8 @@ def ring(stage_cell, entry_cell, drop_via=None):
         wire(top, MET2, 0.14, points[:2])
         wire(top, MET2, 0.14, points[-2:])
         wire(top, MET3, 0.3, points[1:-1])
-        for x, y in (points[1], points[-2]):
-            if drop_via == k and (x, y) == points[-2]:
-                continue
-            via2(top, x, y)
+        for point in (points[1], points[-2]):
+            via2(top, *point)
         lengths[k] = path_length(points)
 
     # tap31 to stage 0: up from the B row under its lanes, then along lane L
