@@ -19,5 +19,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
 
-# the ring is about three times taller than wide
-view.save_image(png, 420, 1200)
+# the ring is about four times wider than tall
+view.save_image(png, 1600, 420)

@@ -119,7 +119,6 @@ def path_length(points):
 # ----------------------------------------------------------------------------
 END    = 0.29    # contacted run at the end of a strip, as the schematics assume
 SHARED = 0.28    # contacted run between two gates of equal width
-MIXED  = 0.37    # contacted run between gates of different widths
 LVT_GAP = 0.60   # run between a low-Vt and a standard gate (lvtn.3b)
 OPEN   = 0.21    # uncontacted run inside a series stack
 BREAK  = 0.27
@@ -247,11 +246,11 @@ def n_items():
             ("run", inner - gin - LVT_N, "vss"), ("gate", "inner", LVT_N, 0.645),
             ("run", LVT_GAP, "out"), ("gate", "cl", MIN_L, 0.84),
             ("run", bo - cl - MIN_L, "vss"), ("gate", "bo", MIN_L, 0.42),
-            ("run", END, "out_b")], EDGE
+            ("run", END, "out_b")]
 
 
-N_ITEMS, N_START = n_items()
-N_GATES, N_RUNS, _ = diffusion_row(N_ITEMS, N_START)
+N_ITEMS = n_items()
+N_GATES, N_RUNS, _ = diffusion_row(N_ITEMS, EDGE)
 X_IN = snap(GATE_X["in"] - 0.03)       # in pin, on the poly contact of the in gate
 X_OUT = snap(centre(P_RUNS[7]))        # out pin, on the drain strap
 
@@ -273,7 +272,7 @@ def stage(entry):
     box(cell, NWELL, -0.05, P_TOP - 2.125 - 0.18, WIDTH + 0.05, HEIGHT + 0.385)
     box(cell, NSDM, 0, N_BOTTOM - 0.125, WIDTH, N_BOTTOM + 0.84 + 0.125)
     box(cell, PSDM, 0, P_TOP - 2.125 - 0.125, WIDTH, P_TOP + 0.125)
-    g1, gin, inner = N_GATES["g1"], N_GATES["in"], N_GATES["inner"]
+    g1, inner = N_GATES["g1"], N_GATES["inner"]
     box(cell, LVTN, g1[0] - 0.18, N_BOTTOM - 0.18, inner[1] + 0.18, N_BOTTOM + 0.70 + 0.18)
     pg1, pinner = P_GATES["g1"], P_GATES["inner"]
     box(cell, LVTN, pg1[0] - 0.18, P_TOP - 2.125 - 0.18, pinner[1] + 0.18, P_TOP + 0.18)
@@ -320,13 +319,9 @@ def stage(entry):
     p_x = [snap(centre(r)) for r in p_runs]
     p_x[1] = run_contact_x(p_runs, 1, "right")     # vdd, xbip | xpt
     p_width = [0.42, 2.125, 2.125, 2.125, 1.89, 1.89, 1.89, 0.42, 0.42]
-    p_strip = []
     for index, x in enumerate(p_x):
-        if p_runs[index][2] in ("mid", "mid2"):
-            p_strip.append(None)
-            continue
-        width = p_width[index]
-        p_strip.append(contacts(cell, x, P_TOP - width, width))
+        if p_runs[index][2] not in ("mid", "mid2"):
+            contacts(cell, x, P_TOP - p_width[index], p_width[index])
     for index in (1, 4, 7):
         li_strip(cell, p_x[index], P_TOP - 0.4, HEIGHT)
 
@@ -399,11 +394,12 @@ LOAD_N      = 1.97
 LOAD_GATE_Y = 1.66
 LAP_Y       = LOAD_N + 0.21
 
-LOAD_ITEMS = [("run", END, "vdd")]
-for _index in range(4):
-    LOAD_ITEMS += [("gate", f"kp{_index}", MIN_L, 0.42), ("run", END if _index == 3 else SHARED, "vdd")]
-LOAD_ITEMS += [("break",), ("run", END, "vdd"), ("gate", "gp", MIN_L, 0.84), ("run", END, "vdd"),
-               ("break",), ("run", END, "vdd"), ("gate", "hp", MIN_L, 0.84), ("run", END, "lap")]
+LOAD_ITEMS = [("run", END, "vdd"),
+              ("gate", "kp0", MIN_L, 0.42), ("run", SHARED, "vdd"), ("gate", "kp1", MIN_L, 0.42),
+              ("run", SHARED, "vdd"), ("gate", "kp2", MIN_L, 0.42), ("run", SHARED, "vdd"),
+              ("gate", "kp3", MIN_L, 0.42), ("run", END, "vdd"),
+              ("break",), ("run", END, "vdd"), ("gate", "gp", MIN_L, 0.84), ("run", END, "vdd"),
+              ("break",), ("run", END, "vdd"), ("gate", "hp", MIN_L, 0.84), ("run", END, "lap")]
 LOAD_GATES, LOAD_RUNS, _ = diffusion_row(LOAD_ITEMS, EDGE)
 LAP_X = snap(centre(LOAD_RUNS[-1][:2]))
 RISER_X = (snap(centre(N_RUNS[0][:2])), snap(centre(N_RUNS[6][:2])))
@@ -446,9 +442,9 @@ def load(lap):
                 lap_low = low
 
     # gates; every innerb gate joins one poly bar in the channel
+    n_top = {name: LOAD_N + width + 0.13 for name, width, _ in n_devices}
     for name, (x0, x1, _) in gates.items():
-        top = LOAD_N + (1.0 if name == "kp0" else 0.42) + 0.13 if name in ("kp0", "kp3", "hp") else LOAD_GATE_Y
-        box(cell, POLY, x0, LOAD_P - 0.13, x1, top)
+        box(cell, POLY, x0, LOAD_P - 0.13, x1, n_top.get(name, LOAD_GATE_Y))
     box(cell, POLY, gates["kp0"][0], LOAD_GATE_Y - 0.165, gates["gp"][1], LOAD_GATE_Y + 0.165)
     bar_x = snap((gate_x["kp1"] + gate_x["kp2"]) / 2)
     square(cell, LICON, bar_x, LOAD_GATE_Y, 0.17)
