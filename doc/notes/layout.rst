@@ -109,18 +109,18 @@ coupling included, ``signoff extract signoff/ps_ring.toml ps_ring``). The
 capacitance of a tap includes its ``out`` strap and pads inside the driving
 stage and the gate poly of the next stage over field.
 
-=========================  ====================  ===========  ================
-Wires                      Route                 Length (um)  Capacitance (fF)
-=========================  ====================  ===========  ================
-taps 0 to 6, 8 to 13       lane 1.8, one tile    10.22        3.54 to 3.56
-tap 14                     lane 1.8, at the seam 10.22        3.63
-taps 16 to 22, 24 to 30    lane 3.15, one tile   10.22        3.42 to 3.45
-tap 7                      turn, lane 1.8        10.22        3.38
-tap 23                     turn, lane 3.15       10.22        3.17
-tap 31                     seam, lane 1.8        10.05        3.74
-tap 15                     seam, met4 crossing   10.83        3.76
-inner (32)                 inside the stage      \-           2.51 to 2.61
-=========================  ====================  ===========  ================
+=========================  =====================  ===========  ================
+Wires                      Route                  Length (um)  Capacitance (fF)
+=========================  =====================  ===========  ================
+taps 0 to 6, 8 to 13       lane 1.8, one tile     10.22        3.54 to 3.56
+tap 14                     lane 1.8, at the seam  10.22        3.63
+taps 16 to 22, 24 to 30    lane 3.15, one tile    10.22        3.42 to 3.45
+tap 7                      turn, lane 1.8         10.22        3.38
+tap 23                     turn, lane 3.15        10.22        3.17
+tap 31                     seam, lane 1.8         10.05        3.74
+tap 15                     seam, met4 crossing    10.83        3.76
+inner (32)                 inside the stage       \-           2.51 to 2.61
+=========================  =====================  ===========  ================
 
 The tap 15 wire is 6% longer than the others because its two pads lie
 5.4 um apart across the seam, and any path between them is that long. The
@@ -196,7 +196,46 @@ The ring bench was run once on the extraction of the second cut at tt
 /work/runs/layout2_ring_tt``), on commit 816efc3, whose extraction is the
 one described above.
 
-RESULTS
+Every conversion completed and the bench's post script gave all its
+figures. The table below compares them with the schematic's figures at tt
+and with the first cut's, which were read by hand (section 5).
+
+====================================  ==========  ==================  ====================
+Figure                                Schematic   First cut, by hand  Second cut
+====================================  ==========  ==================  ====================
+Fine LSB (ps)                         8.93        22.73               12.92
+Shrink per stage, laps 1 to 3 (ps)    \-          22.03 (lap 1)       12.73, 12.63, 12.86
+Line error (LSB)                      1.00        0 (five inputs)     12.3
+Gap of the widest pulse (stages)      7.60        12.53               10.38
+Stage delay (ps)                      168.6       283.7               211.1
+Stage delay over LSB                  18.9        12.5                16.3
+Tap-to-tap delay spread (ps)          \-          6.9                 4.9
+Code of a zero input                  7           0                   0
+====================================  ==========  ==================  ====================
+
+The fine_lsb row (5 to 14 ps) is met at tt. The LSB follows the stage delay,
+which is 25% above the schematic's, and the shrink is the same in the first
+three laps to within 1.8%. The stage delay still rises with the tap load
+because a tap carries 3.5 fF of wiring against the schematic's 0.5 fF. The
+other corners were not run on this cut. If the LSB spreads as on the
+schematic (12.19 ps at ss_hot against 8.93 ps at tt), it will be near
+17.6 ps at ss_hot and miss the row there.
+
+The conversions of 0 and 100 ps both detected at stage 0, and those of
+0.25 to 1.5 ns took 8, 27, 47, 65, 87 and 104 stages, about 19 stages for
+each 250 ps. The fit over the four conversions past the first lap puts the
+line's zero input 0.69 stages before stage 0, so inputs under about 150 ps
+are lost and the two smallest lie 12.3 LSB off the line. The cause is the
+one seen in the first cut. The injector's replica of sixteen stages is
+still the schematic ``ps_stage``, which is faster than half of the
+extracted loop, so the offset falls short of the detection threshold. In
+the first cut the inputs up to 250 ps were lost. The loss will go once the
+replica takes its wire loads from this extraction.
+
+The tap-to-tap delays follow the tap capacitances of section 1.2. The
+stage that drives tap 15 is the slowest (213.7 ps) and the one that drives
+tap 23 the fastest (208.8 ps), and the two slot parities differ by about
+1.2 ps. The 1.5 ns input was done 26.5 ns after the start of its slot.
 
 4. Failures
 -----------
