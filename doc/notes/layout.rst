@@ -27,10 +27,10 @@ cell holds the inner node inverter, the first gate, the second gate and the
 out node inverter, with the clear device beside ``xn2``. Shared gate lines
 run from the nfet to the pfet row, so ``xn1`` and ``xp1``, ``xn2`` and
 ``xp2``, and each node inverter pair are one poly line each. The lines are
-0.23 um over the nfets and widen to 0.35 um at 2.86 um above the vss rail. ``xpt`` and ``xnt``
-share a line tied to vss through a contact in the channel. ``ps_entry`` is
-the same cell with that line contacted as ``inj`` and the input named
-``loop``.
+0.23 um over the nfets and widen to 0.35 um at 2.86 um above the vss rail.
+``xpt`` and ``xnt`` share a line tied to vss through a contact in the
+channel. ``ps_entry`` is the same cell with that line contacted as ``inj``
+and the input named ``loop``.
 
 Every source and drain run is the shortest that the rules allow. A
 contacted run at the end of a diffusion is 0.29 um, as the schematics
@@ -71,8 +71,10 @@ k+16) leave the tile at its outer edge over wires of the same shape. Tiles 0
 to 7 form row A, running to the right. Tiles 8 to 15 form row B under it,
 turned by 180 degrees, so tile 15-c lies under tile c and the ring comes
 back to the left. The two rows share their vss rail, and each row's loads
-lie on its outer side. ``tapb``, ``innerb`` and the load devices never cross
-a ring lane and stay at least 1.7 um from it.
+lie on its outer side. Inside a stage the node inverter outputs are li1
+straps at the two cell edges, which cross each ring lane once. From there
+``tapb`` and ``innerb`` rise in met2 from 1.7 um past the outer lane to the
+load cell.
 
 The table below gives the slots of the stages.
 
@@ -97,11 +99,12 @@ on the ``in`` pad of the next stage, one tile to the side. Even slots use
 the lane 1.8 um from the shared rail and odd slots the lane at 3.15 um, on
 either side of the two pads, so the stubs of every wire add up to 1.35 um.
 A lane crosses the neighbouring slot once. The lanes of the two parities
-are 1.35 um apart and overlap for 3.4 um at each end of a wire. At the right end the turns from tap 7 and
-tap 23 loop out along their lanes and come back in row B, with the loop
-sized to the length of the other wires. At the left end the wire of tap 31
-rises from row B under its lanes and joins lane 1.8 of stage 0, and the
-wire of tap 15 crosses it in met4 over the shared rail.
+are 1.35 um apart and overlap for 3.4 um at each end of a wire. At the
+right end the turns from tap 7 and tap 23 loop out along their lanes and
+come back in row B, with the loop sized to the length of the other wires.
+At the left end the wire of tap 31 rises from row B under its lanes and
+joins lane 1.8 of stage 0, and the wire of tap 15 crosses it in met4 over
+the shared rail.
 
 ``python3 layout/ps_ring.py --lengths`` prints the drawn lengths. The table
 below gives them with the extracted capacitance of each tap node (all
@@ -123,7 +126,8 @@ inner (32)                 inside the stage       \-           2.51 to 2.61
 =========================  =====================  ===========  ================
 
 The tap 15 wire is 6% longer than the others because its two pads lie
-5.4 um apart across the seam, and any path between them is that long. The
+5.88 um apart along the rows and 4.95 um across them, and no path between
+them is shorter. The
 wires of the two slot parities differ by 3% in capacitance. Lane 3.15
 passes over the pfets and couples more to vdd (0.69 fF against 0.51 fF),
 while lane 1.8 lies nearer the clear line and the lane of the other row.
@@ -213,19 +217,21 @@ Tap-to-tap delay spread (ps)          \-          6.9                 4.9
 Code of a zero input                  7           0                   0
 ====================================  ==========  ==================  ====================
 
-The fine_lsb row (5 to 14 ps) is met at tt. The LSB follows the stage delay,
-which is 25% above the schematic's, and the shrink is the same in the first
-three laps to within 1.8%. The stage delay still rises with the tap load
-because a tap carries 3.5 fF of wiring against the schematic's 0.5 fF. The
+The fine_lsb row (5 to 14 ps) is met at tt, and the shrink is the same in
+the first three laps to within 1.8%. A tap still carries 3.5 fF of wiring
+against the schematic's 0.5 fF, so the stage delay is 25% above the
+schematic's and the LSB 45% above it. The shrink grows faster with the tap
+load than the delay does, as in the first cut (2.5 times and 1.7 times). The
 other corners were not run on this cut. If the LSB spreads as on the
 schematic (12.19 ps at ss_hot against 8.93 ps at tt), it will be near
 17.6 ps at ss_hot and miss the row there.
 
 The conversions of 0 and 100 ps both detected at stage 0, and those of
 0.25 to 1.5 ns took 8, 27, 47, 65, 87 and 104 stages, about 19 stages for
-each 250 ps. The fit over the four conversions past the first lap puts the
-line's zero input 0.69 stages before stage 0, so inputs under about 150 ps
-are lost and the two smallest lie 12.3 LSB off the line. The cause is the
+each 250 ps. The line fitted over the four conversions past the first lap
+reaches zero stages at an input of 146 ps (0.69 stage delays), so inputs
+under about 150 ps are lost and the two smallest lie 12.3 LSB off the
+line. The cause is the
 one seen in the first cut. The injector's replica of sixteen stages is
 still the schematic ``ps_stage``, which is faster than half of the
 extracted loop, so the offset falls short of the detection threshold. In
