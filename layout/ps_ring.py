@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import pathlib
 
 import gdstk
@@ -493,7 +494,7 @@ def place(top, cell, row, slot, y):
     if row == "A":
         top.add(gdstk.Reference(cell, (x, y)))
     else:
-        top.add(gdstk.Reference(cell, (x + WIDTH, -y), rotation=3.141592653589793))
+        top.add(gdstk.Reference(cell, (x + WIDTH, -y), rotation=math.pi))
 
 
 def to_global(row, slot, x, y):
