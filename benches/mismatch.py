@@ -4,8 +4,11 @@
 """Reads what benches/mismatch.sp wrote and prints the figures of one seed:
 
     python3 benches/mismatch.py [--dir DIR] [--vdd VDD]
+    python3 benches/mismatch.py --summary RUNS...
 
-DIR defaults to $SIGNOFF_DIR and VDD to $SIGNOFF_VDD.
+DIR defaults to $SIGNOFF_DIR and VDD to $SIGNOFF_VDD. RUNS are the bench's
+folders of signoff sim runs (OUT/spec/mismatch), whose seeds are summarised
+by corner.
 """
 
 import argparse
@@ -190,6 +193,82 @@ def flip_point(trials):
 
 
 # ----------------------------------------------------------------------------
+# Summary over seeds
+# ----------------------------------------------------------------------------
+# The worst seed is the greatest or the least value, or, for a figure that
+# has no bad side, the one farthest from the mean.
+SUMMARY = {
+    "lsb_ps":           None,
+    "shrink_sigma_pct": max,
+    "shrink_min_ps":    min,
+    "shrink_max_ps":    max,
+    "offset_ps":        min,
+    "offset_lsb":       min,
+    "zero_code":        min,
+    "flip_ps":          None,
+}
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in SUMMARY:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError as error:
+                raise BadRun(f"{name.strip()} has no number") from error
+    missing = [name for name in SUMMARY if name not in figures]
+    if missing:
+        raise BadRun(f"no {', '.join(missing)}")
+    return figures
+
+
+def worst(name, values):
+    pick = SUMMARY[name]
+    if pick is not None:
+        return pick(values)
+    mean = statistics.mean(values)
+    return max(values, key=lambda value: abs(value - mean))
+
+
+def summarise(seeds):
+    """Mean, sigma and worst of every figure over the seeds of one corner."""
+    if len(seeds) < 2:
+        raise BadRun(f"{len(seeds)} seeds, at least two are needed")
+    rows = {}
+    for name in SUMMARY:
+        values = [figures[name] for figures in seeds]
+        rows[name] = (statistics.mean(values), statistics.stdev(values), worst(name, values))
+    return rows
+
+
+def collect(folders):
+    """Figures of every seed, by corner, from each run's post.log."""
+    corners = {}
+    for folder in folders:
+        runs = sorted(Path(folder).glob("*_sample_*"))
+        if not runs:
+            raise BadRun(f"{folder} holds no sample runs")
+        for run in runs:
+            corner = run.name.rsplit("_sample_", 1)[0]
+            try:
+                figures = read_figures((run / "post.log").read_text())
+            except (OSError, BadRun) as error:
+                raise BadRun(f"{run}: {error}") from error
+            corners.setdefault(corner, []).append(figures)
+    return corners
+
+
+def print_summary(folders):
+    corners = collect(folders)
+    print(f"{'corner':<9} {'figure':<18} {'seeds':>5} {'mean':>9} {'sigma':>9} {'worst':>9}")
+    for corner, seeds in corners.items():
+        for name, (mean, sigma, bad) in summarise(seeds).items():
+            print(f"{corner:<9} {name:<18} {len(seeds):>5} {mean:>9.4g} {sigma:>9.4g} {bad:>9.4g}")
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -197,7 +276,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir")
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--summary", nargs="+", metavar="RUNS")
     args = parser.parse_args(argv)
+
+    if args.summary:
+        try:
+            print_summary(args.summary)
+        except BadRun as error:
+            print(f"mismatch.py: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR", "."))
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "0") or 0)
