@@ -23,7 +23,7 @@ from ring import crossings  # noqa: E402
 TAPS = 32
 HALF_LOOP = 16
 REAL_FLIP_FLOPS = 24
-FIRST_CLOCK = 0.2e-9
+FIRST_CLOCK = 0.6e-9
 
 
 class BadRun(Exception):

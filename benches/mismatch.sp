@@ -145,6 +145,11 @@ xhand   stop_c coarse0 vss vss vss resid_end vdd vss  handover
 * points of a 10 ps cap.
 .tran 15p {t_end} 0 15p
 
+* The replica and most dummies stand still after the injection. Bypass skips
+* their evaluation and saves about an eighth of the run time, and moved the
+* figures of one seed by under 0.2% of the LSB.
+.option bypass=1
+
 .control
 set num_threads=1
 
