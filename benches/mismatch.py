@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
-# mismatch.py         Figures of one mismatch seed from benches/mismatch.sp
+# mismatch.py         Figures of one seed of the mismatch benches
 # ----------------------------------------------------------------------------
-"""Reads what benches/mismatch.sp wrote and prints the figures of one seed:
+"""Reads what benches/mismatch.sp or benches/mismatch_dff1.sp wrote and
+prints the figures of one seed:
 
-    python3 benches/mismatch.py [--dir DIR] [--vdd VDD]
+    python3 benches/mismatch.py [--dff1] [--dir DIR] [--vdd VDD]
     python3 benches/mismatch.py --summary RUNS...
 
-DIR defaults to $SIGNOFF_DIR and VDD to $SIGNOFF_VDD. RUNS are the bench's
-folders of signoff sim runs (OUT/spec/mismatch), whose seeds are summarised
-by corner.
+DIR defaults to $SIGNOFF_DIR and VDD to $SIGNOFF_VDD. RUNS are the benches'
+folders of signoff sim runs (OUT/spec/mismatch and OUT/spec/mismatch_dff1),
+whose seeds are summarised by corner.
 """
 
 import argparse
@@ -23,7 +24,8 @@ from ring import crossings  # noqa: E402
 TAPS = 32
 HALF_LOOP = 16
 REAL_FLIP_FLOPS = 24
-FIRST_CLOCK = 0.6e-9
+FIRST_CLOCK = 1.5e-9
+DFF1_NAMES = ["v(coarse0)", "v(stop_c)", "v(xhand.xdff1.outn)", "v(xhand.xdff1.outp)"]
 
 
 class BadRun(Exception):
@@ -156,9 +158,10 @@ def zero_code(table, edges, level):
 
 def dff1_trials(table, level):
     """Data-to-clock offset in ps and outcome (1 where the data won) of every
-    clock cycle, from which sense node fell first."""
+    clock cycle, from which sense node fell first while the clock was high."""
     time = table["time"]
     clocks = [t for t in crossings(time, table["v(coarse0)"], level, True) if t > FIRST_CLOCK]
+    clock_falls = crossings(time, table["v(coarse0)"], level, False)
     data = crossings(time, table["v(stop_c)"], level, True)
     fall_n = crossings(time, table["v(xhand.xdff1.outn)"], level, False)
     fall_p = crossings(time, table["v(xhand.xdff1.outp)"], level, False)
@@ -167,12 +170,13 @@ def dff1_trials(table, level):
     period = (clocks[-1] - clocks[0]) / (len(clocks) - 1)
 
     trials, unresolved = [], 0
-    for clock, after in zip(clocks, clocks[1:] + [clocks[-1] + period]):
+    for clock in clocks:
+        end = next((t for t in clock_falls if t > clock), None)
         nearest = min(data, key=lambda t: abs(t - clock))
-        if abs(nearest - clock) > period / 2:
+        if end is None or abs(nearest - clock) > period / 2:
             continue
-        first_n = next((t for t in fall_n if clock < t < after), None)
-        first_p = next((t for t in fall_p if clock < t < after), None)
+        first_n = next((t for t in fall_n if clock < t < end), None)
+        first_p = next((t for t in fall_p if clock < t < end), None)
         if first_n is None and first_p is None:
             unresolved += 1
             continue
@@ -197,7 +201,7 @@ def flip_point(trials):
 # ----------------------------------------------------------------------------
 # The worst seed is the greatest or the least value, or, for a figure that
 # has no bad side, the one farthest from the mean.
-SUMMARY = {
+RING_SUMMARY = {
     "lsb_ps":           None,
     "shrink_sigma_pct": max,
     "shrink_min_ps":    min,
@@ -205,8 +209,11 @@ SUMMARY = {
     "offset_ps":        min,
     "offset_lsb":       min,
     "zero_code":        min,
+}
+DFF1_SUMMARY = {
     "flip_ps":          None,
 }
+SUMMARY = {**RING_SUMMARY, **DFF1_SUMMARY}
 
 
 def read_figures(text):
@@ -218,7 +225,8 @@ def read_figures(text):
                 figures[name.strip()] = float(value)
             except ValueError as error:
                 raise BadRun(f"{name.strip()} has no number") from error
-    missing = [name for name in SUMMARY if name not in figures]
+    group = RING_SUMMARY if any(name in figures for name in RING_SUMMARY) else DFF1_SUMMARY
+    missing = [name for name in group if name not in figures]
     if missing:
         raise BadRun(f"no {', '.join(missing)}")
     return figures
@@ -238,7 +246,11 @@ def summarise(seeds):
         raise BadRun(f"{len(seeds)} seeds, at least two are needed")
     rows = {}
     for name in SUMMARY:
-        values = [figures[name] for figures in seeds]
+        values = [figures[name] for figures in seeds if name in figures]
+        if not values:
+            continue
+        if len(values) != len(seeds):
+            raise BadRun(f"{name} is missing from {len(seeds) - len(values)} seeds")
         rows[name] = (statistics.mean(values), statistics.stdev(values), worst(name, values))
     return rows
 
@@ -256,14 +268,14 @@ def collect(folders):
                 figures = read_figures((run / "post.log").read_text())
             except (OSError, BadRun) as error:
                 raise BadRun(f"{run}: {error}") from error
-            corners.setdefault(corner, []).append(figures)
+            corners.setdefault((corner, Path(folder).name), []).append(figures)
     return corners
 
 
 def print_summary(folders):
     corners = collect(folders)
     print(f"{'corner':<9} {'figure':<18} {'seeds':>5} {'mean':>9} {'sigma':>9} {'worst':>9}")
-    for corner, seeds in corners.items():
+    for (corner, _), seeds in corners.items():
         for name, (mean, sigma, bad) in summarise(seeds).items():
             print(f"{corner:<9} {name:<18} {len(seeds):>5} {mean:>9.4g} {sigma:>9.4g} {bad:>9.4g}")
 
@@ -274,6 +286,7 @@ def print_summary(folders):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dff1", action="store_true")
     parser.add_argument("--dir")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--summary", nargs="+", metavar="RUNS")
@@ -293,33 +306,34 @@ def main(argv=None):
         print("mismatch.py: supply unknown (SIGNOFF_VDD or --vdd)", file=sys.stderr)
         return 2
 
-    detect_names = [f"v(q{j})" for j in range(REAL_FLIP_FLOPS)]
-    dff1_names = ["v(coarse0)", "v(stop_c)", "v(xhand.xdff1.outn)", "v(xhand.xdff1.outp)"]
     try:
-        edges = read_edges((folder / "mismatch_edges.txt").read_text())
-        shrinks = stage_shrinks(edges)
-        figures = shrink_figures(shrinks)
-        figures.update(offset_figures(edges, figures["lsb_ps"]))
-
-        detect = read_table((folder / "mismatch_detect.txt").read_text(), detect_names)
-        figures["zero_code"] = zero_code(detect, edges, vdd / 2)
-
-        dff1 = read_table((folder / "mismatch_dff1.txt").read_text(), dff1_names)
-        trials, unresolved = dff1_trials(dff1, vdd / 2)
-        flip, bracket = flip_point(trials)
+        if args.dff1:
+            table = read_table((folder / "mismatch_dff1.txt").read_text(), DFF1_NAMES)
+            trials, unresolved = dff1_trials(table, vdd / 2)
+            flip, bracket = flip_point(trials)
+        else:
+            edges = read_edges((folder / "mismatch_edges.txt").read_text())
+            shrinks = stage_shrinks(edges)
+            figures = shrink_figures(shrinks)
+            figures.update(offset_figures(edges, figures["lsb_ps"]))
+            table = read_table((folder / "mismatch_detect.txt").read_text(),
+                               [f"v(q{j})" for j in range(REAL_FLIP_FLOPS)])
+            figures["zero_code"] = zero_code(table, edges, vdd / 2)
     except (OSError, BadRun) as error:
         print(f"mismatch.py: {error}", file=sys.stderr)
         return 1
 
+    if args.dff1:
+        print(f"flip_ps = {flip:.4g}")
+        print(f"flip_bracket_ps = {bracket:.3g}")
+        print(f"dff1_cycles = {len(trials)}")
+        if unresolved:
+            print(f"note: DFF1 stayed unresolved while the clock was high {unresolved} times")
+        return 0
     for k, shrink in enumerate(shrinks):
         print(f"shrink{k} = {shrink:.4g}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"flip_ps = {flip:.4g}")
-    print(f"flip_bracket_ps = {bracket:.3g}")
-    print(f"dff1_cycles = {len(trials)}")
-    if unresolved:
-        print(f"note: DFF1 stayed unresolved for a whole cycle {unresolved} times")
     return 0
 
 

@@ -1,6 +1,6 @@
-wrasse-tdc mismatch bench: ring shrink, replica offset and DFF1 flip point
+wrasse-tdc mismatch bench: ring shrink, replica offset and zero code
 * ----------------------------------------------------------------------------
-* mismatch.sp         Stage shrinks, replica offset and DFF1 flip point
+* mismatch.sp         Stage shrinks, replica offset and zero code
 * ----------------------------------------------------------------------------
 
 .include ../spice/ps_stage.spice
@@ -8,7 +8,6 @@ wrasse-tdc mismatch bench: ring shrink, replica offset and DFF1 flip point
 .include ../spice/ps_ring.spice
 .include ../spice/injector.spice
 .include ../spice/saff.spice
-.include ../spice/handover.spice
 
 * ----------------------------------------------------------------------------
 * Timeline
@@ -24,14 +23,6 @@ wrasse-tdc mismatch bench: ring shrink, replica offset and DFF1 flip point
 .param t_flush = {0.3n + skew}
 .param t_in    = {0.6n + skew}
 .param t_end   = {30n + skew}
-
-* DFF1 sweep. Clock and data are sines of slightly different period, squared
-* by two inverters each, so that the data moves 1.5 ps later against the
-* clock in every cycle without a breakpoint. PWL edges here cost a third
-* more time points for the whole circuit.
-.param period  = 0.25n
-.param step    = 1.5p
-.param lag     = {4*step}
 
 * ----------------------------------------------------------------------------
 * Detector loads
@@ -61,9 +52,6 @@ vtrail  trail_s  0  pwl(0 0 {t_in} 0 {t_in + edge} {vdd})
 rclear  clear_s  clear  1k
 rlead   lead_s   lead   1k
 rtrail  trail_s  trail  1k
-
-vclock  clock_s  0  sin({vdd/2} {vdd/2} {1/period} 0)
-vstop   stop_s   0  sin({vdd/2} {vdd/2} {1/(period + step)} {lag})
 
 * ----------------------------------------------------------------------------
 * Circuit
@@ -123,20 +111,7 @@ xlap    lap_an   lap_a   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.2
 xlbn    lap_bn   lap_b   vss  vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xlbp    lap_bn   lap_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-* DFF1 drivers, two inverters each
-xcan    clock_m  clock_s  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcap    clock_m  clock_s  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcbn    coarse0  clock_m  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcbp    coarse0  clock_m  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsan    stop_m   stop_s   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsap    stop_m   stop_s   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsbn    stop_c   stop_m   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsbp    stop_c   stop_m   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-
-* DFF2's clock, cal_set and clear are held low, so DFF1 alone evaluates
-xhand   stop_c coarse0 vss vss vss resid_end vdd vss  handover
-
-.save v(vdd) v(inj) v(coarse0) v(stop_c) v(xhand.xdff1.outn) v(xhand.xdff1.outp)
+.save v(vdd) v(inj)
 .save v(xring.tap0) v(xring.tap1) v(xring.tap2) v(xring.tap3) v(xring.tap4) v(xring.tap5) v(xring.tap6) v(xring.tap7) v(xring.tap8) v(xring.tap9) v(xring.tap10) v(xring.tap11) v(xring.tap12) v(xring.tap13) v(xring.tap14) v(xring.tap15) v(xring.tap16) v(xring.tap17) v(xring.tap18) v(xring.tap19) v(xring.tap20) v(xring.tap21) v(xring.tap22) v(xring.tap23) v(xring.tap24) v(xring.tap25) v(xring.tap26) v(xring.tap27) v(xring.tap28) v(xring.tap29) v(xring.tap30) v(xring.tap31)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23)
 
@@ -175,26 +150,28 @@ delete all
 * ----------------------------------------------------------------------------
 * Edge times for benches/mismatch.py
 * ----------------------------------------------------------------------------
+* A measure also prints its value, which signoff would take for a figure of
+* the bench, so that output goes to /dev/null. A failed measure still
+* reports to the log and leaves its line in the file without a number.
 echo "* edge times at half the supply, s" > mismatch_edges.txt
-meas tran inj_lead when v(inj)=$&half rise=1
-meas tran inj_trail when v(inj)=$&half fall=1
+meas tran inj_lead when v(inj)=$&half rise=1 > /dev/null
+meas tran inj_trail when v(inj)=$&half fall=1 > /dev/null
 print inj_lead inj_trail >> mismatch_edges.txt
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  meas tran lead_$k when v(xring.tap$k)=$&half rise=1
-  meas tran trail_$k when v(xring.tap$k)=$&half fall=1
+  meas tran lead_$k when v(xring.tap$k)=$&half rise=1 > /dev/null
+  meas tran trail_$k when v(xring.tap$k)=$&half fall=1 > /dev/null
   print lead_$k trail_$k >> mismatch_edges.txt
 end
-meas tran lead_again when v(xring.tap0)=$&half rise=2
-meas tran trail_again when v(xring.tap0)=$&half fall=2
+meas tran lead_again when v(xring.tap0)=$&half rise=2 > /dev/null
+meas tran trail_again when v(xring.tap0)=$&half fall=2 > /dev/null
 print lead_again trail_again >> mismatch_edges.txt
 
 * ----------------------------------------------------------------------------
-* Waveforms for the detector decisions and the DFF1 sweep
+* Flip-flop outputs for the zero code
 * ----------------------------------------------------------------------------
 set wr_singlescale
 set wr_vecnames
 wrdata mismatch_detect.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23)
-wrdata mismatch_dff1.txt v(coarse0) v(stop_c) v(xhand.xdff1.outn) v(xhand.xdff1.outp)
 .endc
 
 .end

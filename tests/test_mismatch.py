@@ -74,9 +74,9 @@ def write_seed(folder, shrinks=None, margin=50e-12, code=5, flip=20.3, edges_tex
     # below `flip` ps, and the losing sense node stays high
     period = 0.25e-9
     rows = []
-    cycles = [(0.3e-9 + n * period, (2 + 1.5 * n) * 1e-12) for n in range(30)]
+    cycles = [(1.6e-9 + n * period, (2 + 1.5 * n) * 1e-12) for n in range(30)]
     for t in [i * STEP for i in range(int((cycles[-1][0] + period) / STEP))]:
-        n = max(0, min(len(cycles) - 1, int((t - 0.3e-9 + period / 2) // period)))
+        n = max(0, min(len(cycles) - 1, int((t - 1.6e-9 + period / 2) // period)))
         clock_at, offset = cycles[n]
         clock = ramp(t, clock_at, True) if t < clock_at + period / 2 else ramp(t, clock_at + period / 2, False)
         data = ramp(t, clock_at + offset, True) if t < clock_at + period / 2 else ramp(t, clock_at + period / 2, False)
@@ -101,8 +101,8 @@ def figures(output):
     return values
 
 
-def seed_figures(folder):
-    result = run("--dir", folder, "--vdd", VDD)
+def seed_figures(folder, *options):
+    result = run(*options, "--dir", folder, "--vdd", VDD)
     assert result.returncode == 0, result.stderr
     return figures(result.stdout)
 
@@ -111,7 +111,7 @@ def seed_figures(folder):
 def nominal(tmp_path_factory):
     folder = tmp_path_factory.mktemp("seed")
     write_seed(folder)
-    return seed_figures(folder)
+    return {**seed_figures(folder), **seed_figures(folder, "--dff1")}
 
 
 # ----------------------------------------------------------------------------
@@ -149,9 +149,8 @@ def test_twice_the_shrink_and_a_negative_margin(tmp_path):
 
 def test_later_flip(tmp_path):
     write_seed(tmp_path, flip=35.3, code=12)
-    values = seed_figures(tmp_path)
-    assert values["flip_ps"] == pytest.approx(35.75, abs=0.1)
-    assert values["zero_code"] == 12
+    assert seed_figures(tmp_path, "--dff1")["flip_ps"] == pytest.approx(35.75, abs=0.1)
+    assert seed_figures(tmp_path)["zero_code"] == 12
 
 
 def test_growing_pulse_fails(tmp_path):
@@ -183,11 +182,12 @@ def test_bad_edge_file_fails(tmp_path, text, says):
     assert says in result.stderr
 
 
-@pytest.mark.parametrize("name", ["mismatch_edges.txt", "mismatch_detect.txt", "mismatch_dff1.txt"])
-def test_missing_file_fails(tmp_path, name):
+@pytest.mark.parametrize("name, options", [("mismatch_edges.txt", []), ("mismatch_detect.txt", []),
+                                           ("mismatch_dff1.txt", ["--dff1"])])
+def test_missing_file_fails(tmp_path, name, options):
     write_seed(tmp_path)
     (tmp_path / name).unlink()
-    assert run("--dir", tmp_path, "--vdd", VDD).returncode == 1
+    assert run(*options, "--dir", tmp_path, "--vdd", VDD).returncode == 1
 
 
 def test_truncated_waveform_fails(tmp_path):
@@ -210,7 +210,7 @@ def test_no_flip_flop_fires(tmp_path):
 
 def test_sweep_with_one_outcome_fails(tmp_path):
     write_seed(tmp_path, flip=100.0)
-    result = run("--dir", tmp_path, "--vdd", VDD)
+    result = run("--dff1", "--dir", tmp_path, "--vdd", VDD)
     assert result.returncode == 1
     assert "both outcomes" in result.stderr
 
@@ -226,15 +226,18 @@ def test_unknown_supply_fails(tmp_path):
 # Summary over seeds
 # ----------------------------------------------------------------------------
 
-SUMMARY_NAMES = ["lsb_ps", "shrink_sigma_pct", "shrink_min_ps", "shrink_max_ps",
-                 "offset_ps", "offset_lsb", "zero_code", "flip_ps"]
+RING_NAMES = ["lsb_ps", "shrink_sigma_pct", "shrink_min_ps", "shrink_max_ps",
+              "offset_ps", "offset_lsb", "zero_code"]
 
 
 def write_runs(folder, corner, seeds):
-    for n, values in enumerate(seeds, start=1):
-        run_folder = folder / f"{corner}_sample_{n}"
-        run_folder.mkdir(parents=True)
-        (run_folder / "post.log").write_text("".join(f"{name} = {values[name]}\n" for name in SUMMARY_NAMES))
+    """Post logs of both benches under folder/mismatch and folder/mismatch_dff1."""
+    for bench, names in (("mismatch", RING_NAMES), ("mismatch_dff1", ["flip_ps"])):
+        for n, values in enumerate(seeds, start=1):
+            run_folder = folder / bench / f"{corner}_sample_{n}"
+            run_folder.mkdir(parents=True)
+            (run_folder / "post.log").write_text("".join(f"{name} = {values[name]}\n" for name in names))
+    return [folder / "mismatch", folder / "mismatch_dff1"]
 
 
 def summary_rows(output):
@@ -246,15 +249,14 @@ def summary_rows(output):
 
 
 def seeds_of(sigmas, codes, flips):
-    return [dict(zip(SUMMARY_NAMES, [9.0, sigma, 7.0, 11.0, 40.0, 4.4, code, flip]))
+    return [dict(zip(RING_NAMES + ["flip_ps"], [9.0, sigma, 7.0, 11.0, 40.0, 4.4, code, flip]))
             for sigma, code, flip in zip(sigmas, codes, flips)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_picks_the_worst_seed(tmp_path, order):
     seeds = seeds_of([12.0, 31.0, 18.0], [7, 3, 11], [30.0, 31.0, 38.0])[::order]
-    write_runs(tmp_path, "tt", seeds)
-    result = run("--summary", tmp_path)
+    result = run("--summary", *write_runs(tmp_path, "tt", seeds))
     assert result.returncode == 0, result.stderr
     rows = summary_rows(result.stdout)
     assert rows["tt", "shrink_sigma_pct"][0] == 3
@@ -266,17 +268,19 @@ def test_summary_picks_the_worst_seed(tmp_path, order):
 
 
 def test_summary_keeps_corners_apart(tmp_path):
-    write_runs(tmp_path / "a", "tt", seeds_of([10.0, 12.0], [7, 8], [30.0, 31.0]))
-    write_runs(tmp_path / "b", "ss_hot", seeds_of([20.0, 22.0], [9, 10], [40.0, 41.0]))
-    rows = summary_rows(run("--summary", tmp_path / "a", tmp_path / "b").stdout)
+    folders = write_runs(tmp_path / "a", "tt", seeds_of([10.0, 12.0], [7, 8], [30.0, 31.0]))
+    folders += write_runs(tmp_path / "b", "ss_hot", seeds_of([20.0, 22.0], [9, 10], [40.0, 41.0]))
+    rows = summary_rows(run("--summary", *folders).stdout)
     assert rows["tt", "shrink_sigma_pct"][1] == pytest.approx(11.0)
     assert rows["ss_hot", "shrink_sigma_pct"][1] == pytest.approx(21.0)
 
 
 def test_summary_of_a_garbled_seed_fails(tmp_path):
-    write_runs(tmp_path, "tt", seeds_of([10.0, 12.0], [7, 8], [30.0, 31.0]))
-    log = tmp_path / "tt_sample_2" / "post.log"
+    folders = write_runs(tmp_path, "tt", seeds_of([10.0, 12.0], [7, 8], [30.0, 31.0]))
+    log = tmp_path / "mismatch" / "tt_sample_2" / "post.log"
     log.write_text(log.read_text().replace("zero_code = 8", "zero_code = eight"))
-    assert run("--summary", tmp_path).returncode == 1
+    assert run("--summary", *folders).returncode == 1
+    log.write_text(log.read_text().replace("zero_code = eight\n", ""))
+    assert run("--summary", *folders).returncode == 1
     log.unlink()
-    assert run("--summary", tmp_path).returncode == 1
+    assert run("--summary", *folders).returncode == 1
