@@ -152,7 +152,7 @@ delete all
 * ----------------------------------------------------------------------------
 * A measure also prints its value, which signoff would take for a figure of
 * the bench, so that output goes to /dev/null. A failed measure still
-* reports to the log and leaves its line in the file without a number.
+* reports to the log, and its line is missing from the file.
 echo "* edge times at half the supply, s" > mismatch_edges.txt
 meas tran inj_lead when v(inj)=$&half rise=1 > /dev/null
 meas tran inj_trail when v(inj)=$&half fall=1 > /dev/null

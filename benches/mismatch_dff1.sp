@@ -10,10 +10,11 @@ wrasse-tdc mismatch bench: flip point of DFF1 in the hand-over pair
 * Sweep
 * ----------------------------------------------------------------------------
 * Clock and data are sines of 1 ns and 1.002 ns, squared by two inverters
-* each, so that the data moves 2 ps later against the clock in every cycle,
-* from about 20 ps before the clock edge. The clock stays high for 0.5 ns,
-* longer than DFF1 takes to resolve at ss, as in the channel, where the
-* coarse ring's half period is 0.33 to 0.62 ns.
+* each, so that the data moves 2 ps later against the clock in every cycle.
+* At the pins of DFF1 the first trial comes 9 ps (ff_cold) to 27 ps (ss_hot)
+* after the clock edge and the last about 158 ps later. The clock stays high
+* for 0.5 ns, longer than DFF1 takes to resolve at ss, as in the channel,
+* where the coarse ring's half period is 0.33 to 0.62 ns.
 .param period = 1n
 .param step   = 2p
 .param lag    = -25p

@@ -95,6 +95,14 @@ kept outside CI:
 make review-cases
 ```
 
+The mismatch benches (stage shrinks, replica offset, zero code and the flip
+point of DFF1) run seeds 1 to 20 at the four corners on two cores, also
+outside CI (doc/notes/mismatch.rst):
+
+```
+make mismatch
+```
+
 ## Repository
 
 | Folder | Contents |
