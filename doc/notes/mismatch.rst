@@ -122,8 +122,8 @@ One corner is run by hand with the same configuration as follows.
 ----------
 
 The figures below come from ``make mismatch MISMATCH_OUT=/work/runs/mismatch``
-on commit 7f5dfe9, run on 21 December 2026 (schematics with estimated wire
-loads, seeds 1 to 20). The worst seed is the greatest value for
+on commit 7f5dfe9 (later commits change comments only), run on 21 December
+2026 on the schematics with estimated wire loads, seeds 1 to 20. The worst seed is the greatest value for
 ``shrink_sigma_pct`` and ``shrink_max_ps``, the least for
 ``shrink_min_ps``, ``offset_ps``, ``offset_lsb`` and ``zero_code``, and the
 value farthest from the mean for ``lsb_ps`` and ``flip_ps``.
