@@ -123,10 +123,11 @@ One corner is run by hand with the same configuration as follows.
 
 The figures below come from ``make mismatch MISMATCH_OUT=/work/runs/mismatch``
 on commit 7f5dfe9 (later commits change comments only), run on 21 December
-2026 on the schematics with estimated wire loads, seeds 1 to 20. The worst seed is the greatest value for
-``shrink_sigma_pct`` and ``shrink_max_ps``, the least for
-``shrink_min_ps``, ``offset_ps``, ``offset_lsb`` and ``zero_code``, and the
-value farthest from the mean for ``lsb_ps`` and ``flip_ps``.
+2026 on the schematics with estimated wire loads, seeds 1 to 20. The worst
+seed is the greatest value for ``shrink_sigma_pct`` and ``shrink_max_ps``,
+the least for ``shrink_min_ps``, ``offset_ps``, ``offset_lsb`` and
+``zero_code``, and the value farthest from the mean for ``lsb_ps`` and
+``flip_ps``.
 
 ====================  ========  ======  ========  ========  ========
 Figure                Corner    Seeds   Mean      Sigma     Worst   
@@ -165,25 +166,25 @@ Figure                Corner    Seeds   Mean      Sigma     Worst
 ``flip_ps``           ff_cold       20     20.98     1.441     18.41
 ====================  ========  ======  ========  ========  ========
 
-The two limits of the mismatch budget give the following verdicts.
+The two limits of the mismatch budget give the following verdicts. Each
+must hold in every seed.
 
-=====================================  ==========  ==============================
-Limit                                  Verdict     Figure
-=====================================  ==========  ==============================
-shrink sigma at most 20% of the LSB    missed      all 80 seeds above, 23.5% at
-in every seed                                      best (ff_cold), 54.0% worst
-                                                   (ss_hot)
-zero code at least 3 in every seed     met         least 3 at tt and ff_cold,
-                                                   4 at ss_hot, 6 at ss_cold
-=====================================  ==========  ==============================
+==============================  =======  =====================================
+Limit                           Verdict  Figure
+==============================  =======  =====================================
+shrink sigma, at most 20% LSB   missed   all 80 seeds above, least 23.5%
+                                         (ff_cold), worst 54.0% (ss_hot)
+zero code, at least 3           met      least 3 at tt and ff_cold, 4 at
+                                         ss_hot, 6 at ss_cold
+==============================  =======  =====================================
 
 The shrink limit is missed at every corner. The mean over the seeds is 29%
 to 40% of the LSB, 1.5 to 2 times the limit, and the worst seed is 2.7
-times the limit. The spread is random, with no stage index standing out: over the 20 seeds at tt
-the mean shrink of each stage index lies within 0.76 ps (sigma) of the
-others, while the pooled sigma within a seed is 2.9 ps, and without
-mismatch the bench gives 2.7%. At ss_hot one stage of one seed widens the
-pulse (``shrink_min_ps`` of -1.1 ps).
+times the limit. The spread is random, with no stage index standing out.
+Over the 20 seeds at tt the mean shrinks of the 32 stage indices spread by
+0.76 ps (sigma), as 20 draws of a pooled sigma of 2.9 ps within a seed
+would, and without mismatch the bench gives 2.7%. At ss_hot one stage of
+one seed widens the pulse (``shrink_min_ps`` of -1.1 ps).
 
 ``offset_ps`` is negative at every corner. The pulse at ``inj`` is about 0.55
 stage delays shorter than sixteen ring stages, and a zero input still codes
