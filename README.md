@@ -98,10 +98,19 @@ make review-cases
 
 The core's power at typical (one 100 ns mode W conversion and the idle rest
 of its 250 ns slot) runs outside CI until the routed sequencer's power report
-exists, because the power row needs both:
+exists, because the power row needs both. It prints the core's figure and
+then fails, because the row's total cannot be formed yet:
 
 ```
 make power
+```
+
+The mismatch benches (stage shrinks, replica offset, zero code and the flip
+point of DFF1) run seeds 1 to 20 at the four corners on two cores, also
+outside CI (doc/notes/mismatch.rst):
+
+```
+make mismatch
 ```
 
 ## Repository
