@@ -84,6 +84,6 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * batch mode runs nothing without a .control run, a .meas or a .print
 .control
 run
-rusage totaltime
+rusage time
 .endc
 .end

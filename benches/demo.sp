@@ -80,6 +80,6 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * codes are logged by the sequencer's wrapper and printed by codes.py
 .control
 run
-rusage totaltime
+rusage time
 .endc
 .end

@@ -208,9 +208,11 @@ fixes and their state in this revision.
      - Fixed at the four corners. The replica carries the ring's node
        inverters and loads, and two lead inverters in the injector set the
        margin to 0.39 to 0.78 stage, so a zero input codes 5 to 12 (ring
-       bench). Mismatch is not run yet.
-     - Project row ``ring_zero_code`` (at least 3) at every corner. The
-       20-seed run is not built yet (``mismatch``).
+       bench). Over seeds 1 to 20 a zero input codes 3 at worst (tt and
+       ff_cold), and the per-stage shrink sigma misses its 20 % budget at
+       every corner (mismatch note, ``mismatch``).
+     - Project row ``ring_zero_code`` (at least 3) at every corner.
+       ``make mismatch`` outside CI.
    * - S5
      - The hand-over stops the coarse ring about 0.1 ns from an edge of the
        count node, so a late DFF1 adds a coarse period.

@@ -14,3 +14,8 @@ tables:
 .PHONY: stage-table
 stage-table:
 	cd model && $(PYTHON) stage_table.py --out ../$(TABLES_BUILD)
+
+# the same stage at the crossings of supply, temperature and skewed process
+.PHONY: stage-crossings
+stage-crossings:
+	cd model && $(PYTHON) stage_table.py --crossings --jobs 2 --out ../$(TABLES_BUILD)

@@ -18,6 +18,21 @@ CORNERS = {
     "ss_cold": ("ss", 1.62, -20),
     "ff_cold": ("ff", 1.98, -20),
 }
+
+# crossings of the supply and temperature ranges, with the skewed corners at
+# every end because the LSB is a difference of pfet and nfet delays
+CROSSINGS = {
+    "ss_cold_high": ("ss", 1.98, -20),
+    "ff_hot_low":   ("ff", 1.62, 85),
+    "sf_cold_low":  ("sf", 1.62, -20),
+    "sf_cold_high": ("sf", 1.98, -20),
+    "sf_hot_low":   ("sf", 1.62, 85),
+    "sf_hot_high":  ("sf", 1.98, 85),
+    "fs_cold_low":  ("fs", 1.62, -20),
+    "fs_cold_high": ("fs", 1.98, -20),
+    "fs_hot_low":   ("fs", 1.62, 85),
+    "fs_hot_high":  ("fs", 1.98, 85),
+}
 FIGURES = ("n_lead_ps", "p_lead_ps", "p_trail_ps", "n_trail_ps", "stage_ps",
            "nfet_ps", "pfet_ps", "lsb_ps")
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)")
@@ -39,21 +54,24 @@ def main():
     parser = argparse.ArgumentParser(description="Runs the bare stage chain at each corner.")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "tables")
+    parser.add_argument("--crossings", action="store_true",
+                        help="the crossings of the ranges instead of the four corners")
     args = parser.parse_args()
 
     import tables
-    tables.CORNERS.update(CORNERS)
-    folders = [args.out / "stage" / corner for corner in CORNERS]
-    for corner, folder in zip(CORNERS, folders):
+    corners = CROSSINGS if args.crossings else CORNERS
+    tables.CORNERS.update(corners)
+    folders = [args.out / "stage" / corner for corner in corners]
+    for corner, folder in zip(corners, folders):
         prepare("stage_chain.sp", corner, folder)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         logs = list(pool.map(lambda folder: run_deck("stage_chain.sp", folder), folders))
 
-    rows = {corner: read_figures(log) for corner, log in zip(CORNERS, logs)}
+    rows = {corner: read_figures(log) for corner, log in zip(corners, logs)}
     print("Bare ring stage, ps (half delays averaged over stages 5 to 8)")
-    print(f"{'corner':8} " + " ".join(f"{name[:-3]:>8}" for name in FIGURES) + f" {'R':>6}")
+    print(f"{'corner':12} " + " ".join(f"{name[:-3]:>8}" for name in FIGURES) + f" {'R':>6}")
     for corner, row in rows.items():
-        print(f"{corner:8} " + " ".join(f"{row[name]:8.2f}" for name in FIGURES)
+        print(f"{corner:12} " + " ".join(f"{row[name]:8.2f}" for name in FIGURES)
               + f" {row['stage_ps'] / row['lsb_ps']:6.1f}")
     lsbs = [row["lsb_ps"] for row in rows.values()]
     print(f"LSB spread {max(lsbs) / min(lsbs):.2f}:1")

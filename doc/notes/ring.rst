@@ -82,6 +82,72 @@ The clear nfet was doubled because at 0.42 um it held a tap only at 0.5 to
 did not empty (section 4). Its drain loads the tap on both edges, and the
 leading stack was widened to bring the LSB back.
 
+2.1 Crossings
+~~~~~~~~~~~~~
+
+``make stage-crossings`` runs the same chain at the crossings of the supply
+and temperature ranges, with the skewed process corners at every end
+because the LSB is a difference of pfet and nfet delays. The bare stage has
+no resistor or capacitor of the kit, so the passive corners do not apply to
+it. The table below gives the result (ps) of the run on commit 70fbcfe.
+
+============  ======  ======  =======  =======  ======  ======  ======  ======  ====
+Crossing      n lead  p lead  p trail  n trail  stage   nfet    pfet    LSB     R
+============  ======  ======  =======  =======  ======  ======  ======  ======  ====
+ss, 1.98 V,   74.65   86.47   75.70    76.52    156.67  -1.87   10.77   8.90    17.6
+-20 C
+ff, 1.62 V,   98.94   88.82   78.11    99.55    182.71  -0.61   10.71   10.09   18.1
+85 C
+sf, 1.62 V,   69.98   111.85  97.48    71.26    175.28  -1.28   14.37   13.09   13.4
+-20 C
+sf, 1.98 V,   55.92   88.82   76.67    58.18    139.80  -2.27   12.16   9.89    14.1
+-20 C
+sf, 1.62 V,   92.24   119.46  104.66   93.76    205.06  -1.53   14.79   13.27   15.5
+85 C
+sf, 1.98 V,   73.50   96.44   83.73    76.14    164.91  -2.64   12.71   10.07   16.4
+85 C
+fs, 1.62 V,   100.29  78.79   69.98    100.63   174.84  -0.34   8.82    8.48    20.6
+-20 C
+fs, 1.98 V,   75.95   61.93   54.55    77.29    134.86  -1.35   7.38    6.03    22.4
+-20 C
+fs, 1.62 V,   130.87  91.11   80.23    132.10   217.16  -1.23   10.88   9.65    22.5
+85 C
+fs, 1.98 V,   98.12   73.43   64.38    100.37   168.15  -2.25   9.04    6.80    24.7
+85 C
+============  ======  ======  =======  =======  ======  ======  ======  ======  ====
+
+Every crossing keeps the bare LSB inside 5 to 14 ps (6.03 to 13.27 ps,
+2.20:1). The ratio R of stage delay to LSB is not kept: at the fs
+crossings it reaches 20.6 to 24.7 against 16.9 to 19.5 at the four corners.
+There the pfet delays, which set the LSB, are short, and the nfet delays,
+half of the stage delay, are long. The mode F conversion time grows with R. The plan's formula gives
+about 44 ns for a 1.5 ns input at fs, 1.98 V and 85 C, over the 40 ns of
+the row. Section 2.2 gives the whole channel at two fs crossings.
+
+2.2 Channel at two crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``function`` bench ran at the two fs crossings at 85 C, with slow
+passives at 1.62 V and fast ones at 1.98 V (``signoff sim`` of a scratch
+configuration with these corners added, on commit 70fbcfe). The table
+below gives what it printed.
+
+================  =========  ===================  ==================  ========
+Crossing          1.5 ns     Mode F codes         Mode W codes        Gain
+                  (ns)       (0, 0.25, 1.5 ns)    (1, 6 ns)
+================  =========  ===================  ==================  ========
+fs, 1.62 V, 85 C  42.4       5, 31, 165           585, 1120           1.0015
+fs, 1.98 V, 85 C  over 45    3, 42, overrange     631, 1385           \-
+================  =========  ===================  ==================  ========
+
+At 1.62 V the 1.5 ns input converts in 42.4 ns, over the 40 ns of the
+``f_conversion_time`` row. At 1.98 V it runs past the 45 ns watchdog and is
+aborted, so its code is flagged overrange. The channel works at both
+crossings in every other respect. The mend is a stage with a lower ratio R
+at the fs crossings, and it stays open (``crossings`` in
+``signoff/pending``) until the ring is re-sized for its drawn wiring and
+its matching.
+
 3. Ring bench
 -------------
 

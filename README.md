@@ -29,33 +29,47 @@ and assembles the code.
 
 ## Results
 
-The table below gives the figures of this revision, all from schematics
-(transistor netlists with estimated wire loads; no layout is drawn yet).
-Every figure comes from the sign-off run of one local `.ci/run` in a clean
-clone of commit 5bc7472 (empty HOME, CI=true). A dash marks a figure that
-its run did not produce.
+The table below gives the figures of this revision. The ring rows come from
+the sign-off run of one local `.ci/run` in a clean clone of commit 5bc7472
+(empty HOME, CI=true), whose ring cells and ring deck this revision keeps.
+The channel rows come from `signoff sim` runs of this revision's benches,
+one corner at a time (function at tt with the second mode W input at
+580 ns, the other runs as committed in 70fbcfe). All of them simulate
+schematics (transistor netlists with estimated wire loads). The last column
+is the drawn ring's extraction at tt (`signoff sim signoff/ps_ring.toml ring
+--corner tt` on the layout branch's commit 816efc3, doc/notes/layout.rst).
+A dash marks a figure that its run did not produce.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Fine LSB, fitted over conversions (ps) | 5 to 14 | 8.93 | 12.19 | 11.78 | 6.39 | ring |
-| Shrink per stage, laps 1 to 3, spread (%) | at most 5 | 0.79 | 0.45 | 0.48 | 1.01 | ring |
-| Worst conversion from the fitted line (LSB) | at most 2 | 1.00 | 0.79 | 0.53 | 1.43 | ring |
-| Leading-edge stage delay (ps) | | 168.6 | 245.6 | 206.6 | 121.8 | ring |
-| Stage delay over LSB | | 18.9 | 20.1 | 17.5 | 19.1 | ring |
-| Gap of the widest pulse (stages) | at least 1.5 | 7.60 | 10.4 | 9.36 | 4.23 | ring |
-| Code of a zero input | at least 3 | 7 | 8 | 12 | 5 | ring |
-| Mode W over mode F slope | 0.95 to 1.05 | 1.0102 | - | 0.991 | 1.0103 | function |
-| Mode F conversion of 1.5 ns (ns) | at most 40 | 33.8 | - | 34.2 | 31.5 | function |
-| Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.705 | 0.172 | 0.680 | 0.317 | code_w |
-| Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.56 | | | | power |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | tt, extracted ring | Bench |
+|---|---|---|---|---|---|---|---|
+| Fine LSB, fitted over conversions (ps) | 5 to 14 | 8.93 | 12.19 | 11.78 | 6.39 | 12.92 | ring |
+| Shrink per stage, laps 1 to 3, spread (%) | at most 5 | 0.79 | 0.45 | 0.48 | 1.01 | 1.8 | ring |
+| Worst conversion from the fitted line (LSB) | at most 2 | 1.00 | 0.79 | 0.53 | 1.43 | 12.3 | ring |
+| Leading-edge stage delay (ps) | | 168.6 | 245.6 | 206.6 | 121.8 | 211.1 | ring |
+| Stage delay over LSB | | 18.9 | 20.1 | 17.5 | 19.1 | 16.3 | ring |
+| Gap of the widest pulse (stages) | at least 1.5 | 7.60 | 10.4 | 9.36 | 4.23 | 10.38 | ring |
+| Code of a zero input | at least 3 | 7 | 8 | 12 | 5 | 0 | ring |
+| Mode W over mode F slope | 0.95 to 1.05 | 1.0079 | 1.0167 | 0.9988 | 1.0042 | | function |
+| Mode F conversion of 1.5 ns (ns) | at most 40 | 33.8 | 39.2 | 34.2 | 31.4 | | function |
+| Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.43 | 0.131 | 0.698 | 0.167 | | code_w |
+| Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.562 | | | | | power (make power) |
 
-At ss_hot the function bench gave no figures: its 6 ns mode W result comes
-after the end of the 800 ns deck, so its post script fails and voids the
-run. The deck's own measure of the 1.5 ns mode F conversion in that run
-printed 39.5 ns, inside the 40 ns of the row by half a nanosecond.
+The extracted ring misses the line and zero-code rows because the
+injector's replica stages carry none of the ring's drawn wiring, so inputs
+under about 150 ps detect at once. Its LSB is 45 % above the schematic's,
+because a tap carries about 3.5 fF of wiring against the schematic's
+0.5 fF estimate. The channel still simulates the schematic ring until the
+ring is re-sized for its drawn wiring.
 
-Rows not met, parts not built yet (model, sequencer bench and flow, layout,
-datasheet) and three planted faults are listed in `signoff/pending`, which
+Over seeds 1 to 20 the per-stage shrink has a sigma of 29 to 40 % of the
+LSB on the mean, against a budget of 20 %, and a zero input codes 3 at
+worst (`make mismatch`, doc/notes/mismatch.rst). At the crossings of supply,
+temperature and skewed process the bare stage keeps its LSB inside 5 to
+14 ps, but its stage delay over LSB reaches 24.7 (doc/notes/ring.rst,
+section 2.1).
+
+Rows not met, parts not built yet (model, sequencer bench and flow,
+datasheet) and two planted faults are listed in `signoff/pending`, which
 CI prints. The coarse ring runs at 0.88 ns (tt), 1.24 ns (ss) and 0.66 ns
 (ff_cold) per period, from the block benches in `doc/notes/detect.rst`.
 The bare ring stage is tabulated at the four corners by `make stage-table`
@@ -69,8 +83,8 @@ under `$PDK_ROOT`. Only a sign-off run whose last line reads `SIGNOFF PASS`
 is signed off. Until every row is met, the run ends in `SIGNOFF OPEN` and
 prints the open items of `signoff/pending`. There are two configurations:
 `signoff/wrasse_tdc.toml` for the whole channel and `signoff/ps_ring.toml`
-for the PS ring alone, which will hold the fine LSB on the drawn ring once
-its layout exists. `make check` signs off both, side by side, and each
+for the drawn PS ring alone, with its DRC, LVS and fine LSB on the
+extraction. `make check` signs off both, side by side, and each
 prints its own last line.
 
 One short conversion sequence at typical (reset and calibration, a 1 ns
@@ -120,7 +134,8 @@ make mismatch
 | spice/ | one analog block a file |
 | benches/ | ngspice decks, the channel testbench top with the co-simulated sequencer (channel.spice), and the scripts that read them |
 | rtl/, tb/ | sequencer and its co-simulation wrapper and smoke test |
-| model/ | sizing tables (`make tables`, `make stage-table`) |
+| layout/ | gdstk script of the drawn PS ring (`make layout`) and its picture |
+| model/ | sizing tables (`make tables`, `make stage-table`, `make stage-crossings`) |
 | signoff/ | sign-off configurations of the channel and the ring, locked limits and the pending list |
 | tests/ | tests of the project's scripts; planted faults in tests/faults/ |
 | doc/ | design review, design notes and failure notes |
