@@ -146,9 +146,13 @@ The table below gives the state of each in this revision.
    * - C4
      - Rows that call for the extracted PS ring could pass on the
        schematic ring.
-     - Not built yet (the layout is a later part). Listed as
-       ``case-extracted-ring``.
-     - None yet.
+     - Partly. The ring is drawn and the ring configuration signs off
+       ``fine_lsb`` on its extraction, which gives 12.92 ps at tt against
+       8.93 ps on the schematic. The channel still simulates the schematic
+       ring until the ring is re-sized for its drawn wiring
+       (``case-extracted-ring``).
+     - ``signoff run`` of ``signoff/ps_ring.toml`` in CI (DRC, LVS, the
+       extraction and the planted contact fault).
    * - C5
      - K is measured over a different fine span from the one at a coarse
        boundary.

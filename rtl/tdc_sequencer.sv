@@ -65,7 +65,8 @@ module tdc_sequencer (
     CAL_WAIT_B,
     CAL_ARM_B,
     CAL_CONV_B,
-    RUN
+    RUN,
+    DRAIN
   } state_t;
 
   // --------------------------------------------------------------------------
@@ -306,6 +307,13 @@ module tdc_sequencer (
   logic [9:0] k_factor;
   logic [9:0] k_next;
   logic       cal_good;
+  logic [1:0] drain_count;
+  logic       drained;
+
+  // A range change first lowers arm and keeps the mode. A start that the
+  // core took just before arm fell shows as new_start within three cycles,
+  // and its conversion then finishes in its own mode before calibration.
+  assign drained = (drain_count == 2'd3) && busy_quiet && !watch_run && !flush_run && !new_start;
 
   // Calibration K = fine_A - fine_B + 1, rejected unless it is positive
   assign k_next   = {1'b0, fine_a} - {1'b0, decode_fine} + 10'd1;
@@ -323,31 +331,35 @@ module tdc_sequencer (
       CAL_ARM_B:  state_next = CAL_CONV_B;
       CAL_CONV_B: if (decode_valid && decode_cal && !cal_good) state_next = CAL_WAIT_A;
                   else if (decode_valid && decode_cal)        state_next = RUN;
-      RUN:        if (range_sync != mode && busy_quiet && !watch_run && !flush_run)
-                    state_next = CAL_WAIT_A;
+      RUN:        if (range_sync != mode) state_next = DRAIN;
+      DRAIN:      if (range_sync == mode) state_next = RUN;
+                  else if (drained)       state_next = CAL_WAIT_A;
       default:    state_next = CAL_WAIT_A;
     endcase
   end
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state    <= CAL_WAIT_A;
-      arm      <= 1'b0;
-      mode     <= 1'b1;
-      cal_zero <= 1'b0;
-      cal_set  <= 1'b0;
-      ready    <= 1'b0;
-      cal_busy <= 1'b1;
-      fine_a   <= '0;
-      k_factor <= '0;
+      state       <= CAL_WAIT_A;
+      drain_count <= '0;
+      arm         <= 1'b0;
+      mode        <= 1'b1;
+      cal_zero    <= 1'b0;
+      cal_set     <= 1'b0;
+      ready       <= 1'b0;
+      cal_busy    <= 1'b1;
+      fine_a      <= '0;
+      k_factor    <= '0;
     end else begin
-      state    <= state_next;
-      arm      <= state_next != CAL_WAIT_A && state_next != CAL_WAIT_B;
-      mode     <= state_next == RUN ? (state == RUN ? mode : range_sync) : 1'b1;
-      cal_zero <= state_next == CAL_CONV_A || state_next == CAL_CONV_B;
-      cal_set  <= state_next == CAL_ARM_B || state_next == CAL_CONV_B;
-      ready    <= state_next == RUN;
-      cal_busy <= state_next != RUN;
+      state       <= state_next;
+      drain_count <= (state != DRAIN) ? 2'd0 : (drain_count == 2'd3) ? drain_count : drain_count + 2'd1;
+      arm         <= state_next != CAL_WAIT_A && state_next != CAL_WAIT_B && state_next != DRAIN;
+      mode        <= (state_next == RUN || state_next == DRAIN)
+                     ? ((state == RUN || state == DRAIN) ? mode : range_sync) : 1'b1;
+      cal_zero    <= state_next == CAL_CONV_A || state_next == CAL_CONV_B;
+      cal_set     <= state_next == CAL_ARM_B || state_next == CAL_CONV_B;
+      ready       <= state_next == RUN;
+      cal_busy    <= state_next != RUN;
       if (state == CAL_CONV_A && decode_valid && decode_cal) fine_a <= decode_fine;
       if (state == CAL_CONV_B && decode_valid && decode_cal && cal_good) k_factor <= k_next;
     end
@@ -478,7 +490,7 @@ module tdc_sequencer (
       fetch_valid   <= new_capture | timeout;
       fetch_timeout <= !new_capture;
       fetch_cal     <= state == CAL_CONV_A || state == CAL_CONV_B;
-      fetch_report  <= state == RUN;
+      fetch_report  <= state == RUN || state == DRAIN;
       fetch_mode    <= watch_mode;
 
       decode_valid  <= fetch_valid;

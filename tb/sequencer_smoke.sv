@@ -236,6 +236,23 @@ module sequencer_smoke;
     expect_result("mode F again", 300, 1'b0);
     if (dut.result_mode !== 1'b0) $fatal(1, "mode F again: result labelled mode W");
 
+    // a start taken in the cycle before arm falls for a range change
+    @(posedge clk);
+    #0.1 range = 1'b1;
+    repeat (2) @(posedge clk);
+    #4.0;
+    if (!arm) $fatal(1, "mode F slip: arm fell before the synchronised range change");
+    fork
+      core_convert(250, 0, 1'b0, 20);
+    join_none
+    expect_result("mode F slip", 250, 1'b0);
+    if (dut.result_mode !== 1'b0) $fatal(1, "mode F slip: result labelled mode W");
+    wait_for_ready();
+    if (mode !== 1'b1) $fatal(1, "mode not set after the slipped conversion");
+    external_conversion(150, 37, 1'b0);
+    expect_result("mode W after", 37 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_quiet("mode W after", 60);
+
     $display("sequencer smoke: %0d passed, 0 failed", passed);
     $finish;
   end

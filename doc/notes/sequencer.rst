@@ -86,9 +86,28 @@ Cause
    conversion was still in flight, and the co-simulation wrapper labelled a
    result with the sequencer's ``mode`` at the time of the report.
 Fix
-   A range change takes effect only once ``busy`` has been low for two
-   cycles and no conversion is timed or flushed, so the conversion in
-   flight finishes in its own mode. Each result carries the mode latched at
+   A range change first moves the sequencer to a drain state that lowers
+   ``arm`` and keeps the mode. It leaves that state for calibration after
+   at least three cycles, once ``busy`` has been low for two cycles and no
+   conversion is timed, flushed or newly started, so the conversion in
+   flight, or one that the core took in the cycle before ``arm`` fell,
+   finishes in its own mode (entry 6). Each result carries the mode latched at
    its own start through the pipeline (``result_mode``, kept internal), and
    the wrapper logs that. The bench scripts match results to inputs by
    their order and time and fail on a result left over.
+
+6. Conversion lost at a range change
+====================================
+
+Symptom
+   In the cases bench at tt a mode F conversion started 2 ns before a range
+   change gave no result, while every other case met its expectation.
+Cause
+   The range change and the start passed synchronisers of the same length.
+   In the cycle in which the new range arrived, ``busy`` and the start flag
+   still looked quiet, so the sequencer left the run state, switched the
+   mode and started a calibration under the running conversion, and its
+   capture was not reported.
+Fix
+   The drain state of entry 5. The smoke test holds a start taken in the
+   cycle before ``arm`` falls, which the earlier sequencer lost.
