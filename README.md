@@ -54,6 +54,18 @@ A dash marks a figure that its run did not produce.
 | Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.43 | 0.131 | 0.698 | 0.167 | | code_w |
 | Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.562 | | | | | power (make power) |
 
+The drawn ring's own configuration signs off its extraction at the four
+corners. The table below gives the ring bench on it in the sign-off run of
+a local `.ci/run` of commit d2e1858 (clean clone, empty HOME, CI=true).
+
+| Figure, extracted ring | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Fine LSB (ps) | 5 to 14 | 12.92 | 18.44 | 19.19 | 8.83 |
+| Leading-edge stage delay (ps) | | 211.1 | 308.2 | 264.7 | 152.1 |
+| Stage delay over LSB | | 16.3 | 16.7 | 13.8 | 17.2 |
+| Gap of the widest pulse (stages) | at least 1.5 | 10.38 | 12.61 | 12.02 | 7.64 |
+| Code of a zero input | at least 3 | 0 | 0 | 0 | 0 |
+
 The extracted ring misses the line and zero-code rows because the
 injector's replica stages carry none of the ring's drawn wiring, so inputs
 under about 150 ps detect at once. Its LSB is 45 % above the schematic's,
