@@ -32,9 +32,10 @@ and assembles the code.
 The table below gives the figures of this revision. The ring rows come from
 the sign-off run of one local `.ci/run` in a clean clone of commit 5bc7472
 (empty HOME, CI=true), whose ring cells and ring deck this revision keeps.
-The channel rows come from `signoff sim` runs of this revision's benches,
-one corner at a time (function at tt with the second mode W input at
-580 ns, the other runs as committed in 70fbcfe). All of them simulate
+The channel rows come from the sign-off run of a local `.ci/run` of commit
+d2e1858, whose sequencer still left the run state at a range change without
+draining (sequencer note, entry 6); the core's power from `make power` on
+the working tree of 70fbcfe. All of them simulate
 schematics (transistor netlists with estimated wire loads). The last column
 is the drawn ring's extraction at tt (`signoff sim signoff/ps_ring.toml ring
 --corner tt` on the layout branch's commit 816efc3, doc/notes/layout.rst).
