@@ -71,8 +71,8 @@ design carries and the run that covers it.
        in either mode, a reset and a range change during a conversion, a
        conversion started about 2 ns after the re-arm of the last, and an
        unknown power-up ring state, each followed by a conversion that must
-       give a good code. It runs outside CI because of its length, and its
-       run is not recorded yet.
+       give a good code. It runs outside CI because of its length. At tt on
+       ef51a4f it met all nine cases.
    * - R5
      - Rounding the calibration difference up changes nothing, so mode W
        steps back by 1 LSB at each coarse boundary.
@@ -135,8 +135,8 @@ The table below gives the state of each in this revision.
      - The clocked watchdog can abort a good conversion or the next slot.
      - Fixed in the sequencer and the core (finding S10). The abort is
        gated by the start flag and capture bank of its own conversion.
-     - Sequencer smoke test. The transistor-level run of the cases bench is
-       not recorded yet (``case-watchdog-slot``).
+     - Sequencer smoke test in CI, and ``make review-cases`` at tt (all nine
+       cases met on ef51a4f).
    * - C3
      - No timing check covers the ``done`` capture against the lap edges
        and ``clear`` in the routed sequencer.
@@ -232,10 +232,12 @@ fixes and their state in this revision.
      - Results were labelled with the sequencer's present mode, so a late
        mode F result was taken as mode W.
      - serious
-     - Fixed. A range change waits until no conversion is in flight, each
-       result carries the mode latched at its own start, and the bench
-       scripts match results to starts in order and fail on a result left
-       over or of the wrong mode.
+     - Fixed. A range change drains the conversion in flight, including one
+       that the core took in the cycle before ``arm`` fell, each result
+       carries the mode latched at its own start, and the bench scripts match
+       results to starts in order and fail on a result left over or of the
+       wrong mode. The cases bench found the drain missing at first
+       (sequencer note, entry 6).
      - ``function`` at every corner, whose range change now falls 20 ns
        into the 1.5 ns mode F conversion. Sequencer smoke test.
    * - S8
@@ -269,8 +271,9 @@ fixes and their state in this revision.
        entry 4).
      - Sequencer smoke test: a done 4 ns before the watchdog followed 2 ns
        after clear by the next start. The bench scripts fail on a result
-       that matches no start. ``make review-cases`` at transistor level (not
-       recorded yet).
+       that matches no start. ``make review-cases`` at tt: a 1.49 ns mode F
+       conversion and the next start 40 ns after it both give their codes,
+       and no abort follows.
 
 5 Review of the revised plan
 ============================

@@ -29,13 +29,10 @@ and assembles the code.
 
 ## Results
 
-The table below gives the figures of this revision. The ring rows come from
-the sign-off run of one local `.ci/run` in a clean clone of commit 5bc7472
-(empty HOME, CI=true), whose ring cells and ring deck this revision keeps.
-The channel rows come from the sign-off run of a local `.ci/run` of commit
-d2e1858, whose sequencer still left the run state at a range change without
-draining (sequencer note, entry 6); the core's power from `make power` on
-the working tree of 70fbcfe. All of them simulate
+The table below gives the figures of this revision. The ring and channel
+rows come from the sign-off run of a local `.ci/run` of commit 7442034
+(clean clone, empty HOME, CI=true), and the core's power from `make power`
+on the working tree of 70fbcfe. All of them simulate
 schematics (transistor netlists with estimated wire loads). The last column
 is the drawn ring's extraction at tt (`signoff sim signoff/ps_ring.toml ring
 --corner tt` on the layout branch's commit 816efc3, doc/notes/layout.rst).
@@ -50,14 +47,15 @@ A dash marks a figure that its run did not produce.
 | Stage delay over LSB | | 18.9 | 20.1 | 17.5 | 19.1 | 16.3 | ring |
 | Gap of the widest pulse (stages) | at least 1.5 | 7.60 | 10.4 | 9.36 | 4.23 | 10.38 | ring |
 | Code of a zero input | at least 3 | 7 | 8 | 12 | 5 | 0 | ring |
-| Mode W over mode F slope | 0.95 to 1.05 | 1.0079 | 1.0167 | 0.9988 | 1.0042 | | function |
+| Mode W over mode F slope | 0.95 to 1.05 | 1.0079 | 1.0167 | 1.0106 | 1.0042 | | function |
 | Mode F conversion of 1.5 ns (ns) | at most 40 | 33.8 | 39.2 | 34.2 | 31.4 | | function |
 | Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.43 | 0.131 | 0.698 | 0.167 | | code_w |
 | Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.562 | | | | | power (make power) |
 
 The drawn ring's own configuration signs off its extraction at the four
 corners. The table below gives the ring bench on it in the sign-off run of
-a local `.ci/run` of commit d2e1858 (clean clone, empty HOME, CI=true).
+a local `.ci/run` of commit 7442034, which gave the same figures as one of
+d2e1858.
 
 | Figure, extracted ring | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
