@@ -209,6 +209,31 @@ this revision), so ``fine_lsb`` fails at every corner. Where tap 0 sees
 fewer than four passes (tt), no lap spread is printed and ``ring_laps``
 gives no value.
 
+3.1 Abort of a full ring
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/full_ring.sp`` holds the same circuit as the ring bench. Lead
+rises with no trail behind it, as in a mode F start without a stop, so
+``inj`` stays high and the ring fills. The abort then holds for two 5 ns
+clock cycles, lead falls 0.3 ns into it, and a 0.5 ns conversion follows
+20 ns after the abort began. The table below gives its figures
+(``signoff sim`` at the four corners on the working tree of 3df729c with the bench
+added). The residue is the sum of the 32 tap voltages from 1 ns after the
+abort to the next conversion.
+
+=======  ==============  ===========  ====================  ========
+Corner   Full after (ns) Residue (V)  Next conversion (ns)  CPU (s)
+=======  ==============  ===========  ====================  ========
+tt       5.64            0.0012       14.57                 228
+ss_hot   8.20            0.0014       17.89                 231
+ss_cold  6.96            0.0002       16.26                 225
+ff_cold  4.10            0.0018       12.99                 230
+=======  ==============  ===========  ====================  ========
+
+One abort empties a full ring at every corner, and the conversion after it
+completes. The project rows ``full_ring_residue`` (at most 0.2 V) and
+``full_ring_next`` (at most 40 ns) hold them in CI.
+
 4. Design failures
 ------------------
 
@@ -245,8 +270,9 @@ input of a stage held high, the 0.42 um clear nfet held its tap at 0.5 to
 0.85 V, where the next stage still conducts, so the ring sat in a contested
 state. At 0.84 um the tap stays under 0.25 V at every corner. The abort of
 a full ring still stopped the transient at ss_hot, so the ring bench has no
-abort between slots; that stop may be the one of the next note, and an
-abort of a full ring is still to be shown (case-full-ring).
+abort between slots; that stop may be the one of the next note. The
+abort of a full ring is shown by its own bench (section 3.1), whose edges
+sit off the picosecond lattice.
 
 **A still, full ring stopped the transient.** With the planted fault the
 ring bench stopped with "timestep too small" (a step of 2.5e-23 s) at
