@@ -31,8 +31,10 @@ and assembles the code.
 
 The table below gives the figures of this revision. The ring and channel
 rows come from the sign-off run of a local `.ci/run` of commit 7442034
-(clean clone, empty HOME, CI=true), and the core's power from `make power`
-on the working tree of 70fbcfe. All of them simulate
+(clean clone, empty HOME, CI=true), the full-ring rows from `signoff sim`
+at the four corners on the working tree of 3df729c (doc/notes/ring.rst,
+section 3.1), and the core's power from `make power` on the working tree of
+70fbcfe. All of them simulate
 schematics (transistor netlists with estimated wire loads). The last column
 is the drawn ring's extraction at tt (`signoff sim signoff/ps_ring.toml ring
 --corner tt` on the layout branch's commit 816efc3, doc/notes/layout.rst).
@@ -50,6 +52,8 @@ A dash marks a figure that its run did not produce.
 | Mode W over mode F slope | 0.95 to 1.05 | 1.0079 | 1.0167 | 1.0106 | 1.0042 | | function |
 | Mode F conversion of 1.5 ns (ns) | at most 40 | 33.8 | 39.2 | 34.2 | 31.4 | | function |
 | Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.43 | 0.131 | 0.698 | 0.167 | | code_w |
+| Sum of the 32 taps after one abort of a full ring (V) | at most 0.2 | 0.0012 | 0.0014 | 0.0002 | 0.0018 | | full_ring |
+| Conversion of 0.5 ns after that abort (ns) | at most 40 | 14.57 | 17.89 | 16.26 | 12.99 | | full_ring |
 | Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.562 | | | | | power (make power) |
 
 The drawn ring's own configuration signs off its extraction at the four
