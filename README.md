@@ -105,7 +105,9 @@ prints its own last line.
 One short conversion sequence at typical (reset and calibration, a 1 ns
 mode F input, a range change with its calibration and a 2 ns mode W input),
 with its codes printed. It is one whole-channel transient of 440 ns, six
-conversions in all, and takes about 10 minutes of one core:
+conversions in all. On the working tree of 70fbcfe it printed the codes 119
+(mode F) and 710 (mode W) after 12.9 minutes, run beside about ten other
+simulations on 8 cores, and it prints its own analysis time:
 
 ```
 make demo
