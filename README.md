@@ -29,12 +29,11 @@ and assembles the code.
 
 ## Results
 
-The table below gives the figures of this revision. The ring and channel
-rows come from the sign-off run of a local `.ci/run` of commit 7442034
-(clean clone, empty HOME, CI=true), the full-ring rows from `signoff sim`
-at the four corners on the working tree of 3df729c (doc/notes/ring.rst,
-section 3.1), and the core's power from `make power` on the working tree of
-70fbcfe. All of them simulate
+The table below gives the figures of this revision. The ring, channel and
+full-ring rows come from the sign-off run of a local `.ci/run` of commit
+5d177c9 (clean clone, empty HOME, CI=true), which gave the same ring and
+channel figures as one of 7442034, and the core's power from `make power`
+on the working tree of 70fbcfe. All of them simulate
 schematics (transistor netlists with estimated wire loads). The last column
 is the drawn ring's extraction at tt (`signoff sim signoff/ps_ring.toml ring
 --corner tt` on the layout branch's commit 816efc3, doc/notes/layout.rst).
@@ -58,8 +57,8 @@ A dash marks a figure that its run did not produce.
 
 The drawn ring's own configuration signs off its extraction at the four
 corners. The table below gives the ring bench on it in the sign-off run of
-a local `.ci/run` of commit 7442034, which gave the same figures as one of
-d2e1858.
+a local `.ci/run` of commit 5d177c9, which gave the same figures as those
+of d2e1858 and 7442034.
 
 | Figure, extracted ring | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -105,9 +104,9 @@ prints its own last line.
 One short conversion sequence at typical (reset and calibration, a 1 ns
 mode F input, a range change with its calibration and a 2 ns mode W input),
 with its codes printed. It is one whole-channel transient of 440 ns, six
-conversions in all. On the working tree of 70fbcfe it printed the codes 119
-(mode F) and 710 (mode W) after 12.9 minutes, run beside about ten other
-simulations on 8 cores, and it prints its own analysis time:
+conversions in all. On commit 9677635, alone on the machine, it printed the
+codes 119 (mode F) and 710 (mode W) and an analysis time of 523 s of one
+core:
 
 ```
 make demo
