@@ -41,11 +41,14 @@ clean:
 # Each writes a configuration of one bench into build/, with the channel's
 # locked limits, library and simulator options, so that signoff/ holds only
 # what CI runs whole.
+# the locked limits, library and simulator options of the channel
+CONFIG_HEAD = echo 'include = "signoff/wrasse_tdc.limits.toml"'; \
+	sed -n '/^\[library\]/,/^$$/p; /^\[spice\]/,/^$$/p' $(SIGNOFF_CONFIG)
+
 # $(call bench_config,FILE,NAME,DECK,POST,MINUTES)
 define bench_config
 	@mkdir -p $(dir $(1))
-	@{ echo 'include = "signoff/wrasse_tdc.limits.toml"'; \
-	   sed -n '/^\[library\]/,/^$$/p; /^\[spice\]/,/^$$/p' $(SIGNOFF_CONFIG); \
+	@{ $(CONFIG_HEAD); \
 	   echo '[[bench]]'; echo 'name = "$(2)"'; echo 'deck = "$(3)"'; \
 	   $(if $(4),echo 'post = "$(4)"';) echo 'minutes = $(5)'; } > $(1)
 endef

@@ -13,8 +13,7 @@ MISMATCH_OUT     ?= build/mismatch/seeds
 # bench is not yet one of the rows that CI signs off.
 mismatch-config:
 	@mkdir -p $(dir $(MISMATCH_CONFIG))
-	@{ echo 'include = "signoff/wrasse_tdc.limits.toml"'; \
-	   sed -n '/^\[library\]/,/^$$/p; /^\[spice\]/,/^$$/p' $(SIGNOFF_CONFIG); \
+	@{ $(CONFIG_HEAD); \
 	   echo '[[bench]]'; echo 'name    = "mismatch"'; echo 'deck    = "benches/mismatch.sp"'; \
 	   echo 'post    = "python3 benches/mismatch.py"'; echo 'minutes = 10'; echo; \
 	   echo '[[spec]]'; echo 'name    = "mismatch_shrink"'; echo 'figure  = "mismatch.shrink_sigma_pct"'; \

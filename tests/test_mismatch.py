@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from printed import figures, write_columns
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "mismatch.py"
 VDD = 1.8
@@ -49,8 +51,7 @@ def ramp(t, at, rising):
 
 
 def write_table(path, names, rows):
-    lines = [" ".join(["time"] + names)] + [" ".join(f"{v:.6e}" for v in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    write_columns(path, ["time"] + names, rows)
 
 
 def write_seed(folder, shrinks=None, margin=50e-12, code=5, flip=20.3, edges_text=None):
@@ -90,15 +91,6 @@ def write_seed(folder, shrinks=None, margin=50e-12, code=5, flip=20.3, edges_tex
 
 def run(*args):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name.strip()] = float(value)
-    return values
 
 
 def seed_figures(folder, *options):

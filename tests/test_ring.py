@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from printed import figures, write_columns
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "ring.py"
 VDD = 1.8
@@ -72,8 +74,7 @@ def ideal_ring(inputs, starts, stage, lsb, offset, threshold, step=5e-12):
 def write_wave(path, rows, names=None):
     names = names or (["time", "v(done)", "low", "high"]
                       + [f"v(xring.tap{k})" for k in range(TAPS)])
-    lines = [" ".join(names)] + [" ".join(f"{v:.6e}" for v in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    write_columns(path, names, rows)
 
 
 def run(wave, inputs, starts):
@@ -81,15 +82,6 @@ def run(wave, inputs, starts):
         [sys.executable, str(SCRIPT), "--wave", str(wave), "--vdd", str(VDD),
          "--inputs", *map(str, inputs), "--starts", *map(str, starts)],
         capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name.strip()] = float(value)
-    return values
 
 
 INPUTS = [0.0, 0.5, 1.0, 1.5]
