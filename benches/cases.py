@@ -66,7 +66,7 @@ def main(argv=None):
     for text in missed:
         print(f"# missed {text}")
     print(f"cases_missed = {len(missed)}")
-    print(f"cases_met = {len(args.expectations) - len([text for text in missed if ':' in text])}")
+    print(f"cases_met = {sum(1 for text in args.expectations if text not in missed)}")
     return 0
 
 
