@@ -9,18 +9,18 @@
 * Same devices as the first gate of ps_stage. The inj pfet takes the place
 * of the tied-on pfet at the supply end of the stack, and the inj nfet that
 * of the tied-off nfet, so the loop path matches a ps_stage.
-xpi   mid   inj   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2.125 l=0.35  ad=0.616 as=0.616 pd=4.83 ps=4.83
-xpl   inner loop  mid   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2.125 l=0.35  ad=0.616 as=0.616 pd=4.83 ps=4.83
-xnl   inner loop  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.70  l=0.23  ad=0.203 as=0.203 pd=1.98 ps=1.98
-xni   inner inj   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.70  l=0.23  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xpi   mid   inj   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=12.75  l=0.35  ad=3.697 as=3.697 pd=26.08 ps=26.08
+xpl   inner loop  mid   vdd   sky130_fd_pr__pfet_01v8_lvt  w=12.75  l=0.35  ad=3.697 as=3.697 pd=26.08 ps=26.08
+xnl   inner loop  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=1.218 as=1.218 pd=8.98 ps=8.98
+xni   inner inj   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * second gate, out = not inner
-xp2t  mid2  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.89  l=0.35  ad=0.548 as=0.548 pd=4.36 ps=4.36
-xp2   out   inner mid2  vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.89  l=0.35  ad=0.548 as=0.548 pd=4.36 ps=4.36
-xn2   out   inner vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.645 l=0.23  ad=0.187 as=0.187 pd=1.87 ps=1.87
+xp2t  mid2  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=11.82  l=0.35  ad=3.428 as=3.428 pd=24.22 ps=24.22
+xp2   out   inner mid2  vdd   sky130_fd_pr__pfet_01v8_lvt  w=11.82  l=0.35  ad=3.428 as=3.428 pd=24.22 ps=24.22
+xn2   out   inner vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * clear
-xcl   out   clear vss   vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcl   out   clear vss   vss   sky130_fd_pr__nfet_01v8  w=5.04   l=0.15  ad=1.462 as=1.462 pd=10.66 ps=10.66
 
 * node inverters
 xbin  inner_b inner vss vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -29,6 +29,6 @@ xbon  out_b   out   vss vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.
 xbop  out_b   out   vdd vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire estimates
-cwi   inner vss   0.5f
-cwo   out   vss   0.5f
+cwi   inner vss   5f
+cwo   out   vss   8f
 .ends

@@ -7,8 +7,11 @@
 * follows the stage delay over the corners. The nfets are low-Vt too, which
 * keeps the slow leading-edge slew from adding an nfet part at 1.62 V, and
 * their widths are balanced so that the nfet lead-trail difference stays
-* within 2 ps at every corner (doc/notes/ring.rst). The LSB falls by 0.5 ps
-* at ff_cold and about 1 ps at ss_hot for every 10 nm added to the xp2 stack.
+* within 1 ps at every corner (doc/notes/ring.rst). Every ring device is six
+* times the width of the first cut's, because mismatch of the pull-up stacks
+* set a per-stage shrink sigma of 33 to 40 % of the LSB there; at six times it
+* is about 13 %, and the drawn wiring is a smaller part of every node. The
+* LSB falls by about 0.5 ps at tt for every 10 nm a finger added to xp2.
 
 .subckt ps_stage in out inner out_b inner_b clear vdd vss
 
@@ -16,25 +19,27 @@
 * The gate is the entry NOR with its second input tied off, so that
 * stage 0 matches the other stages in delay and in the load on its input.
 * strong pull-up stack, fast rise of inner on the trailing edge
-xpt   mid   vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2.125 l=0.35  ad=0.616 as=0.616 pd=4.83 ps=4.83
-xp1   inner in    mid   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2.125 l=0.35  ad=0.616 as=0.616 pd=4.83 ps=4.83
-* pull-down, leading edge; 0.23 um length sets the stage delay for the loop
-xn1   inner in    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.70  l=0.23  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xpt   mid   vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=12.75  l=0.35  ad=3.697 as=3.697 pd=26.08 ps=26.08
+xp1   inner in    mid   vdd   sky130_fd_pr__pfet_01v8_lvt  w=12.75  l=0.35  ad=3.697 as=3.697 pd=26.08 ps=26.08
+* pull-down, leading edge; 0.25 um length holds the stage delay at
+* ff_cold long enough for the loop
+xn1   inner in    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=1.218 as=1.218 pd=8.98 ps=8.98
 * always off, the twin of the inj nfet in ps_entry
-xnt   inner vss   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.70  l=0.23  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xnt   inner vss   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * second gate, out = not inner
 * weak pull-up stack, slow rise of out on the leading edge
-xp2t  mid2  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.89  l=0.35  ad=0.548 as=0.548 pd=4.36 ps=4.36
-xp2   out   inner mid2  vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.89  l=0.35  ad=0.548 as=0.548 pd=4.36 ps=4.36
+xp2t  mid2  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=11.82  l=0.35  ad=3.428 as=3.428 pd=24.22 ps=24.22
+xp2   out   inner mid2  vdd   sky130_fd_pr__pfet_01v8_lvt  w=11.82  l=0.35  ad=3.428 as=3.428 pd=24.22 ps=24.22
 * pull-down, trailing edge; sized against xn1 for a zero nfet part
-xn2   out   inner vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.645 l=0.23  ad=0.187 as=0.187 pd=1.87 ps=1.87
+xn2   out   inner vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * clear
-* 0.84 um holds a tap under 0.25 V against a fully on xp2 stack, so even a
-* ring filled at power-up or by a stuck pulse empties; 0.42 um left it at
-* 0.5 to 0.66 V, where the next stage conducts
-xcl   out   clear vss   vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 0.84 um a 1.97 um finger of the xp2 stack holds a tap under 0.25 V against
+* the stack fully on, so even a ring filled at power-up or by a stuck pulse
+* empties; half that width left it at 0.5 to 0.66 V, where the next stage
+* conducts
+xcl   out   clear vss   vss   sky130_fd_pr__nfet_01v8  w=5.04   l=0.15  ad=1.462 as=1.462 pd=10.66 ps=10.66
 
 * node inverters
 * Minimum devices: the only load on a ring node besides the next gate and
@@ -46,6 +51,7 @@ xbon  out_b   out   vss vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.
 xbop  out_b   out   vdd vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire estimates
-cwi   inner vss   0.5f
-cwo   out   vss   0.5f
+* Wiring of the drawn ring, which the injector's replica stages carry too
+cwi   inner vss   5f
+cwo   out   vss   8f
 .ends
