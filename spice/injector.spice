@@ -11,19 +11,19 @@
 * Lead and trail pass identical buffers with identical loads, so only
 * the replica and the margin gate separate their delays. The second
 * inverter is sized for a replica stage input plus a NAND input.
-xla_n   lead_b  lead    vss     vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xla_p   lead_b  lead    vdd     vdd     sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xlb_n   lead_d  lead_b  vss     vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xlb_p   lead_d  lead_b  vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xla_n   lead_b  lead    vss     vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xla_p   lead_b  lead    vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xlb_n   lead_d  lead_b  vss     vss     sky130_fd_pr__nfet_01v8  w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30  ps=7.30
+xlb_p   lead_d  lead_b  vdd     vdd     sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  ad=1.949 as=1.949 pd=14.02  ps=14.02
 
-xta_n   trail_b trail   vss     vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xta_p   trail_b trail   vdd     vdd     sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xtb_n   rep0    trail_b vss     vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xtb_p   rep0    trail_b vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xta_n   trail_b trail   vss     vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xta_p   trail_b trail   vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xtb_n   rep0    trail_b vss     vss     sky130_fd_pr__nfet_01v8  w=3.36  l=0.15  ad=0.974 as=0.974 pd=7.30  ps=7.30
+xtb_p   rep0    trail_b vdd     vdd     sky130_fd_pr__pfet_01v8  w=6.72  l=0.15  ad=1.949 as=1.949 pd=14.02  ps=14.02
 
 * load matching, lead_d gets a replica stage input and rep0 a NAND input
-xlr_n   vss     lead_d  vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=0.70  l=0.23  ad=0.203 as=0.203 pd=1.98 ps=1.98
-xlr_p   vdd     lead_d  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=2.125 l=0.35  ad=0.616 as=0.616 pd=4.83 ps=4.83
+xlr_n   vss     lead_d  vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=4.2   l=0.25  ad=1.218 as=1.218 pd=8.98  ps=8.98
+xlr_p   vdd     lead_d  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=12.75 l=0.35  ad=3.697 as=3.697 pd=26.08  ps=26.08
 xtg_n   vss     rep0    vss     vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
 xtg_p   vdd     rep0    vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10  ps=3.10
 
@@ -374,11 +374,15 @@ cwi16    rinb16  vss  1f
 * ----------------------------------------------------------------------------
 * Margin and gate
 * ----------------------------------------------------------------------------
+* the input of a ring stage, so rep16 drives what every ring tap drives
+xr16n   vss     rep16   vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=4.2   l=0.25  ad=1.218 as=1.218 pd=8.98  ps=8.98
+xr16p   vdd     rep16   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=12.75 l=0.35  ad=3.697 as=3.697 pd=26.08  ps=26.08
+
 * margin inverter
 * The margin m is this inverter plus the edge differences of the NAND and
 * of the entry NOR, less the two lead inverters below.
-xmn     trail_n rep16   vss     vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xmp     trail_n rep16   vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10  ps=3.10
+xmn     trail_n rep16   vss     vss     sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10  ps=3.10
+xmp     trail_n rep16   vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.89  l=0.15  ad=0.548 as=0.548 pd=4.36  ps=4.36
 
 * lead inverters
 * They delay the leading edge by about a third of a stage at every corner,
@@ -387,17 +391,18 @@ xmp     trail_n rep16   vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.26  l=0.15 
 * has the NAND's input devices, so lead_d keeps the load of rep0.
 xdan    lead_m  lead_d  vss     vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
 xdap    lead_m  lead_d  vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10  ps=3.10
-xdbn    lead_e  lead_m  vss     vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xdbp    lead_e  lead_m  vdd     vdd     sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xdbn    lead_e  lead_m  vss     vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xdbp    lead_e  lead_m  vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
 
 * inj = lead_e and trail_n
-* 1.26 um pfets keep the fall of inj short, because its delay adds to m
-xan_a   inj_b   lead_e  nx      vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xan_b   nx      trail_n vss     vss     sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xap_a   inj_b   lead_e  vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10  ps=3.10
-xap_b   inj_b   trail_n vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.365 as=0.365 pd=3.10  ps=3.10
-xon     inj     inj_b   vss     vss     sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.290 as=0.290 pd=2.58  ps=2.58
-xop     inj     inj_b   vdd     vdd     sky130_fd_pr__pfet_01v8  w=1.3   l=0.15  ad=0.377 as=0.377 pd=3.18  ps=3.18
+* 2.52 um pfets keep the fall of inj short, because its delay adds to m,
+* and the output pair drives the entry stage's inj gates (17 um)
+xan_a   inj_b   lead_e  nx      vss     sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xan_b   nx      trail_n vss     vss     sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xap_a   inj_b   lead_e  vdd     vdd     sky130_fd_pr__pfet_01v8  w=2.52  l=0.15  ad=0.731 as=0.731 pd=5.62  ps=5.62
+xap_b   inj_b   trail_n vdd     vdd     sky130_fd_pr__pfet_01v8  w=2.52  l=0.15  ad=0.731 as=0.731 pd=5.62  ps=5.62
+xon     inj     inj_b   vss     vss     sky130_fd_pr__nfet_01v8  w=4.0   l=0.15  ad=1.160 as=1.160 pd=8.58  ps=8.58
+xop     inj     inj_b   vdd     vdd     sky130_fd_pr__pfet_01v8  w=5.2   l=0.15  ad=1.508 as=1.508 pd=10.98  ps=10.98
 
 * wire estimates
 cwl   lead_d  vss   0.5f
