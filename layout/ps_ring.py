@@ -5,6 +5,7 @@
 import argparse
 import math
 import pathlib
+import re
 
 import gdstk
 
@@ -116,64 +117,119 @@ def path_length(points):
 
 
 # ----------------------------------------------------------------------------
+# Device sizes, read from the schematics
+# ----------------------------------------------------------------------------
+SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
+FINGERS = 2
+STAGE_DEVICES = ("xpt", "xp1", "xn1", "xnt", "xp2t", "xp2", "xn2", "xcl", "xbin", "xbip", "xbon", "xbop")
+ENTRY_TWINS = {"xpi": "xpt", "xpl": "xp1", "xnl": "xn1", "xni": "xnt"}
+
+
+def read_sizes(path, names):
+    """Total width and length of each named device; finger instances carry
+    the device's name with a letter added (xp1a, xp1b)."""
+    sizes = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        for name in names:
+            if re.fullmatch(name + "[a-f]?", words[0].lower()):
+                width, length = sizes.get(name, (0.0, float(values["l"])))
+                sizes[name] = (width + float(values["w"]), length)
+    missing = set(names) - set(sizes)
+    if missing:
+        raise SystemExit(f"ps_ring.py: {path.name} has no {', '.join(sorted(missing))}")
+    return sizes
+
+
+def device_sizes():
+    stage_sizes = read_sizes(SPICE / "ps_stage.spice", STAGE_DEVICES)
+    entry_sizes = read_sizes(SPICE / "ps_entry.spice", list(ENTRY_TWINS) + list(STAGE_DEVICES[4:]))
+    for name in STAGE_DEVICES[4:]:
+        entry_sizes[ENTRY_TWINS.get(name, name)] = entry_sizes[name]
+    for entry_name, name in ENTRY_TWINS.items():
+        if entry_sizes[entry_name] != stage_sizes[name]:
+            raise SystemExit(f"ps_ring.py: {entry_name} in ps_entry differs from {name} in ps_stage")
+    fingers = {}
+    for name, (width, length) in stage_sizes.items():
+        count = 1 if name.startswith("xb") else FINGERS
+        fingers[name] = (snap(width / count), length)
+    return fingers
+
+
+SIZE = device_sizes()
+
+
+def width(name):
+    return SIZE[name][0]
+
+
+def length(name):
+    return SIZE[name][1]
+
+
+# ----------------------------------------------------------------------------
 # Diffusion rows
 # ----------------------------------------------------------------------------
-END    = 0.29    # contacted run at the end of a strip, as the schematics assume
-SHARED = 0.28    # contacted run between two gates of equal width
-LVT_GAP = 0.60   # run between a low-Vt and a standard gate (lvtn.3b)
-OPEN   = 0.21    # uncontacted run inside a series stack
-BREAK  = 0.27
-EDGE   = 0.14
+END     = 0.29    # contacted run at the end of a strip
+SHARED  = 0.28    # contacted run between two gates
+OPEN    = 0.21    # uncontacted run inside a series stack
+LVT_GAP = 0.60    # run between a low-Vt and a standard gate (lvtn.3b)
+BREAK   = 0.27
+EDGE    = 0.14
 
 
-def diffusion_row(items, start):
-    """Place a row left to right. items: ('gate', name, length, width) or
-    ('run', length, name) or ('break',). Returns gate spans and run spans."""
-    gates, runs, x = {}, [], start
+def place_row(items, start):
+    """Gate and run spans, left to right. items: ("gate", name, length,
+    bottom, top), ("run", length, net[, reach]) or ("break", length). reach
+    (left, right) caps how far the device on either side extends into the run."""
+    gates, runs, order, x = {}, [], [], start
     for item in items:
         if item[0] == "gate":
-            _, name, length, width = item
-            gates[name] = (x, x + length, width)
-            x += length
+            _, name, size, bottom, top = item
+            gates[name] = (snap(x), snap(x + size), bottom, top)
+            order.append(("gate", name))
+            x += size
         elif item[0] == "run":
-            runs.append((x, x + item[1], item[2]))
+            runs.append((snap(x), snap(x + item[1]), item[2], item[3] if len(item) > 3 else (None, None)))
+            order.append(("run", len(runs) - 1))
             x += item[1]
         else:
-            runs.append(None)
-            x += item[1] if len(item) > 1 else BREAK
-    return gates, runs, x
+            order.append(("break", None))
+            x += item[1]
+    return gates, runs, order, snap(x)
 
 
-def draw_devices(cell, gates, runs, items, aligned, base):
-    """Diffusion of every device in a row, bottom-aligned (aligned=+1) or
-    top-aligned (aligned=-1) on base. A shared run between devices of
-    different widths keeps the wide part 0.075 um clear of the narrow gate."""
-    sequence = []
-    run_index = 0
-    for item in items:
-        if item[0] == "gate":
-            sequence.append(("gate", item[1]))
-        else:
-            sequence.append(("run", run_index))
-            run_index += 1
-    for position, (kind, value) in enumerate(sequence):
+def draw_row(cell, gates, runs, order):
+    """Diffusion of every device, each over its own height. A device stops
+    0.075 um short of a neighbouring gate whose height does not cover its own."""
+    for position, (kind, name) in enumerate(order):
         if kind != "gate":
             continue
-        x0, x1, width = gates[value]
-        left = runs[sequence[position - 1][1]] if position > 0 else None
-        right = runs[sequence[position + 1][1]] if position + 1 < len(sequence) else None
-        lo = left[0] if left else x0
-        hi = right[1] if right else x1
-        for neighbour, side in ((position - 2, "left"), (position + 2, "right")):
-            if 0 <= neighbour < len(sequence) and sequence[neighbour][0] == "gate":
-                other = gates[sequence[neighbour][1]]
-                if other[2] < width:
-                    if side == "left":
-                        lo = other[1] + 0.075
+        x0, x1, bottom, top = gates[name]
+        before = order[position - 1] if position > 0 else ("break", None)
+        after = order[position + 1] if position + 1 < len(order) else ("break", None)
+        lo = runs[before[1]][0] if before[0] == "run" else x0
+        hi = runs[after[1]][1] if after[0] == "run" else x1
+        for step in (-2, 2):
+            if 0 <= position + step < len(order) and order[position + step][0] == "gate":
+                ox0, ox1, other_bottom, other_top = gates[order[position + step][1]]
+                if not (other_bottom <= bottom and other_top >= top):
+                    if step < 0:
+                        lo = ox1 + 0.075
                     else:
-                        hi = other[0] - 0.075
-        y0, y1 = (base, base + width) if aligned > 0 else (base - width, base)
-        box(cell, DIFF, lo, y0, hi, y1)
+                        hi = ox0 - 0.075
+        if before[0] == "run" and runs[before[1]][3][1] is not None:
+            lo = x0 - runs[before[1]][3][1]
+        if after[0] == "run" and runs[after[1]][3][0] is not None:
+            hi = x1 + runs[after[1]][3][0]
+        box(cell, DIFF, lo, bottom, hi, top)
+
+
+def centre(span):
+    return snap((span[0] + span[1]) / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -205,182 +261,233 @@ def rail(cell, width, y, kind):
 # ----------------------------------------------------------------------------
 # Stage cell: ps_stage, or ps_entry with inj and loop
 # ----------------------------------------------------------------------------
-LVT_P, LVT_N, MIN_L = 0.35, 0.23, 0.15
-HEIGHT   = 5.7     # vss rail at 0, vdd rail at HEIGHT
-N_BOTTOM = 0.48    # nfets bottom-aligned
-P_TOP    = 5.22    # pfets top-aligned
-TAPER    = 2.86    # shared gate lines widen from the nfet to the pfet length here
+# Every ring device is two fingers around one shared drain. The first gate
+# (xpt, xp1 over xnt, xn1) and the second (xp2t, xp2 over xn2) share their
+# poly lines between the rows; the clear device and the out node inverter sit
+# at the right end, the inner node inverter at the left.
 
-# channel levels
-CLEAR_Y = 1.62     # clear gate contact; tied-off gate contacts
-CLEAR_LINE_Y = 0.9 # clear line, over the nfets and clear of the ring lanes
-INNER_Y = 2.15     # inner line, node inverter gate contacts
-OUT_Y   = 2.25     # out pin; out node inverter gate
-IN_Y    = 2.70     # in pin; xp2t contact; inj in ps_entry
+# levels, bottom up
+N_BOTTOM  = 0.48                                   # xn1, xnt, xn2
+CLEAR_Y   = 0.62                                   # clear contact and line, under xcl
+CL_BOTTOM = 0.90                                   # xcl, raised over its gate bar
+OUT_Y     = 1.25                                   # out link in met1 and the out pin
+N1_TOP    = snap(N_BOTTOM + max(width("xn1"), width("xnt")))
+N2_TOP    = snap(N_BOTTOM + width("xn2"))
+CL_TOP    = snap(CL_BOTTOM + width("xcl"))
+IN_Y      = snap(max(N1_TOP, N2_TOP) + 0.32)       # in pin; tied-off gates
+INJ_Y     = snap(max(N1_TOP, N2_TOP) - 0.28)       # inj line of ps_entry
+INNER_Y   = snap(IN_Y + 0.56)                      # inner strap; inner gate contacts
+TAPER     = INNER_Y                                # shared lines widen to the pfet length
+P_BOT1    = snap(INNER_Y + 0.33)                   # first gate's pfets
+P_TOP     = snap(P_BOT1 + max(width("xpt"), width("xp1")))
+P_BOT2    = snap(P_TOP - max(width("xp2t"), width("xp2")))
+TIE2_Y    = snap(P_BOT2 - 0.325)                   # xp2t gate ties
+BO_Y      = snap(CL_TOP + 0.38)                    # out node inverter gate
+HEIGHT    = snap(P_TOP + 0.48)                     # vss rail at 0, vdd rail here
 
-P_ITEMS = [("run", END, "inner_b"), ("gate", "bi", MIN_L, 0.42), ("run", LVT_GAP, "vdd"),
-           ("gate", "g1", LVT_P, 2.125), ("run", OPEN, "mid"), ("gate", "in", LVT_P, 2.125),
-           ("run", END, "inner"), ("break",),
-           ("run", END, "vdd"), ("gate", "v2", LVT_P, 1.89), ("run", OPEN, "mid2"),
-           ("gate", "inner", LVT_P, 1.89), ("run", END, "out"), ("break", BREAK + 0.21),
-           ("run", END, "vdd"), ("gate", "bo", MIN_L, 0.42), ("run", END, "out_b")]
-
-P_GATES, P_RUNS, P_END = diffusion_row(P_ITEMS, EDGE)
-WIDTH = snap(P_END + EDGE)
-
-
-def centre(span):
-    return (span[0] + span[1]) / 2
-
-
-GATE_X = {name: centre(span) for name, span in P_GATES.items()}
+assert P_BOT2 >= P_BOT1 and CL_TOP + 0.52 <= P_BOT2 and TIE2_Y - 0.165 >= CL_TOP + 0.13 + 0.21
+assert BO_Y + 0.085 + 0.235 <= P_BOT2
 
 
-def n_items():
-    """The nfet row, with gates under the pfet gates of the same net."""
-    bi, g1, gin, inner, bo = (GATE_X[name] for name in ("bi", "g1", "in", "inner", "bo"))
-    half = MIN_L / 2
-    cl = inner + LVT_N / 2 + LVT_GAP + half
-    return [("run", bi - half - EDGE, "inner_b"), ("gate", "bi", MIN_L, 0.42),
-            ("run", g1 - LVT_N / 2 - bi - half, "vss"), ("gate", "g1", LVT_N, 0.70),
-            ("run", gin - g1 - LVT_N, "inner"), ("gate", "in", LVT_N, 0.70),
-            ("run", inner - gin - LVT_N, "vss"), ("gate", "inner", LVT_N, 0.645),
-            ("run", LVT_GAP, "out"), ("gate", "cl", MIN_L, 0.84),
-            ("run", bo - cl - MIN_L, "vss"), ("gate", "bo", MIN_L, 0.42),
-            ("run", END, "out_b")]
+def p_items(bo_gap):
+    wb1, wb2 = width("xbip"), width("xbop")
+    return [("run", END, "inner_b"), ("gate", "bi", length("xbip"), P_BOT1, P_BOT1 + wb1),
+            ("run", LVT_GAP, "vdd"),
+            ("gate", "t1a", length("xpt"), P_TOP - width("xpt"), P_TOP), ("run", OPEN, "mida"),
+            ("gate", "in_a", length("xp1"), P_TOP - width("xp1"), P_TOP), ("run", SHARED, "inner"),
+            ("gate", "in_b", length("xp1"), P_TOP - width("xp1"), P_TOP), ("run", OPEN, "midb"),
+            ("gate", "t1b", length("xpt"), P_TOP - width("xpt"), P_TOP), ("run", 0.49, "vdd", (SHARED, None)),
+            ("gate", "t2a", length("xp2t"), P_TOP - width("xp2t"), P_TOP), ("run", OPEN, "mid2a"),
+            ("gate", "i_a", length("xp2"), P_TOP - width("xp2"), P_TOP), ("run", SHARED, "out"),
+            ("gate", "i_b", length("xp2"), P_TOP - width("xp2"), P_TOP), ("run", OPEN, "mid2b"),
+            ("gate", "t2b", length("xp2t"), P_TOP - width("xp2t"), P_TOP), ("run", bo_gap, "vdd"),
+            ("gate", "bo", length("xbop"), P_BOT2, P_BOT2 + wb2), ("run", END, "out_b")]
 
 
-N_ITEMS = n_items()
-N_GATES, N_RUNS, _ = diffusion_row(N_ITEMS, EDGE)
-X_IN = snap(GATE_X["in"] - 0.03)       # in pin, on the poly contact of the in gate
-X_OUT = snap(centre(P_RUNS[7]))        # out pin, on the drain strap
+def n_items(p_gates):
+    """The nfet row, with the shared gates under their pfet lines."""
+    under = [("bi", "xbin", N1_TOP - width("xbin"), N1_TOP, "inner_b"),
+             ("t1a", "xnt", N_BOTTOM, N_BOTTOM + width("xnt"), "vss"),
+             ("in_a", "xn1", N_BOTTOM, N_BOTTOM + width("xn1"), "inner"),
+             ("in_b", "xn1", N_BOTTOM, N_BOTTOM + width("xn1"), "vss"),
+             ("t1b", "xnt", N_BOTTOM, N_BOTTOM + width("xnt"), "inner"),
+             ("i_a", "xn2", N_BOTTOM, N_BOTTOM + width("xn2"), "vss"),
+             ("i_b", "xn2", N_BOTTOM, N_BOTTOM + width("xn2"), "out")]
+    items, x = [], EDGE
+    for name, device, bottom, top, net_before in under:
+        x0 = centre(p_gates[name]) - length(device) / 2
+        items += [("run", x0 - x, net_before), ("gate", name, length(device), bottom, top)]
+        x = x0 + length(device)
+    wc = width("xcl")
+    items += [("run", LVT_GAP, "vss", (None, 0.40)), ("gate", "cl_a", length("xcl"), CL_BOTTOM, CL_BOTTOM + wc),
+              ("run", SHARED, "out"), ("gate", "cl_b", length("xcl"), CL_BOTTOM, CL_BOTTOM + wc),
+              ("run", 0.40, "vss"), ("gate", "bo", length("xbon"), N2_TOP - width("xbon"), N2_TOP),
+              ("run", END, "out_b")]
+    return items
 
 
-def run_contact_x(runs, index, wide_side):
-    start, stop, _ = runs[index]
-    if wide_side == "right":
-        start += 0.075
-    elif wide_side == "left":
-        stop -= 0.075
-    return snap((start + stop) / 2)
+# the pfet row first, then the nfet row under it, then the out node
+# inverter's pfet placed over its nfet
+_P, _, _, _ = place_row(p_items(1.0), EDGE)
+N_GATES, N_RUNS, N_ORDER, N_END = place_row(n_items(_P), EDGE)
+P_GATES, P_RUNS, P_ORDER, P_END = place_row(p_items(N_GATES["bo"][0] - _P["t2b"][1]), EDGE)
+WIDTH = snap(max(N_END, P_END) + EDGE)
+assert abs(P_GATES["bo"][0] - N_GATES["bo"][0]) < 1e-6
+
+X_IN  = centre((N_GATES["in_a"][0], N_GATES["in_b"][1]))  # in pin, between the in lines
+X_N_OUT = centre(N_RUNS[6][:2])                             # out drains of xn2, xp2
+X_CL_OUT = centre(N_RUNS[8][:2])                            # out drain of xcl
+# The out pin sits so that the wire of tap 15, which rises across the
+# rows, is as long as every plain wire (see ring()).
+X_OUT = snap(WIDTH - OUT_Y)
+T1A_X = snap(N_GATES["t1a"][0] - 0.23)                     # tied-off gate contacts, inj
+T1B_X = snap(N_GATES["t1b"][1] + 0.12)
+INJ_X = centre((T1A_X, T1B_X))
+
+
+def run_x(runs, index):
+    return centre(runs[index][:2])
 
 
 def stage(entry):
     cell = gdstk.Cell("ps_entry" if entry else "ps_stage")
     second = "loop" if entry else "in"
+    g, n = P_GATES, N_GATES
     rail(cell, WIDTH, 0, "vss")
     rail(cell, WIDTH, HEIGHT, "vdd")
-    box(cell, NWELL, -0.05, P_TOP - 2.125 - 0.18, WIDTH + 0.05, HEIGHT + 0.385)
-    box(cell, NSDM, 0, N_BOTTOM - 0.125, WIDTH, N_BOTTOM + 0.84 + 0.125)
-    box(cell, PSDM, 0, P_TOP - 2.125 - 0.125, WIDTH, P_TOP + 0.125)
-    g1, inner = N_GATES["g1"], N_GATES["inner"]
-    box(cell, LVTN, g1[0] - 0.18, N_BOTTOM - 0.18, inner[1] + 0.18, N_BOTTOM + 0.70 + 0.18)
-    pg1, pinner = P_GATES["g1"], P_GATES["inner"]
-    box(cell, LVTN, pg1[0] - 0.18, P_TOP - 2.125 - 0.18, pinner[1] + 0.18, P_TOP + 0.18)
+
+    # wells and implants
+    step = snap(g["t1b"][1] + SHARED + 0.18)
+    box(cell, NWELL, -0.05, P_BOT1 - 0.18, step, HEIGHT + 0.385)
+    box(cell, NWELL, step - 0.5, P_BOT2 - 0.18, WIDTH + 0.05, HEIGHT + 0.385)
+    box(cell, NSDM, 0, N_BOTTOM - 0.125, WIDTH, max(N1_TOP, N2_TOP) + 0.125)
+    box(cell, NSDM, n["i_b"][1], CL_BOTTOM, WIDTH, CL_TOP + 0.125)
+    box(cell, PSDM, 0, P_BOT1 - 0.125, step - 0.055, P_TOP + 0.125)
+    box(cell, PSDM, step - 0.5, P_BOT2 - 0.125, WIDTH, P_TOP + 0.125)
+    box(cell, LVTN, n["t1a"][0] - 0.18, N_BOTTOM - 0.18, n["i_b"][1] + 0.18, max(N1_TOP, N2_TOP) + 0.18)
+    box(cell, LVTN, g["t1a"][0] - 0.18, P_BOT1 - 0.18, g["t2a"][0], P_TOP + 0.18)
+    box(cell, LVTN, g["t2a"][0] - 0.18, P_BOT2 - 0.18, g["t2b"][1] + 0.18, P_TOP + 0.18)
 
     # devices
-    draw_devices(cell, P_GATES, [r for r in P_RUNS if r], [i for i in P_ITEMS if i[0] != "break"], -1, P_TOP)
-    draw_devices(cell, N_GATES, N_RUNS, N_ITEMS, +1, N_BOTTOM)
+    draw_row(cell, P_GATES, P_RUNS, P_ORDER)
+    draw_row(cell, N_GATES, N_RUNS, N_ORDER)
 
     # gate lines
-    bottom, top = N_BOTTOM - 0.13, P_TOP + 0.13
     for name in ("bi", "bo"):
-        x0, x1, _ = P_GATES[name]
-        box(cell, POLY, x0, bottom, x1, top)
-    for name in ("g1", "in", "inner"):
-        nx0, nx1, _ = N_GATES[name]
-        px0, px1, _ = P_GATES[name]
-        box(cell, POLY, nx0, bottom, nx1, TAPER)
-        box(cell, POLY, px0, TAPER, px1, top)
-    x0, x1, _ = P_GATES["v2"]
-    box(cell, POLY, x0, IN_Y - 0.165, x1, top)
-    x0, x1, _ = N_GATES["cl"]
-    box(cell, POLY, x0, bottom, x1, CLEAR_Y)
+        box(cell, POLY, n[name][0], n[name][2] - 0.13, n[name][1], TAPER)
+        box(cell, POLY, g[name][0], TAPER, g[name][1], g[name][3] + 0.13)
+    for name in ("t1a", "in_a", "in_b", "t1b", "i_a", "i_b"):
+        box(cell, POLY, n[name][0], N_BOTTOM - 0.13, n[name][1], TAPER)
+        box(cell, POLY, g[name][0], TAPER, g[name][1], P_TOP + 0.13)
+    for name in ("t2a", "t2b"):
+        box(cell, POLY, g[name][0], TIE2_Y - 0.165, g[name][1], P_TOP + 0.13)
+    for name in ("cl_a", "cl_b"):
+        box(cell, POLY, n[name][0], CLEAR_Y, n[name][1], CL_TOP + 0.13)
+    box(cell, POLY, n["cl_a"][0], CLEAR_Y - 0.165, n["cl_b"][1], CLEAR_Y + 0.165)
+    box(cell, POLY, n["in_a"][0], IN_Y - 0.165, n["in_b"][1], IN_Y + 0.165)
+
+    # gate contacts
+    t1a_x, t1b_x = T1A_X, T1B_X
+    bi_x = snap(g["bi"][1] + 0.055)
+    ia_x = snap(g["i_a"][0] + 0.135)
+    ib_x = snap(g["i_b"][1] - 0.135)
+    bo_x = snap(g["bo"][0] - 0.045)
+    clear_x = centre((n["cl_a"][0], n["cl_b"][1]))
+    box(cell, POLY, t1a_x, IN_Y - 0.165, n["t1a"][0] + 0.05, IN_Y + 0.165)
+    contacts_at = [(t1a_x, IN_Y), (t1b_x, IN_Y), (X_IN, IN_Y), (bi_x, INNER_Y), (ia_x, INNER_Y),
+                   (ib_x, INNER_Y), (centre(g["t2a"]), TIE2_Y), (centre(g["t2b"]), TIE2_Y),
+                   (bo_x, BO_Y), (clear_x, CLEAR_Y)]
+    for x, y in contacts_at:
+        poly_contact(cell, x, y)
+
+    # npc over the contacts, clear of every gate by 0.09 um
+    box(cell, NPC, bi_x - 0.235, max(N1_TOP, N2_TOP) + 0.09, g["t2a"][0], P_BOT1 - 0.09)
+    box(cell, NPC, g["t2a"][0], max(N1_TOP, N2_TOP) + 0.09, ib_x + 0.185, P_BOT2 - 0.09)
+    box(cell, NPC, ib_x + 0.185, CL_TOP + 0.09, bo_x + 0.235, P_BOT2 - 0.09)
+    box(cell, NPC, clear_x - 0.185, CLEAR_Y - 0.185, clear_x + 0.185, CLEAR_Y + 0.185)
 
     # nfet contacts
-    n_x = [snap(centre(run[:2])) for run in N_RUNS]
-    n_x[1] = run_contact_x(N_RUNS, 1, "right")     # vss, xbin | xnt
-    n_x[4] = X_OUT                                 # out, xn2 | xcl
-    n_x[5] = run_contact_x(N_RUNS, 5, "left")      # vss, xcl | xbon
-    n_width = {0: 0.42, 1: 0.70, 2: 0.70, 4: 0.645, 5: 0.84, 6: 0.42}
-    for index, width in n_width.items():
-        contacts(cell, n_x[index], N_BOTTOM, width)
-
-    # the long vss run gets a contact beside xn1 and one under xp2t's gate tie
-    vss_near = snap(N_RUNS[3][0] + 0.14)
-    vss_tie = snap(GATE_X["v2"])
-    for x in (vss_near, vss_tie):
-        contacts(cell, x, N_BOTTOM, 0.645)
-    for x in (n_x[1], n_x[5], vss_near):
-        li_strip(cell, x, 0, N_BOTTOM + 0.3)
-    li_strip(cell, vss_tie, 0, IN_Y + 0.175)
+    n_x = [run_x(N_RUNS, index) for index in range(len(N_RUNS))]
+    n_x[1] = t1a_x                                          # vss, xbin | xnt
+    n_x[5] = centre(g["t2a"])                               # vss, xnt | xn2, under the xp2t tie
+    n_x[7] = snap(n["cl_a"][0] - 0.25)                      # vss, xn2 | xcl
+    n_x[9] = snap(n["cl_b"][1] + 0.16)                      # vss, xcl | xbon
+    n_span = {0: (N1_TOP - width("xbin"), N1_TOP), 7: (N_BOTTOM, CL_TOP),
+              8: (CL_BOTTOM, CL_TOP), 9: (CL_BOTTOM, CL_TOP), 10: (N2_TOP - width("xbon"), N2_TOP)}
+    n_top = {}
+    for index, x in enumerate(n_x):
+        bottom, top = n_span.get(index, (N_BOTTOM, N_BOTTOM + min(width("xn1"), width("xnt"), width("xn2"))))
+        n_top[index] = contacts(cell, x, bottom, top - bottom)
+    for index in (1, 3, 5, 7, 9):                          # vss to the rail
+        li_strip(cell, n_x[index], 0, n_top[index][1])
 
     # pfet contacts
-    p_runs = [r for r in P_RUNS if r]
-    p_x = [snap(centre(r)) for r in p_runs]
-    p_x[1] = run_contact_x(p_runs, 1, "right")     # vdd, xbip | xpt
-    p_width = [0.42, 2.125, 2.125, 2.125, 1.89, 1.89, 1.89, 0.42, 0.42]
-    for index, x in enumerate(p_x):
-        if p_runs[index][2] not in ("mid", "mid2"):
-            contacts(cell, x, P_TOP - p_width[index], p_width[index])
-    for index in (1, 4, 7):
-        li_strip(cell, p_x[index], P_TOP - 0.4, HEIGHT)
+    p_x = [run_x(P_RUNS, index) for index in range(len(P_RUNS))]
+    p_x[1] = snap(g["t1a"][0] - 0.18)                       # vdd, xbip | xpt
+    p_x[9] = snap((g["t2b"][1] + g["bo"][0] - 0.075) / 2)  # vdd, xp2t | xbop
+    p_span = {0: (P_BOT1, P_BOT1 + width("xbip")), 5: (P_BOT2, P_TOP), 10: (P_BOT2, P_BOT2 + width("xbop"))}
+    p_top = {}
+    for index, (start, stop, net, _) in enumerate(P_RUNS):
+        if net.startswith("mid"):
+            continue
+        bottom, top = p_span.get(index, (P_TOP - min(width("xpt"), width("xp1")) if index < 5 else P_BOT2, P_TOP))
+        p_top[index] = contacts(cell, p_x[index], bottom, top - bottom)
+    for index in (1, 5, 9):                                # vdd to the rail
+        li_strip(cell, p_x[index], p_top[index][0], HEIGHT)
 
-    # node inverter outputs and out: straps from the nfet to the pfet drain
-    for x in (n_x[0], X_OUT, n_x[6]):
-        li_strip(cell, x, N_BOTTOM + 0.1, P_TOP - 0.1)
+    # tied-off gates of the second gate, to the vss runs below them
+    li_strip(cell, n_x[5], 0, TIE2_Y + 0.085)
+    li_strip(cell, n_x[7], 0, TIE2_Y + 0.085)
+    box(cell, LI, n_x[7] - 0.085, TIE2_Y - 0.085, centre(g["t2b"]), TIE2_Y + 0.085)
 
-    # tied-off gates
+    # tied-off gates of the first gate, or inj
     if entry:
-        poly_contact(cell, GATE_X["g1"] - 0.06, IN_Y)
-        mcon(cell, GATE_X["g1"] - 0.06, IN_Y, tall=True)
-        label(cell, MET1, "inj", GATE_X["g1"] - 0.06, IN_Y)
+        for x in (t1a_x, t1b_x):
+            mcon(cell, x, IN_Y, tall=True)
+            box(cell, MET1, x - 0.085, INJ_Y - 0.085, x + 0.085, IN_Y)
+        box(cell, MET1, t1a_x - 0.085, INJ_Y - 0.085, t1b_x + 0.085, INJ_Y + 0.085)
+        label(cell, MET1, "inj", (t1a_x + t1b_x) / 2, INJ_Y)
     else:
-        poly_contact(cell, GATE_X["g1"] - 0.06, CLEAR_Y)
-        box(cell, LI, n_x[1] - 0.085, CLEAR_Y - 0.175, GATE_X["g1"] - 0.06, CLEAR_Y + 0.175)
-        li_strip(cell, n_x[1], 0, CLEAR_Y + 0.085)
-    poly_contact(cell, vss_tie, IN_Y)
+        li_strip(cell, t1a_x, 0, IN_Y)
+        box(cell, LI, t1b_x, IN_Y - 0.085, n_x[5], IN_Y + 0.085)
 
-    # inner: nfet drain, pfet drain, node inverter gate, second gate
-    bi_x, inner_x = GATE_X["bi"] + 0.12, GATE_X["inner"] - 0.09
-    poly_contact(cell, bi_x, INNER_Y)
-    poly_contact(cell, inner_x, INNER_Y)
-    li_strip(cell, n_x[2], N_BOTTOM + 0.1, INNER_Y + 0.165)
-    li_strip(cell, p_x[3], INNER_Y - 0.165, P_TOP - 0.1)
-    for x in (bi_x, n_x[2], p_x[3], inner_x):
+    # inner: drains of xp1, xn1, xnt; gates of xp2, xn2 and the node inverter
+    for x in (n_x[2], n_x[4]):
+        li_strip(cell, x, n_top[2][0], INNER_Y + 0.085)
+    li_strip(cell, p_x[3], INNER_Y - 0.085, p_top[3][1])
+    for x in (bi_x, n_x[2], p_x[3], n_x[4], ia_x, ib_x):
         mcon(cell, x, INNER_Y)
-    box(cell, MET1, bi_x, INNER_Y - 0.085, inner_x, INNER_Y + 0.085)
-    label(cell, MET1, "inner", (bi_x + inner_x) / 2, INNER_Y)
+    box(cell, MET1, bi_x, INNER_Y - 0.085, ib_x, INNER_Y + 0.085)
+    label(cell, MET1, "inner", (n_x[4] + ia_x) / 2, INNER_Y)
 
-    # out: drain strap, node inverter gate and the pin
-    bo_x = GATE_X["bo"] - 0.12
-    poly_contact(cell, bo_x, OUT_Y)
-    box(cell, LI, X_OUT, OUT_Y - 0.085, bo_x, OUT_Y + 0.085)
-    mcon(cell, X_OUT, OUT_Y, tall=True)
+    # out: drains of xp2, xn2 in one strap, xcl by the met1 link, the node
+    # inverter gate over li
+    li_strip(cell, X_N_OUT, n_top[6][0], p_top[7][1])
+    li_strip(cell, X_CL_OUT, n_top[8][0], BO_Y + 0.085)
+    box(cell, LI, X_CL_OUT - 0.085, BO_Y - 0.085, bo_x, BO_Y + 0.085)
+    for x in (X_N_OUT, X_CL_OUT):
+        mcon(cell, x, OUT_Y)
+    box(cell, MET1, X_N_OUT, OUT_Y - 0.085, max(X_CL_OUT, X_OUT), OUT_Y + 0.085)
     label(cell, MET1, "out", X_OUT, OUT_Y)
 
     # in
-    poly_contact(cell, X_IN, IN_Y)
     mcon(cell, X_IN, IN_Y, tall=True)
     label(cell, MET1, second, X_IN, IN_Y)
 
     # clear
-    cl_x = snap(centre(N_GATES["cl"]) + 0.08)
-    poly_contact(cell, cl_x, CLEAR_Y)
-    mcon(cell, cl_x, CLEAR_Y)
-    box(cell, MET1, cl_x - 0.085, CLEAR_LINE_Y, cl_x + 0.085, CLEAR_Y)
-    box(cell, MET1, 0, CLEAR_LINE_Y - 0.085, WIDTH, CLEAR_LINE_Y + 0.085)
-    label(cell, MET1, "clear", WIDTH / 2, CLEAR_LINE_Y)
+    mcon(cell, clear_x, CLEAR_Y)
+    box(cell, MET1, 0, CLEAR_Y - 0.085, WIDTH, CLEAR_Y + 0.085)
+    label(cell, MET1, "clear", WIDTH / 2, CLEAR_Y)
 
     # node inverter outputs rise to the loads in met2
-    for x, net in ((n_x[0], "inner_b"), (n_x[6], "out_b")):
-        mcon(cell, x, P_TOP - 0.21)
-        via1(cell, x, P_TOP - 0.21)
-        box(cell, MET2, x - 0.07, P_TOP - 0.34, x + 0.07, HEIGHT)
+    for index, net in ((0, "inner_b"), (10, "out_b")):
+        x, y = n_x[index], centre((p_span[index][0], p_span[index][1]))
+        li_strip(cell, x, n_top[index][0], p_top[index][1])
+        mcon(cell, x, y)
+        via1(cell, x, y)
+        box(cell, MET2, x - 0.07, y, x + 0.07, HEIGHT)
         label(cell, MET2, net, x, HEIGHT - 0.3)
 
-    # npc over the poly contacts
-    box(cell, NPC, 0, CLEAR_Y - 0.2, WIDTH, IN_Y + 0.2)
     label(cell, MET1, "vss", WIDTH / 2, 0)
     label(cell, MET1, "vdd", WIDTH / 2, HEIGHT)
     return cell
@@ -394,16 +501,22 @@ LOAD_P      = 0.48
 LOAD_N      = 1.97
 LOAD_GATE_Y = 1.66
 LAP_Y       = LOAD_N + 0.21
+MIN_L       = 0.15
+
+
+def load_gate(name, size):
+    return ("gate", name, MIN_L, LOAD_P, LOAD_P + size)
+
 
 LOAD_ITEMS = [("run", END, "vdd"),
-              ("gate", "kp0", MIN_L, 0.42), ("run", SHARED, "vdd"), ("gate", "kp1", MIN_L, 0.42),
-              ("run", SHARED, "vdd"), ("gate", "kp2", MIN_L, 0.42), ("run", SHARED, "vdd"),
-              ("gate", "kp3", MIN_L, 0.42), ("run", END, "vdd"),
-              ("break",), ("run", END, "vdd"), ("gate", "gp", MIN_L, 0.84), ("run", END, "vdd"),
-              ("break",), ("run", END, "vdd"), ("gate", "hp", MIN_L, 0.84), ("run", END, "lap")]
-LOAD_GATES, LOAD_RUNS, _ = diffusion_row(LOAD_ITEMS, EDGE)
-LAP_X = snap(centre(LOAD_RUNS[-1][:2]))
-RISER_X = (snap(centre(N_RUNS[0][:2])), snap(centre(N_RUNS[6][:2])))
+              load_gate("kp0", 0.42), ("run", SHARED, "vdd"), load_gate("kp1", 0.42),
+              ("run", SHARED, "vdd"), load_gate("kp2", 0.42), ("run", SHARED, "vdd"),
+              load_gate("kp3", 0.42), ("run", END, "vdd"),
+              ("break", BREAK), ("run", END, "vdd"), load_gate("gp", 0.84), ("run", END, "vdd"),
+              ("break", BREAK), ("run", END, "vdd"), load_gate("hp", 0.84), ("run", END, "lap")]
+LOAD_GATES, LOAD_RUNS, LOAD_ORDER, _ = place_row(LOAD_ITEMS, EDGE)
+LAP_X = centre(LOAD_RUNS[-1][:2])
+RISER_X = (run_x(N_RUNS, 0), run_x(N_RUNS, 10))
 
 
 def load(lap):
@@ -416,13 +529,13 @@ def load(lap):
     box(cell, NPC, 0, LOAD_GATE_Y - 0.2, WIDTH, LOAD_GATE_Y + 0.2)
 
     # pfets: xkp x4 and xgp on innerb, xhp or the lap pfet on tapb
-    gates, runs = LOAD_GATES, [run for run in LOAD_RUNS if run]
-    draw_devices(cell, gates, runs, [item for item in LOAD_ITEMS if item[0] != "break"], +1, LOAD_P)
+    gates, runs = LOAD_GATES, LOAD_RUNS
+    draw_row(cell, gates, runs, LOAD_ORDER)
     gate_x = {name: centre(span) for name, span in gates.items()}
-    for index, (start, stop, net) in enumerate(runs):
+    for index, (start, stop, net, _) in enumerate(runs):
         x = snap((start + stop) / 2)
-        width = 0.42 if index < 5 else 0.84
-        low, high = contacts(cell, x, LOAD_P, width)
+        size = 0.42 if index < 5 else 0.84
+        low, high = contacts(cell, x, LOAD_P, size)
         if net == "vdd" or not lap:
             li_strip(cell, x, 0, high)
         else:
@@ -430,21 +543,21 @@ def load(lap):
 
     # nfets: xkn and xgn under two of the innerb gates, xhn or the lap nfet under tapb
     n_devices = (("kp0", 1.0, "vss"), ("kp3", 0.42, "vss"), ("hp", 0.42, "lap"))
-    for name, width, drain in n_devices:
+    for name, size, drain in n_devices:
         x = gate_x[name]
         left, right = x - MIN_L / 2 - END, x + MIN_L / 2 + END
-        box(cell, DIFF, left, LOAD_N, right, LOAD_N + width)
-        for run_x, net in ((left + END / 2, "vss"), (right - END / 2, drain)):
-            run_x = snap(run_x)
-            low, high = contacts(cell, run_x, LOAD_N, width)
+        box(cell, DIFF, left, LOAD_N, right, LOAD_N + size)
+        for contact_x, net in ((left + END / 2, "vss"), (right - END / 2, drain)):
+            contact_x = snap(contact_x)
+            low, high = contacts(cell, contact_x, LOAD_N, size)
             if net == "vss" or not lap:
-                li_strip(cell, run_x, low, LOAD_HEIGHT)
+                li_strip(cell, contact_x, low, LOAD_HEIGHT)
             else:
                 lap_low = low
 
     # gates; every innerb gate joins one poly bar in the channel
-    n_top = {name: LOAD_N + width + 0.13 for name, width, _ in n_devices}
-    for name, (x0, x1, _) in gates.items():
+    n_top = {name: LOAD_N + size + 0.13 for name, size, _ in n_devices}
+    for name, (x0, x1, _, _) in gates.items():
         box(cell, POLY, x0, LOAD_P - 0.13, x1, n_top.get(name, LOAD_GATE_Y))
     box(cell, POLY, gates["kp0"][0], LOAD_GATE_Y - 0.165, gates["gp"][1], LOAD_GATE_Y + 0.165)
     bar_x = snap((gate_x["kp1"] + gate_x["kp2"]) / 2)
@@ -474,12 +587,11 @@ def load(lap):
 # ----------------------------------------------------------------------------
 # Tile c (0 to 7) holds stage c in slot 2c and stage c + 16 in slot 2c + 1 of
 # row A. Row B is the same tiles turned by 180 degrees, with tile 15 - c under
-# tile c, so the ring runs along A to the right and back along B.
-LANE_L = 1.8       # ring lanes of even and odd slots, above row A's vss rail
-LANE_R = 3.15
-SEAM_LOW = 0.9     # loop-closing wire under the B row's lanes
-SEAM_MET4 = 0.45
-SEAM_X = snap((X_IN + X_OUT) / 2 - 0.1)
+# tile c, so the ring runs along A to the right and back along B. Every wire
+# leaves its out pin in met2, runs in met3 and lands in met2 on the in pin;
+# a crossing is always met2 under met3.
+LANE_E = 1.55      # lanes of even and odd slots, between the out and in pins
+LANE_O = 2.20
 
 
 def slot_stage(row, slot):
@@ -512,15 +624,22 @@ def location():
 
 
 def lane_of(row, slot):
-    lane = LANE_R if slot % 2 else LANE_L
+    lane = LANE_O if slot % 2 else LANE_E
     return lane if row == "A" else -lane
+
+
+def draw_route(cell, points):
+    for start, stop in zip(points, points[1:]):
+        if start[0] == stop[0]:
+            wire(cell, MET2, 0.14, [start, stop])
+        else:
+            wire(cell, MET3, 0.3, [start, stop])
 
 
 def ring(stage_cell, entry_cell):
     top = gdstk.Cell("ps_ring")
     dummy, lap = load(False), load(True)
     where = location()
-    lengths = {}
 
     # cells
     for stage_index, (row, slot) in where.items():
@@ -535,63 +654,45 @@ def ring(stage_cell, entry_cell):
         for name in ("in", "out"):
             via1(top, *pins[stage_index][name])
 
-    # the plain wires: stub, lane, stub
+    # plain wires: stub, lane, stub
     routes = {}
     for k in range(32):
-        following = (k + 1) % 32
         row, slot = where[k]
-        if k in (7, 15, 23, 31):
-            continue
+        (xo, yo), (xi, yi) = pins[k]["out"], pins[(k + 1) % 32]["in"]
         lane = lane_of(row, slot)
-        (xo, yo), (xi, yi) = pins[k]["out"], pins[following]["in"]
         routes[k] = [(xo, yo), (xo, lane), (xi, lane), (xi, yi)]
     plain = path_length(routes[0])
 
-    # the turns at the right end: a loop out past the slot to match the length
-    for k in (7, 23):
-        row, slot = where[k]
-        lane = lane_of(row, slot)
-        (xo, yo), (xi, yi) = pins[k]["out"], pins[k + 1]["in"]
-        vertical = abs(yo - lane) + 2 * abs(lane) + abs(yi + lane)
-        x_turn = snap((plain - vertical + xo + xi) / 2)
-        routes[k] = [(xo, yo), (xo, lane), (x_turn, lane), (x_turn, -lane), (xi, -lane), (xi, yi)]
+    # Taps 15 and 31 cross from row B to row A at the left end, one on each
+    # side of the vss rail, and X_OUT makes tap 15 as long as a plain wire.
+    (xo, yo), (xi, yi) = pins[15]["out"], pins[16]["in"]
+    routes[15] = [(xo, yo), (xo, LANE_O), (xi, LANE_O), (xi, yi)]
+    (xo, yo), (xi, yi) = pins[31]["out"], pins[0]["in"]
+    routes[31] = [(xo, yo), (xo, -LANE_O), (xi, -LANE_O), (xi, yi)]
 
-    # lane segments in met3, stubs in met2
+    # taps 7 and 23 turn down at the right end over the vss rail, out past
+    # the in pin and back along the lane, to a plain wire's length
+    for k in (7, 23):
+        (xo, yo), (xi, yi) = pins[k]["out"], pins[k + 1]["in"]
+        vertical = abs(yo) + LANE_E + abs(yi + LANE_E)
+        x_turn = snap((plain - vertical + xo + xi) / 2)
+        assert x_turn > max(xo, xi) + 0.5
+        routes[k] = [(xo, yo), (xo, 0), (x_turn, 0), (x_turn, -LANE_E), (xi, -LANE_E), (xi, yi)]
+
+    # lanes in met3, stubs and crossings in met2
+    lengths = {}
     for k, points in routes.items():
-        wire(top, MET2, 0.14, points[:2])
-        wire(top, MET2, 0.14, points[-2:])
-        wire(top, MET3, 0.3, points[1:-1])
-        for point in (points[1], points[-2]):
+        draw_route(top, points)
+        for point in points[1:-1]:
             via2(top, *point)
         lengths[k] = path_length(points)
 
-    # tap31 to stage 0: up from the B row under its lanes, then along lane L
-    (xo, yo), (xi, yi) = pins[31]["out"], pins[0]["in"]
-    points = [(xo, yo), (xo, -SEAM_LOW), (SEAM_X, -SEAM_LOW), (SEAM_X, LANE_L), (xi, LANE_L), (xi, yi)]
-    wire(top, MET2, 0.14, points[:2])
-    wire(top, MET3, 0.3, points[1:-1])
-    wire(top, MET2, 0.14, points[-2:])
-    via2(top, *points[1])
-    via2(top, *points[-2])
-    lengths[31] = path_length(points)
-
-    # tap15 to stage 16: a met4 run over the vss rail crosses the tap31 wire
-    (xo, yo), (xi, yi) = pins[15]["out"], pins[16]["in"]
-    points = [(xo, yo), (xo, SEAM_MET4), (xi, SEAM_MET4), (xi, yi)]
-    wire(top, MET2, 0.14, points[:2])
-    wire(top, MET4, 0.3, points[1:3])
-    wire(top, MET2, 0.14, points[2:])
-    for x, y in points[1:3]:
-        via2(top, x, y)
-        via3(top, x, y)
-    lengths[15] = path_length(points)
-
     # clear: the two rows' lines joined at the left end
-    for y in (CLEAR_LINE_Y, -CLEAR_LINE_Y):
+    for y in (CLEAR_Y, -CLEAR_Y):
         box(top, MET1, -0.66, y - 0.085, 0, y + 0.085)
         via1(top, -0.5, y)
-    box(top, MET2, -0.57, -CLEAR_LINE_Y, -0.43, CLEAR_LINE_Y)
-    label(top, MET1, "clear", -0.3, CLEAR_LINE_Y)
+    box(top, MET2, -0.57, -CLEAR_Y, -0.43, CLEAR_Y)
+    label(top, MET1, "clear", -0.3, CLEAR_Y)
 
     # supply straps at the left end
     vss_y = (-(HEIGHT + LOAD_HEIGHT), 0.0, HEIGHT + LOAD_HEIGHT)
@@ -609,7 +710,7 @@ def ring(stage_cell, entry_cell):
         label(top, MET1, f"tap{stage_index}", *pins[stage_index]["out"])
         for net, x in ((f"innerb{stage_index}", RISER_X[0] + 0.3), (f"tapb{stage_index}", RISER_X[1] - 0.3)):
             label(top, MET1, net, *to_global(row, slot, x, HEIGHT + LOAD_GATE_Y))
-    label(top, MET1, "inj", *to_global("A", 0, GATE_X["g1"] - 0.06, IN_Y))
+    label(top, MET1, "inj", *to_global("A", 0, INJ_X, INJ_Y))
     for name, k in (("lap_a", 15), ("lap_b", 31)):
         row, slot = where[k]
         label(top, MET1, name, *to_global(row, slot, LAP_X, HEIGHT + LAP_Y))
@@ -639,6 +740,8 @@ def main():
     library.write_gds(folder / "ps_ring.gds")
 
     if arguments.lengths:
+        print(f"cell {WIDTH:.2f} x {HEIGHT:.2f} um, finger widths "
+              + ", ".join(f"{name} {SIZE[name][0]:g}" for name in STAGE_DEVICES))
         for k in sorted(lengths):
             print(f"tap{k:<2d} -> stage {(k + 1) % 32:2d}  {lengths[k]:7.3f} um")
 

@@ -1,7 +1,9 @@
 * ----------------------------------------------------------------------------
 * ps_stage.spice      Asymmetric inverter pair of the shrinking ring
 * ----------------------------------------------------------------------------
-* Junctions use a 0.29 um diffusion run: ad = as = 0.29*W, pd = ps = 2*W + 0.58.
+* Ring devices are drawn as two fingers, and their junctions are those of the
+* drawn runs: a run shared by two fingers is split between them. The node
+* inverters use a 0.29 um run: ad = as = 0.29*W, pd = ps = 2*W + 0.58.
 * The shrink is made by the pfets. Both pull-ups are two-high stacks of the
 * same low-Vt device, so the lead-trail difference is a width ratio that
 * follows the stage delay over the corners. The nfets are low-Vt too, which
@@ -19,27 +21,31 @@
 * The gate is the entry NOR with its second input tied off, so that
 * stage 0 matches the other stages in delay and in the load on its input.
 * strong pull-up stack, fast rise of inner on the trailing edge
-xpt   mid   vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=12.75  l=0.35  ad=3.697 as=3.697 pd=26.08 ps=26.08
-xp1   inner in    mid   vdd   sky130_fd_pr__pfet_01v8_lvt  w=12.75  l=0.35  ad=3.697 as=3.697 pd=26.08 ps=26.08
+xpta  mida  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.375  l=0.35  ad=0.669 as=1.913 pd=6.585 ps=6.975
+xptb  midb  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.375  l=0.35  ad=0.669 as=0.893 pd=6.585 ps=6.655
+xp1a  inner in    mida  vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.375  l=0.35  ad=0.893 as=0.669 pd=6.655 ps=6.585
+xp1b  inner in    midb  vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.375  l=0.35  ad=0.893 as=0.669 pd=6.655 ps=6.585
 * pull-down, leading edge; 0.25 um length holds the stage delay at
 * ff_cold long enough for the loop
-xn1   inner in    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=1.218 as=1.218 pd=8.98 ps=8.98
+xn1   inner in    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=0.651 as=0.798 pd=4.82  ps=4.96
 * always off, the twin of the inj nfet in ps_entry
-xnt   inner vss   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=1.218 as=1.218 pd=8.98 ps=8.98
+xnt   inner vss   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=0.651 as=1.670 pd=4.82  ps=5.79
 
 * second gate, out = not inner
 * weak pull-up stack, slow rise of out on the leading edge
-xp2t  mid2  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=11.82  l=0.35  ad=3.428 as=3.428 pd=24.22 ps=24.22
-xp2   out   inner mid2  vdd   sky130_fd_pr__pfet_01v8_lvt  w=11.82  l=0.35  ad=3.428 as=3.428 pd=24.22 ps=24.22
+xp2ta mid2a vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.91   l=0.35  ad=0.621 as=0.827 pd=6.12  ps=6.19
+xp2tb mid2b vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.91   l=0.35  ad=0.621 as=2.866 pd=6.12  ps=6.88
+xp2a  out   inner mid2a vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.91   l=0.35  ad=0.827 as=0.621 pd=6.19  ps=6.12
+xp2b  out   inner mid2b vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.91   l=0.35  ad=0.827 as=0.621 pd=6.19  ps=6.12
 * pull-down, trailing edge; sized against xn1 for a zero nfet part
-xn2   out   inner vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=1.218 as=1.218 pd=8.98 ps=8.98
+xn2   out   inner vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=0.798 as=1.617 pd=4.96  ps=5.74
 
 * clear
 * 0.84 um a 1.97 um finger of the xp2 stack holds a tap under 0.25 V against
 * the stack fully on, so even a ring filled at power-up or by a stuck pulse
 * empties; half that width left it at 0.5 to 0.66 V, where the next stage
 * conducts
-xcl   out   clear vss   vss   sky130_fd_pr__nfet_01v8  w=5.04   l=0.15  ad=1.462 as=1.462 pd=10.66 ps=10.66
+xcl   out   clear vss   vss   sky130_fd_pr__nfet_01v8      w=5.04   l=0.15  ad=0.706 as=1.260 pd=5.60  ps=6.04
 
 * node inverters
 * Minimum devices: the only load on a ring node besides the next gate and
