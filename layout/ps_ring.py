@@ -122,12 +122,12 @@ def path_length(points):
 SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
 FINGERS = 2
 STAGE_DEVICES = ("xpt", "xp1", "xn1", "xnt", "xp2t", "xp2", "xn2", "xcl", "xbin", "xbip", "xbon", "xbop")
-ENTRY_TWINS = {"xpi": "xpt", "xpl": "xp1", "xnl": "xn1", "xni": "xnt"}
+ENTRY_NAMES = {"xpt": "xpi", "xp1": "xpl", "xn1": "xnl", "xnt": "xni"}
 
 
 def read_sizes(path, names):
-    """Total width and length of each named device; finger instances carry
-    the device's name with a letter added (xp1a, xp1b)."""
+    """Total width and length of each named device. Finger instances carry
+    the device's name and a letter (xp1a, xp1b)."""
     sizes = {}
     for line in path.read_text().splitlines():
         words = line.split()
@@ -146,10 +146,9 @@ def read_sizes(path, names):
 
 def device_sizes():
     stage_sizes = read_sizes(SPICE / "ps_stage.spice", STAGE_DEVICES)
-    entry_sizes = read_sizes(SPICE / "ps_entry.spice", list(ENTRY_TWINS) + list(STAGE_DEVICES[4:]))
-    for name in STAGE_DEVICES[4:]:
-        entry_sizes[ENTRY_TWINS.get(name, name)] = entry_sizes[name]
-    for entry_name, name in ENTRY_TWINS.items():
+    entry_names = [ENTRY_NAMES.get(name, name) for name in STAGE_DEVICES]
+    entry_sizes = read_sizes(SPICE / "ps_entry.spice", entry_names)
+    for name, entry_name in zip(STAGE_DEVICES, entry_names):
         if entry_sizes[entry_name] != stage_sizes[name]:
             raise SystemExit(f"ps_ring.py: {entry_name} in ps_entry differs from {name} in ps_stage")
     fingers = {}
@@ -263,8 +262,8 @@ def rail(cell, width, y, kind):
 # ----------------------------------------------------------------------------
 # Every ring device is two fingers around one shared drain. The first gate
 # (xpt, xp1 over xnt, xn1) and the second (xp2t, xp2 over xn2) share their
-# poly lines between the rows; the clear device and the out node inverter sit
-# at the right end, the inner node inverter at the left.
+# poly lines between the rows. The clear device and the out node inverter
+# sit at the right end, the inner node inverter at the left.
 
 # levels, bottom up
 N_BOTTOM  = 0.48                                   # xn1, xnt, xn2
@@ -274,9 +273,9 @@ OUT_Y     = 1.25                                   # out link in met1 and the ou
 N1_TOP    = snap(N_BOTTOM + max(width("xn1"), width("xnt")))
 N2_TOP    = snap(N_BOTTOM + width("xn2"))
 CL_TOP    = snap(CL_BOTTOM + width("xcl"))
-IN_Y      = snap(max(N1_TOP, N2_TOP) + 0.32)       # in pin; tied-off gates
+IN_Y      = snap(max(N1_TOP, N2_TOP) + 0.32)       # in pin, tied-off gates
 INJ_Y     = snap(max(N1_TOP, N2_TOP) - 0.28)       # inj line of ps_entry
-INNER_Y   = snap(IN_Y + 0.56)                      # inner strap; inner gate contacts
+INNER_Y   = snap(IN_Y + 0.56)                      # inner strap and gate contacts
 TAPER     = INNER_Y                                # shared lines widen to the pfet length
 P_BOT1    = snap(INNER_Y + 0.33)                   # first gate's pfets
 P_TOP     = snap(P_BOT1 + max(width("xpt"), width("xp1")))
@@ -290,6 +289,8 @@ assert BO_Y + 0.085 + 0.235 <= P_BOT2
 
 
 def p_items(bo_gap):
+    """The pfet row. xpt reaches only a shared run into its run with xp2t,
+    so the xp2t gate tie beside it keeps 0.235 um from the p-diffusion."""
     wb1, wb2 = width("xbip"), width("xbop")
     return [("run", END, "inner_b"), ("gate", "bi", length("xbip"), P_BOT1, P_BOT1 + wb1),
             ("run", LVT_GAP, "vdd"),
@@ -318,6 +319,7 @@ def n_items(p_gates):
         x0 = centre(p_gates[name]) - length(device) / 2
         items += [("run", x0 - x, net_before), ("gate", name, length(device), bottom, top)]
         x = x0 + length(device)
+    # xcl reaches 0.4 um into its run with xn2, clear of the xp2 gate contact
     wc = width("xcl")
     items += [("run", LVT_GAP, "vss", (None, 0.40)), ("gate", "cl_a", length("xcl"), CL_BOTTOM, CL_BOTTOM + wc),
               ("run", SHARED, "out"), ("gate", "cl_b", length("xcl"), CL_BOTTOM, CL_BOTTOM + wc),
@@ -451,7 +453,7 @@ def stage(entry):
         li_strip(cell, t1a_x, 0, IN_Y)
         box(cell, LI, t1b_x, IN_Y - 0.085, n_x[5], IN_Y + 0.085)
 
-    # inner: drains of xp1, xn1, xnt; gates of xp2, xn2 and the node inverter
+    # inner: drains of xp1, xn1 and xnt, gates of xp2, xn2 and the node inverter
     for x in (n_x[2], n_x[4]):
         li_strip(cell, x, n_top[2][0], INNER_Y + 0.085)
     li_strip(cell, p_x[3], INNER_Y - 0.085, p_top[3][1])
@@ -588,8 +590,8 @@ def load(lap):
 # Tile c (0 to 7) holds stage c in slot 2c and stage c + 16 in slot 2c + 1 of
 # row A. Row B is the same tiles turned by 180 degrees, with tile 15 - c under
 # tile c, so the ring runs along A to the right and back along B. Every wire
-# leaves its out pin in met2, runs in met3 and lands in met2 on the in pin;
-# a crossing is always met2 under met3.
+# leaves its out pin in met2, runs in met3 and lands in met2 on the in pin,
+# so wires cross only as met2 under met3.
 LANE_E = 1.55      # lanes of even and odd slots, between the out and in pins
 LANE_O = 2.20
 

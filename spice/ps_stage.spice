@@ -21,31 +21,31 @@
 * The gate is the entry NOR with its second input tied off, so that
 * stage 0 matches the other stages in delay and in the load on its input.
 * strong pull-up stack, fast rise of inner on the trailing edge
-xpta  mida  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.375  l=0.35  ad=0.669 as=1.913 pd=6.585 ps=6.975
-xptb  midb  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.375  l=0.35  ad=0.669 as=0.893 pd=6.585 ps=6.655
+xpta  mida  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.375  l=0.35  ad=0.669 as=1.689 pd=6.585 ps=6.975
+xptb  midb  vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.375  l=0.35  ad=0.669 as=1.513 pd=6.585 ps=6.865
 xp1a  inner in    mida  vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.375  l=0.35  ad=0.893 as=0.669 pd=6.655 ps=6.585
 xp1b  inner in    midb  vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.375  l=0.35  ad=0.893 as=0.669 pd=6.655 ps=6.585
 * pull-down, leading edge; 0.25 um length holds the stage delay at
 * ff_cold long enough for the loop
 xn1   inner in    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=0.651 as=0.798 pd=4.82  ps=4.96
 * always off, the twin of the inj nfet in ps_entry
-xnt   inner vss   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=0.651 as=1.670 pd=4.82  ps=5.79
+xnt   inner vss   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=0.651 as=1.827 pd=4.82  ps=6.00
 
 * second gate, out = not inner
 * weak pull-up stack, slow rise of out on the leading edge
-xp2ta mid2a vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.91   l=0.35  ad=0.621 as=0.827 pd=6.12  ps=6.19
-xp2tb mid2b vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.91   l=0.35  ad=0.621 as=2.866 pd=6.12  ps=6.88
+xp2ta mid2a vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.91   l=0.35  ad=0.621 as=1.513 pd=6.12  ps=6.865
+xp2tb mid2b vss   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.91   l=0.35  ad=0.621 as=2.660 pd=6.12  ps=6.88
 xp2a  out   inner mid2a vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.91   l=0.35  ad=0.827 as=0.621 pd=6.19  ps=6.12
 xp2b  out   inner mid2b vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.91   l=0.35  ad=0.827 as=0.621 pd=6.19  ps=6.12
 * pull-down, trailing edge; sized against xn1 for a zero nfet part
-xn2   out   inner vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=0.798 as=1.617 pd=4.96  ps=5.74
+xn2   out   inner vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4.2    l=0.25  ad=0.798 as=1.990 pd=4.96  ps=6.79
 
 * clear
 * 0.84 um a 1.97 um finger of the xp2 stack holds a tap under 0.25 V against
 * the stack fully on, so even a ring filled at power-up or by a stuck pulse
 * empties; half that width left it at 0.5 to 0.66 V, where the next stage
 * conducts
-xcl   out   clear vss   vss   sky130_fd_pr__nfet_01v8      w=5.04   l=0.15  ad=0.706 as=1.260 pd=5.60  ps=6.04
+xcl   out   clear vss   vss   sky130_fd_pr__nfet_01v8      w=5.04   l=0.15  ad=0.706 as=1.208 pd=5.60  ps=6.46
 
 * node inverters
 * Minimum devices: the only load on a ring node besides the next gate and
