@@ -9,44 +9,68 @@ layout`` runs. It writes ``build/gds/ps_stage.gds``, ``build/gds/ps_entry.gds``
 and ``build/gds/ps_ring.gds``, in which the ring places the stage cells and
 two load cells as subcells. Every device of ``spice/ps_stage.spice``,
 ``spice/ps_entry.spice`` and ``spice/ps_ring.spice`` is drawn with the
-schematic's width, length and threshold type, including the node inverters,
-the clear devices, the lap gates and the dummy loads. This is the second cut.
-It was redrawn to take load off the ring nodes, and the first cut is kept as
-a record in section 5.
+schematic's width, length and threshold type. The script reads the widths
+and lengths of the stage devices from ``spice/ps_stage.spice`` and stops if
+``spice/ps_entry.spice`` differs from it, so a new size in the schematic is
+redrawn by ``make layout``. This is the third cut, drawn for the stage of
+commit 426b79b, whose ring devices are six times as wide as those of the
+second cut. Section 5 keeps the record of the earlier cuts.
 
 .. figure:: ../ps_ring_layout.png
 
    The drawn ring (``make layout-plot``), row A on top with stage 0 at the
    left, row B below it, the loads on the outer edges.
 
-The stage cell is a single row between a vss rail (bottom) and a vdd rail
-(top). The nfets are bottom-aligned above the vss rail and the pfets
-top-aligned below the vdd rail, and the gate contacts and the short
-connections sit in a 1.8 um channel between them. From left to right the
-cell holds the inner node inverter, the first gate, the second gate and the
-out node inverter, with the clear device beside ``xn2``. Shared gate lines
-run from the nfet to the pfet row, so ``xn1`` and ``xp1``, ``xn2`` and
-``xp2``, and each node inverter pair are one poly line each. The lines are
-0.23 um over the nfets and widen to 0.35 um at 2.86 um above the vss rail.
-``xpt`` and ``xnt`` share a line tied to vss through a contact in the
-channel. ``ps_entry`` is the same cell with that line contacted as ``inj``
-and the input named ``loop``.
+Every ring device is drawn as two fingers on either side of one shared
+drain, so each ring node has one drain run in each gate and the junction
+area is half that of a single finger. The table below gives the fingers.
 
-Every source and drain run is the shortest that the rules allow. A
-contacted run at the end of a diffusion is 0.29 um, as the schematics
-assume, a contacted run between two gates of equal width 0.28 um, and the
-uncontacted run inside a pfet stack 0.21 um. ``xn1`` and ``xnt`` share their
-inner drain, ``xn2`` and ``xcl`` their out drain, and the node inverters
-share their supply runs with their neighbours. Where a low-Vt gate faces a
-standard gate across a shared run, the run is 0.60 um, because the LVTN edge
-must be 0.18 um past the one and 0.415 um from the other.
+==============================  ===============  ==============  =============
+Device                          Schematic W/L    Finger W (um)   Drain run
+==============================  ===============  ==============  =============
+``xpt``, ``xp1`` (stack)        12.75/0.35       6.375           0.28 inner
+``xp2t``, ``xp2`` (stack)       11.82/0.35       5.91            0.28 out
+``xn1``, ``xnt``                4.2/0.25         2.1             0.31 inner
+``xn2``                         4.2/0.25         2.1             0.38 out
+``xcl``                         5.04/0.15        2.52            0.28 out
+node inverters                  0.42/0.15        0.42            0.29
+==============================  ===============  ==============  =============
+
+A pull-up stack is drawn as vdd, ``xpt``, mid, ``xp1``, inner, ``xp1``, mid,
+``xpt``, vdd, which is two stacks in parallel with separate middle nodes.
+LVS does not merge such stacks, so the schematics list one instance per
+finger (``xpta``, ``xptb``, ``xp1a``, ``xp1b`` with ``mida`` and ``midb``,
+and the same for ``xp2t`` and ``xp2``, ``xpi`` and ``xpl``). The nfets and
+``xcl`` stay one instance each, whose fingers LVS merges. The junction
+values of every ring device are those of its drawn runs, with a shared run
+split between its two devices as Magic splits it.
+
+The stage cell has a vss rail at the bottom and a vdd rail at the top. The
+nfets stand on the vss rail and the pfets hang from the vdd rail, with the
+gate contacts and short connections in a channel between them. The first
+gate is on the left and the second on the right. ``xn1`` and ``xp1``,
+``xnt`` and ``xpt``, and ``xn2`` and ``xp2`` share their poly lines across
+the channel, where the lines widen from 0.25 um to 0.35 um. The ``xpt``
+lines are tied to vss in the channel (in ``ps_entry`` they carry ``inj``).
+The ``xp2t`` lines end in the channel, each on its own vss tie. ``xcl``
+stands 0.42 um higher than the other nfets, and its two gates are joined by
+a poly bar under it that carries the clear contact. The node inverters sit
+at the cell edges, their pfet at the bottom of the pfet row and their nfet at
+the top of the nfet row, so their gate line is short.
+
+The inner node is a met1 strap in the channel that joins the nfet drains,
+the pfet drain and the gate contacts of ``xp2``, ``xn2`` and the inner node
+inverter. The out node joins the ``xp2`` and ``xn2`` drains in one straight
+li1 strap, the ``xcl`` drain by a met1 link over the nfets, and the gate of
+the out node inverter over li1. The out pin is on that link, 1.25 um above
+the vss rail, and the in pin is on the poly bar between the two ``xp1``
+lines, 2.90 um above it.
 
 The load cell holds the dummy loads of one stage's node inverters (``xkn``,
 ``xkp`` x4, ``xgn`` and ``xgp`` on ``innerb``, ``xhn`` and ``xhp`` on
 ``tapb``), or the lap gate in place of ``xhn`` and ``xhp`` for taps 15 and
-31. It shares the vdd rail and the n-well of its stage. The node inverter
-outputs rise to it in met2 at the two outer edges of the stage, and every
-``innerb`` gate joins one poly bar in its channel.
+31. It is unchanged from the second cut apart from its width. The node
+inverter outputs rise to it in met2 at the two outer edges of the stage.
 
 The table below gives the cells and their sizes (bounding box, wells and
 implants included).
@@ -54,27 +78,23 @@ implants included).
 ===============  ===============  ==========================================
 Cell             Size (um)        Contents
 ===============  ===============  ==========================================
-ps_stage         5.59 x 6.42      one ring stage, 12 devices, pitch 5.49
-ps_entry         5.59 x 6.42      stage 0, 12 devices
-ps_ring_load     5.59 x 4.17      dummy loads of one stage's node inverters
-ps_ring_lap      5.59 x 4.17      the same with the lap gate for tap 15 or 31
-ps_ring          90.29 x 18.96    the ring, 672 devices
+ps_stage         7.52 x 11.36     one ring stage, 20 fingers, pitch 7.42
+ps_entry         7.52 x 11.36     stage 0, 20 fingers
+ps_ring_load     7.52 x 4.17      dummy loads of one stage's node inverters
+ps_ring_lap      7.52 x 4.17      the same with the lap gate for tap 15 or 31
+ps_ring          123.77 x 28.85   the ring, 800 devices as LVS counts them
 ===============  ===============  ==========================================
 
 1.1 Floorplan
 ~~~~~~~~~~~~~
 
-The ring is a folded row of 16 tiles. Tile c holds stage c and stage c+16
-side by side, each in a slot of 5.49 um, so stage k sits beside stage k+16
-and their node inverter outputs (``tapb`` k, ``innerb`` k and ``tapb``
-k+16) leave the tile at its outer edge over wires of the same shape. Tiles 0
-to 7 form row A, running to the right. Tiles 8 to 15 form row B under it,
-turned by 180 degrees, so tile 15-c lies under tile c and the ring comes
-back to the left. The two rows share their vss rail, and each row's loads
-lie on its outer side. Inside a stage the node inverter outputs are li1
-straps at the two cell edges, which cross each ring lane once. From there
-``tapb`` and ``innerb`` rise in met2 from 1.7 um past the outer lane to the
-load cell.
+The ring is a folded row of 16 tiles, as in the second cut. Tile c holds
+stage c and stage c+16 side by side, each in a slot of 7.42 um, so stage k
+sits beside stage k+16 and their node inverter outputs leave the tile at its
+outer edge over wires of the same shape. Tiles 0 to 7 form row A, running
+to the right. Tiles 8 to 15 form row B under it, turned by 180 degrees, so
+tile 15-c lies under tile c and the ring comes back to the left. The two
+rows share their vss rail, and each row's loads lie on its outer side.
 
 The table below gives the slots of the stages.
 
@@ -85,90 +105,95 @@ A          stage c               stage c+16
 B          stage 15-c            stage 31-c
 =========  ====================  ====================
 
-``clear`` runs along each row in met1 at 0.9 um from the shared rail, over
-the nfets and away from the ring lanes, and the two rows are joined in met2
-at the left end. The vss and vdd rails of the rows are joined by two met2
-straps at the left end.
+``clear`` runs along each row in met1 at 0.62 um from the shared rail,
+under ``xcl``, and the two rows are joined in met2 at the left end. The vss
+and vdd rails of the rows are joined by two met2 straps at the left end.
 
 1.2 Ring wires
 ~~~~~~~~~~~~~~
 
-Every inter-stage wire leaves the ``out`` pad of its stage in a met2 stub,
-runs in met3 along a lane of its own slot parity and lands in a met2 stub
-on the ``in`` pad of the next stage, one tile to the side. Even slots use
-the lane 1.8 um from the shared rail and odd slots the lane at 3.15 um, on
-either side of the two pads, so the stubs of every wire add up to 1.35 um.
-A lane crosses the neighbouring slot once. The lanes of the two parities
-are 1.35 um apart and overlap for 3.4 um at each end of a wire. At the
-right end the turns from tap 7 and tap 23 loop out along their lanes and
-come back in row B, with the loop sized to the length of the other wires.
-At the left end the wire of tap 31 rises from row B under its lanes and
-joins lane 1.8 of stage 0, and the wire of tap 15 crosses it in met4 over
-the shared rail.
+Every inter-stage wire leaves the out pin of its stage in a met2 stub, runs
+in met3 along a lane of its own slot parity and lands in a met2 stub on the
+in pin of the next stage, one tile to the side. Even slots use the lane
+1.55 um from the shared rail and odd slots the lane at 2.20 um. Both lie
+between the two pins, so the stubs of every wire add up to 1.65 um. Wires
+cross only as met2 under met3.
+
+At the left end, taps 15 and 31 cross from row B to row A. Tap 15 rises in
+met2 from its out pin to the odd lane of row A, and tap 31 runs along the
+odd lane of row B and rises to the in pin of stage 0. The out pin is placed
+1.25 um from the right edge of its slot, which makes tap 15 exactly as long
+as a plain wire. At the right end, taps 7 and 23 drop in met2 to a met3 run
+over the shared rail, pass the in pin of the next stage and come back along
+the even lane of row B, with the run sized to the length of a plain wire.
 
 ``python3 layout/ps_ring.py --lengths`` prints the drawn lengths. The table
-below gives them with the extracted capacitance of each tap node (all
-coupling included, ``signoff extract signoff/ps_ring.toml ps_ring``). The
-capacitance of a tap includes its ``out`` strap and pads inside the driving
-stage and the gate poly of the next stage over field.
+below gives them with the extracted capacitance of each tap node, all
+coupling included, from the ``pex`` netlist of ``signoff run
+signoff/ps_ring.toml --only drc,lvs,pex,faults`` on commit 4dd4a6b. The
+capacitance of a node is the sum of every capacitor on it. A tap includes
+its straps and pins inside the driving stage and the gate poly of the next
+stage over field.
 
 =========================  =====================  ===========  ================
 Wires                      Route                  Length (um)  Capacitance (fF)
 =========================  =====================  ===========  ================
-taps 0 to 6, 8 to 13       lane 1.8, one tile     10.22        3.54 to 3.56
-tap 14                     lane 1.8, at the seam  10.22        3.63
-taps 16 to 22, 24 to 30    lane 3.15, one tile    10.22        3.42 to 3.45
-tap 7                      turn, lane 1.8         10.22        3.38
-tap 23                     turn, lane 3.15        10.22        3.17
-tap 31                     seam, lane 1.8         10.05        3.74
-tap 15                     seam, met4 crossing    10.83        3.76
-inner (32)                 inside the stage       \-           2.51 to 2.61
+taps 0 to 6, 8 to 14       even lane, one tile    12.55        5.84
+taps 16 to 21, 24 to 30    odd lane, one tile     12.55        5.77 to 5.83
+tap 22                     odd lane, at the turn  12.55        5.56
+tap 7                      turn, even lane        12.55        5.59
+tap 23                     turn, past the edge    12.55        4.90
+tap 15                     seam, odd lane of A    12.55        5.72
+tap 31                     seam, odd lane of B    12.49        5.77
+inner (32)                 inside the stage       \-           3.86 to 4.05
 =========================  =====================  ===========  ================
 
-The tap 15 wire is 6% longer than the others because its two pads lie
-5.88 um apart along the rows and 4.95 um across them, and no path between
-them is shorter. The
-wires of the two slot parities differ by 3% in capacitance. Lane 3.15
-passes over the pfets and couples more to vdd (0.69 fF against 0.51 fF),
-while lane 1.8 lies nearer the clear line and the lane of the other row.
+The mean tap is 5.76 fF. The turn of tap 23 runs outside the ring for
+2.4 um, away from the wires of the other lanes, and carries 0.9 fF less
+than a plain tap, and the last odd wire before it (tap 22) loses part of
+its neighbour too. Inner 0 carries 0.1 fF more than the others through its
+coupling to ``inj``, and inner 23 and 24 up to 0.09 fF less.
 
 1.3 Node loads and junctions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The second cut carries 42% of the first cut's wiring capacitance on a tap
-and 64% on an inner node. The table below splits the extracted wiring of
-tap 5 and inner 5 by the net on the other side (fF).
+The table below splits the extracted wiring of tap 5 and inner 5 by the net
+on the other side (fF), for the second cut and for this one. Other nets are
+the middle nodes of the stacks and ``inj``.
 
 =================  ==============  ==============  ==============  ==============
-Other net          tap 5, first    tap 5, second   inner 5, first  inner 5, second
+Other net          tap 5, second   tap 5, third    inner 5, second inner 5, third
 =================  ==============  ==============  ==============  ==============
-vss                2.25            1.18            1.64            1.06
-vdd                0.72            0.51            0.37            0.63
-other ring nodes   2.77            1.36            0.83            0.60
-tapb, innerb       2.15            0.23            1.09            0.13
-clear              0.36            0.25            0.10            0.17
-total              8.29            3.54            4.07            2.60
+vss                1.18            2.06            1.06            1.66
+vdd                0.51            0.75            0.63            0.78
+other ring nodes   1.36            2.46            0.60            1.15
+tapb, innerb       0.23            0.15            0.13            0.13
+clear              0.25            0.35            0.17            0.13
+other nets         \-              0.07            \-              0.09
+total              3.54            5.84            2.60            3.95
 =================  ==============  ==============  ==============  ==============
+
+The wiring grew by 1.6 times on a tap and 1.5 times on an inner node, while
+the devices on them grew six times. The drain straps now run the height of
+the pfet fingers (5.9 um and 6.4 um against 1.9 um and 2.1 um), and a tap
+wire is 12.55 um long against 10.22 um.
 
 Magic computes junction areas from the drawn diffusion and splits a shared
 run between its two devices. The table below sums, for one node, the drain
-and source areas and perimeters of every device on it, as extracted and as
-the schematics give them (ad = as = 0.29 W).
+and source areas and perimeters of every device on it. The extracted sums
+equal those of the schematics.
 
-==============  =================  =================  =================
-Node            First cut          Second cut         Schematic
-==============  =================  =================  =================
-tap             2.571 um2, 11.15   1.037 um2, 7.24    0.979 um2, 8.49
-inner           2.344 um2, 9.09    0.847 um2, 6.89    1.022 um2, 8.79
-mid (xpt-xp1)   1.700 um2, 5.85    0.446 um2, 4.67    1.232 um2, 9.66
-mid2            1.512 um2, 5.38    0.397 um2, 4.20    1.096 um2, 8.72
-==============  =================  =================  =================
+==============  =================  =================
+Node            Extracted          Schematic
+==============  =================  =================
+tap             3.158 um2, 22.94   3.158 um2, 22.94
+inner           3.087 um2, 22.95   3.088 um2, 22.95
+mida            1.339 um2, 13.17   1.338 um2, 13.17
+mid2a           1.241 um2, 12.24   1.242 um2, 12.24
+==============  =================  =================
 
-Perimeters are in um. The tap's area is 6% above the schematic's because the
-shared drain of ``xn2`` and ``xcl`` is 0.60 um long for the LVTN rule, and
-every other node is now below the schematic's assumption. For example,
-``xp2`` has ad = 0.548 um2 extracted, as in the schematic, and ``xn1`` and
-``xnt`` carry 0.116 um2 each of their shared drain.
+Perimeters are in um. A single finger of each device with a 0.29 um end run
+would give 6.107 um2 on a tap, so the fingers halve the junction load.
 
 2. Checks
 ---------
@@ -176,78 +201,69 @@ every other node is now below the schematic's assumption. For example,
 DRC, LVS, extraction and the planted fault are run by ``signoff run
 signoff/ps_ring.toml --only drc,lvs,pex,faults``. DRC uses the PDK's KLayout
 deck and Magic's full rules, and LVS uses Magic with netgen on the flattened
-layout. The table below gives the result on the present script.
+layout. The table below gives the result on commit 4dd4a6b.
 
 ==========  ===================  ======================  ================
 Cell        DRC (both decks)     LVS                     Wiring (fF)
 ==========  ===================  ======================  ================
-ps_stage    no violation         12 devices, 8 ports     8.72
-ps_entry    no violation         12 devices, 9 ports     8.93
-ps_ring     no violation         672 devices, 70 ports   377.85
+ps_stage    no violation         16 devices, 8 ports     16.63
+ps_entry    no violation         16 devices, 9 ports     17.44
+ps_ring     no violation         800 devices, 70 ports   650.57
 ==========  ===================  ======================  ================
 
 Antenna and density rules are not run. The planted fault
 (``tests/faults/layout_contact.patch``) leaves out the via2 that lands the
-tap 4 wire on the ``in`` stub of stage 5, which splits tap 4 into two nets.
-LVS of ``ps_ring`` fails on it with 199 nets in the layout against 198 in
-the schematic.
+tap 4 wire on the in stub of stage 5, which splits tap 4 into two nets. LVS
+of ``ps_ring`` fails on it with 263 nets in the layout against 262 in the
+schematic.
 
 3. Extracted ring
 -----------------
 
-The ring bench was run once on the extraction of the second cut at tt
+The ring bench was run once on the extraction of the third cut at tt
 (``signoff sim signoff/ps_ring.toml ring --corner tt --out
-/work/runs/layout2_ring_tt``), on commit 816efc3, whose extraction is the
-one described above.
+/work/runs/ly_ring_tt``), on commit 41b6b6a, whose layout equals that of
+commit 4dd4a6b. The run did not finish. ngspice stopped at 140.6 ns, at the
+start of the seventh slot (1.25 ns input), with "Timestep too small" on
+``vtrail#branch``, so the bench gave no figure and fine_lsb is not measured
+on this cut.
 
-Every conversion completed and the bench's post script gave all its
-figures. The table below compares them with the schematic's figures at tt
-and with the first cut's, which were read by hand (section 5).
+The six conversions before the stop (0 to 1 ns) had completed. The figures
+below were read from that waveform with the bench's post script (``python3
+benches/ring.py --inputs 0 0.1 0.25 0.5 0.75 1 --starts 2 16 32.1 51.35
+75.85 105.6``), with the line fitted over the three conversions past the
+first lap. They are not a sign-off result. The table compares them with the
+second cut's run.
 
-====================================  ==========  ==================  ====================
-Figure                                Schematic   First cut, by hand  Second cut
-====================================  ==========  ==================  ====================
-Fine LSB (ps)                         8.93        22.73               12.92
-Shrink per stage, laps 1 to 3 (ps)    \-          22.03 (lap 1)       12.73, 12.63, 12.86
-Line error (LSB)                      1.00        0 (five inputs)     12.3
-Gap of the widest pulse (stages)      7.60        12.53               10.38
-Stage delay (ps)                      168.6       283.7               211.1
-Stage delay over LSB                  18.9        12.5                16.3
-Tap-to-tap delay spread (ps)          \-          6.9                 4.9
-Code of a zero input                  7           0                   0
-====================================  ==========  ==================  ====================
+====================================  ====================  ====================
+Figure                                Second cut            Third cut, by hand
+====================================  ====================  ====================
+Fine LSB (ps)                         12.92                 8.77
+Shrink per stage, laps 1 to 3 (ps)    12.73, 12.63, 12.86   8.76, 8.77, 8.68
+Line error (LSB)                      12.3                  0.84
+Gap of the widest pulse (stages)      10.38                 10.2
+Stage delay (ps)                      211.1                 146.2
+Stage delay over LSB                  16.3                  16.7
+Tap-to-tap delay spread (ps)          4.9                   2.3
+Code of a zero input                  0                     2
+====================================  ====================  ====================
 
-The fine_lsb row (5 to 14 ps) is met at tt, and the shrink is the same in
-the first three laps to within 1.8%. A tap still carries 3.5 fF of wiring
-against the schematic's 0.5 fF, so the stage delay is 25% above the
-schematic's and the LSB 45% above it. The shrink grows faster with the tap
-load than the delay does, as in the first cut (2.5 times and 1.7 times). The
-other corners were not run on this cut. If the LSB spreads as on the
-schematic (12.19 ps at ss_hot against 8.93 ps at tt), it will be near
-17.6 ps at ss_hot and miss the row there.
-
-The conversions of 0 and 100 ps both detected at stage 0, and those of
-0.25 to 1.5 ns took 8, 27, 47, 65, 87 and 104 stages, about 19 stages for
-each 250 ps. The line fitted over the four conversions past the first lap
-reaches zero stages at an input of 146 ps (0.69 stage delays), so inputs
-under about 150 ps are lost and the two smallest lie 12.3 LSB off the
-line. The cause is the
-one seen in the first cut. The injector's sixteen replica stages are the
-extracted ``ps_stage`` cell alone, without the ring's inter-stage wires, so
-they are faster than half of the extracted loop and the offset falls short
-of the detection threshold. In
-the first cut the inputs up to 250 ps were lost. The loss will go once the
-replica takes its wire loads from this extraction.
-
-The tap-to-tap delays follow the tap capacitances of section 1.2. The
-stage that drives tap 15 is the slowest (213.7 ps) and the one that drives
-tap 23 the fastest (208.8 ps), and the two slot parities differ by about
-1.2 ps. The 1.5 ns input was done 26.5 ns after the start of its slot.
+The conversions of 0, 0.1, 0.25, 0.5, 0.75 and 1 ns took 3, 14, 31, 59, 88
+and 116 stages. The wiring is now a small part of every node, so the stage
+delay is 146 ps and the LSB 8.8 ps, near the schematic's figures of the
+first sizing (168.6 ps and 8.93 ps). Small inputs are no longer lost, but
+the offset margin is 0.13 stages against the 0.5 aimed at. The replica
+stages of the injector carry the schematic's estimates (5 fF on inner, 8 fF
+on out) in place of the extracted 3.9 fF and 5.8 fF. The tap-to-tap delays
+lie within 145.1 to 147.4 ps and do not follow the tap capacitances of
+section 1.2, and the stage that drives tap 23 is no faster than the others.
+The other corners were not run on this cut.
 
 4. Failures
 -----------
 
-Sections 4.1 to 4.6 were met in the first cut and 4.7 to 4.13 in the second.
+Sections 4.1 to 4.6 were met in the first cut, 4.7 to 4.13 in the second
+and 4.14 to 4.19 in the third.
 
 4.1 Licons 5 nm narrow
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -304,13 +320,12 @@ Symptom
    LVS of ``ps_ring`` found one nfet_01v8 fewer than the schematic and the
    nets of tap 15 and its neighbour merged, while DRC was clean.
 Cause
-   The met4 run of the tap 15 wire was placed 0.35 um above the ``out``
-   track of row 0, and the met3 pad of its via overlapped the via pad of the
+   The met3 pad of a via on the tap 15 wire overlapped the via pad of the
    tap 16 wire in the same lane. Two clear devices then fell in parallel and
    were merged. An overlap on one layer is no DRC error.
 Fix
-   Both met4 runs are placed in the free stretch between the ``out`` and
-   ``in`` tracks of row 0 (4.35 um and 5.05 um above the row's lower edge).
+   The crossing was moved to a free stretch. The third cut crosses only in
+   met2 under met3.
 
 4.6 met3 area
 ~~~~~~~~~~~~~
@@ -319,8 +334,7 @@ Symptom
    KLayout m3.6 and Magic met3.6 (area under 0.24 um2) at the end of the
    wire that closes the loop.
 Cause
-   The met3 between its via3 and the via on the ``in`` track of stage 0 was
-   only 0.05 um long, 0.18 um2 with the two pads.
+   The met3 between two vias was only 0.05 um long, 0.18 um2 with the pads.
 Fix
    The met3 is carried 0.45 um past the via.
 
@@ -341,14 +355,13 @@ Fix
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom
-   poly.2 in both decks at the ``in`` gate contact (and at the ``inj``
-   contact of ``ps_entry``).
+   poly.2 in both decks at the in gate contact.
 Cause
    The contact pad ended 35 nm below the point where the line widens to the
    pfet length, which left a notch narrower than 0.21 um between pad and
    wide line.
 Fix
-   The lines widen at 2.86 um, inside the pad.
+   The lines widen inside the pad, or at least 0.21 um past it.
 
 4.9 LVTN too close to the standard gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -358,18 +371,15 @@ Symptom
    0.415 um) at ``xbip``, ``xbin`` and ``xcl``. KLayout's deck has no such
    rule.
 Cause
-   The runs shared with the low-Vt ``xpt``, ``xnt`` and ``xn2`` were 0.37 um
-   long.
+   The runs shared with the low-Vt devices were 0.37 um long.
 Fix
-   These runs are 0.60 um, and the break after the out drain of ``xp2`` was
-   widened by 0.21 um to keep the node inverter gates in line.
+   A run between a low-Vt and a standard gate is at least 0.60 um.
 
 4.10 met1 area of single pads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom
-   m1.6 in both decks at the ``in``, ``out`` and ``inj`` pads and the lap
-   output.
+   m1.6 in both decks at the in, out and inj pads and the lap output.
 Cause
    An mcon pad of 0.23 x 0.29 um is 0.067 um2, under the 0.083 um2 minimum,
    where no wire joins it.
@@ -412,65 +422,92 @@ Cause
 Fix
    Each crossing has one via1.
 
-5. First cut
-------------
+4.14 Inner contact near the vdd column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first cut placed the stages in two columns of 16 rows at a pitch of
-9.0 um, with consecutive stages two rows apart, and joined them by met3
-lanes 16.5 um long. Its source and drain runs were 0.8 um. It was DRC and
-LVS clean, and the fault was caught in the same way. The tables below are
-its record.
+Symptom
+   li.3 in both decks between the gate contact of the inner node inverter
+   and the vdd contact column of ``xpt``.
+Cause
+   The column stood in the middle of the 0.60 um run, 0.166 um diagonally
+   from the li1 pad of the contact below it.
+Fix
+   The column stands 0.18 um from the ``xpt`` gate.
 
-The first cut's cells and their sizes are listed below.
+4.15 xp2t tie near the xpt diffusion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-===============  ===============  ==========================================
-Cell             Size (um)        Contents
-===============  ===============  ==========================================
-ps_stage         12.70 x 9.33     one ring stage, 12 devices
-ps_entry         12.70 x 9.33     stage 0, 12 devices
-ps_ring_load     9.30 x 9.33      dummy loads of one stage's node inverters
-ps_ring_lap      9.30 x 9.33      the same with the lap gate for tap 15 or 31
-ps_ring_gap      2.00 x 9.33      rails and wells between the two columns
-ps_ring          46.00 x 145.40   the ring, 672 devices
-===============  ===============  ==========================================
+Symptom
+   Magic licon.14 and licon.9 + psdm.5a at the vss tie of the first
+   ``xp2t`` line.
+Cause
+   The ``xpt`` fingers are 0.465 um taller than the ``xp2t`` fingers, and
+   their diffusion ran to 0.075 um from the ``xp2t`` line, beside the tie
+   below the ``xp2t`` finger.
+Fix
+   The run between ``xpt`` and ``xp2t`` is 0.49 um, and the ``xpt``
+   diffusion stops 0.28 um into it.
 
-Its wires and their extracted capacitance are listed below.
+4.16 xp2 contact near the xcl diffusion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==================  =========================  ===========  ================
-Wires               Route                      Length (um)  Capacitance (fF)
-==================  =========================  ===========  ================
-28 other taps       met3 lane, two rows        16.5         8.2 to 8.4
-tap 7, tap 23       met3 8.7, met4 detour 7.8  16.5         7.8
-tap 15, tap 31      met3 8.7, met4 across 7.8  16.5         8.8
-inner (32)          inside the stage           \-           4.0 to 4.1
-tapb (32)           met2, stage and load       14.2         3.6 to 3.7
-innerb (32)         met2, stage and load       21.1         5.6 to 5.7
-==================  =========================  ===========  ================
+Symptom
+   Magic poly.4 and licon.14 at the right gate contact of the ``xp2`` lines.
+Cause
+   The raised ``xcl`` diffusion ran to 0.075 um from the ``xn2`` line, up
+   beside the contact.
+Fix
+   ``xcl`` reaches 0.40 um into its run with ``xn2``.
 
-The wiring of its cells was 17.7 fF (``ps_stage``), 18.3 fF (``ps_entry``)
-and 877.4 fF (``ps_ring``). Its ring bench at tt (``/work/runs/layout_ring_tt``,
-commit efbc3ea) completed every conversion, but the post script gave no
-figure, because only two of the eight conversions cleared the first lap.
-The figures below were read from the same waveform with the post script's
-functions, the fit taken over the five conversions that detected past
-stage 0. They are not a sign-off result.
+4.17 n-well of the next cell over the out node inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=================================  ==========  ==================
-Figure                             Schematic   First cut, by hand
-=================================  ==========  ==================
-Fine LSB (ps)                      8.93        22.73
-Shrink per stage, lap 1 (ps)       \-          22.03
-Line error (LSB)                   1.00        0 (five inputs)
-Gap of the widest pulse (stages)   7.60        12.53
-Stage delay (ps)                   168.6       283.7
-Stage delay over LSB               18.9        12.5
-Tap-to-tap delay spread (ps)       \-          6.9
-Code of a zero input               7           0
-=================================  ==========  ==================
+Symptom
+   Magic diff/tap.9 (n-diffusion to n-well under 0.34 um) at every cell
+   boundary of the ring.
+Cause
+   The out node inverter nfet stood at the height of the ``xcl`` top, 0.19 um
+   under the n-well that the next cell carries down to its first gate's
+   pfets.
+Fix
+   The out node inverter nfet is level with the other nfets' top.
 
-The stage was 68% slower than in the schematic, because a tap carried
-8.3 fF of wiring and junctions about three times the schematic's. The shrink
-is a width ratio of pull-ups, so it grew with the load as the stage delay
-did. The injector's sixteen replica stages carried none of the ring's
-inter-stage wiring, so they were faster than half of the extracted loop,
-small inputs detected at once and the zero code fell from 7 to 0.
+4.18 npc between cells
+~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom
+   KLayout npc.1 (width under 0.27 um) at every cell boundary of the ring.
+Cause
+   The npc bands over the channel ran to the cell edges at different
+   heights, and the bands of two neighbours met in a 0.19 um neck.
+Fix
+   The bands end 0.23 um past the outer contacts.
+
+4.19 LVTN and n-well at the step between the gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom
+   KLayout lvtn.2 and Magic diff/tap.8 after the fix of 4.15.
+Cause
+   The LVTN and n-well steps between the two gates still followed the old
+   end of the ``xpt`` diffusion.
+Fix
+   Both follow the end of the ``xpt`` diffusion, and the two LVTN boxes
+   overlap.
+
+5. Earlier cuts
+---------------
+
+The second cut (commit 816efc3) drew the stage of the first sizing, one
+finger a device (pull-up stacks 2.125 um and 1.89 um), in a 5.49 um slot
+with the same floorplan. Its taps carried 3.17 to 3.76 fF and its inner
+nodes 2.51 to 2.61 fF, and its ring cell was 90.29 x 18.96 um. Its ring
+bench at tt (``/work/runs/layout2_ring_tt``) gave a fine LSB of 12.92 ps, a
+gap of 10.38 stages and a zero code of 0, because the injector's replica
+stages carried none of the ring's wiring.
+
+The first cut (commit efbc3ea) placed the stages in two columns of 16 rows
+and joined them by met3 lanes 16.5 um long. Its taps carried 7.8 to 8.8 fF,
+and its ring bench at tt detected only two conversions past the first lap,
+so the figures of that run were read by hand (fine LSB about 22.7 ps). Its
+ring cell was 46.00 x 145.40 um.
