@@ -12,8 +12,9 @@ all: layout
 
 layout: $(LAYOUT_GDS)
 
-# one run of the script writes all three files
-$(LAYOUT_GDS) &: layout/ps_ring.py
+# one run of the script writes all three files, with the device sizes read
+# from the stage schematics
+$(LAYOUT_GDS) &: layout/ps_ring.py spice/ps_stage.spice spice/ps_entry.spice
 	$(PYTHON) layout/ps_ring.py --out $(LAYOUT_BUILD)
 
 # LVS netlists of the drawn cells
