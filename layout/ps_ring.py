@@ -151,6 +151,9 @@ def device_sizes():
     for name, entry_name in zip(STAGE_DEVICES, entry_names):
         if entry_sizes[entry_name] != stage_sizes[name]:
             raise SystemExit(f"ps_ring.py: {entry_name} in ps_entry differs from {name} in ps_stage")
+    for top, bottom in (("xpt", "xp1"), ("xp2t", "xp2")):
+        if stage_sizes[top] != stage_sizes[bottom]:
+            raise SystemExit(f"ps_ring.py: the {top} and {bottom} fingers share their runs and must be equal")
     fingers = {}
     for name, (width, length) in stage_sizes.items():
         count = 1 if name.startswith("xb") else FINGERS

@@ -11,8 +11,10 @@ two load cells as subcells. Every device of ``spice/ps_stage.spice``,
 ``spice/ps_entry.spice`` and ``spice/ps_ring.spice`` is drawn with the
 schematic's width, length and threshold type. The script reads the widths
 and lengths of the stage devices from ``spice/ps_stage.spice`` and stops if
-``spice/ps_entry.spice`` differs from it, so a new size in the schematic is
-redrawn by ``make layout``. This is the third cut, drawn for the stage of
+``spice/ps_entry.spice`` differs from it, or if the two devices of a
+pull-up stack differ, so a new size in the schematic is redrawn by ``make
+layout``. Widths of 11.83 um for the ``xp2`` stack and 4.6 um for ``xn2``
+were drawn this way and passed DRC and LVS. This is the third cut, drawn for the stage of
 commit 426b79b, whose ring devices are six times as wide as those of the
 second cut. Section 5 keeps the record of the earlier cuts.
 
