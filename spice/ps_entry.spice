@@ -35,6 +35,6 @@ xbon  out_b   out   vss vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.
 xbop  out_b   out   vdd vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire estimates
-cwi   inner vss   5f
-cwo   out   vss   8f
+cwi   inner vss   3.9f
+cwo   out   vss   5.8f
 .ends

@@ -58,6 +58,6 @@ xbop  out_b   out   vdd vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.
 
 * wire estimates
 * Wiring of the drawn ring, which the injector's replica stages carry too
-cwi   inner vss   5f
-cwo   out   vss   8f
+cwi   inner vss   3.9f
+cwo   out   vss   5.8f
 .ends
