@@ -9,30 +9,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from corners import CORNERS, CROSSINGS
 from tables import ROOT, prepare, run_deck
 
-# name: (model section, supply V, temperature C)
-CORNERS = {
-    "tt":      ("tt", 1.80, 27),
-    "ss_hot":  ("ss", 1.62, 85),
-    "ss_cold": ("ss", 1.62, -20),
-    "ff_cold": ("ff", 1.98, -20),
-}
-
-# crossings of the supply and temperature ranges, with the skewed corners at
-# every end because the LSB is a difference of pfet and nfet delays
-CROSSINGS = {
-    "ss_cold_high": ("ss", 1.98, -20),
-    "ff_hot_low":   ("ff", 1.62, 85),
-    "sf_cold_low":  ("sf", 1.62, -20),
-    "sf_cold_high": ("sf", 1.98, -20),
-    "sf_hot_low":   ("sf", 1.62, 85),
-    "sf_hot_high":  ("sf", 1.98, 85),
-    "fs_cold_low":  ("fs", 1.62, -20),
-    "fs_cold_high": ("fs", 1.98, -20),
-    "fs_hot_low":   ("fs", 1.62, 85),
-    "fs_hot_high":  ("fs", 1.98, 85),
-}
 FIGURES = ("n_lead_ps", "p_lead_ps", "p_trail_ps", "n_trail_ps", "stage_ps",
            "nfet_ps", "pfet_ps", "lsb_ps")
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)")
@@ -58,9 +37,7 @@ def main():
                         help="the crossings of the ranges instead of the four corners")
     args = parser.parse_args()
 
-    import tables
     corners = CROSSINGS if args.crossings else CORNERS
-    tables.CORNERS.update(corners)
     folders = [args.out / "stage" / corner for corner in corners]
     for corner, folder in zip(corners, folders):
         prepare("stage_chain.sp", corner, folder)

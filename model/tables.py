@@ -12,15 +12,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from corners import ALL, fill_tokens
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "tables"
 
-# name: (model section, supply V, temperature C)
-CORNERS = {
-    "tt":      ("tt", 1.80, 27),
-    "ss_hot":  ("ss", 1.62, 85),
-    "ff_cold": ("ff", 1.98, -20),
-}
+CORNERS = {name: ALL[name] for name in ("tt", "ss_hot", "ff_cold")}
 
 LENGTHS = ("015", "025", "050")
 GM_ID_POINTS = (5.0, 10.0, 15.0, 20.0)
@@ -32,11 +29,7 @@ MEASURE = re.compile(r"^(rise|fall)_(\d{3})_(\d{3})_(\d{3})_(\d)\s*=\s*(\S+)")
 # ----------------------------------------------------------------------------
 
 def prepare(deck, corner, folder):
-    section, supply, celsius = CORNERS[corner]
-    text = (DECKS / deck).read_text()
-    text = re.sub(r"\bCORNER\b", section, text)
-    text = re.sub(r"\bCELSIUS\b", str(celsius), text)
-    text = re.sub(r"\bSUPPLY\b", f"{supply:.2f}", text)
+    text = fill_tokens((DECKS / deck).read_text(), ALL[corner])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck).write_text(text)
 
