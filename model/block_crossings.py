@@ -28,7 +28,7 @@ FIGURES = {
     "tspc_div2": tuple(f"errors_{rate}" for rate in
                        ("1g0", "1g5", "2g0", "2g5", "3g0", "4g0", "5g0", "6g0", "8g0")),
     "clear_timer": ("clock_to_done_ps", "done_to_clear_ps", "clear_width_ps", "clear_edge_ps",
-                    "rearm_ps", "stage_reset_ps", "saff_reset_ps", "reset_margin_ps",
+                    "rearm_ps", "stage_reset_ps", "stage_held_v", "saff_reset_ps", "reset_margin_ps",
                     "done_fall_ps", "abort_to_clear_ps", "abort_release_ps"),
     "pulse_former": ("start_to_lead_f_ps", "stop_to_trail_f_ps", "skew_f_ps", "start_to_busy_f_ps",
                      "run_f_max_v", "clear_to_lead_f_ps", "clear_to_trail_f_ps", "clear_to_busy_f_ps",
@@ -209,6 +209,8 @@ def misses(block, figures, corner, coarse):
     elif block == "clear_timer":
         check(figures["rearm_ps"] <= 2500, f"re-armed {figures['rearm_ps']:.0f} ps after done, over 2500 ps")
         check(figures["reset_margin_ps"] > 0, "clear ends before every stage is reset")
+        check(figures["stage_held_v"] <= 0.25,
+              f"a stuck stage held at {figures['stage_held_v']:.2f} V, over 0.25 V")
         check(figures["done_fall_ps"] < figures["clear_width_ps"], "done still high when clear ends")
     elif block == "pulse_former":
         check(figures["run_f_max_v"] < vdd / 10, "run rises in mode F")

@@ -11,14 +11,17 @@ wrasse-tdc clear_timer block bench: clear after done and abort, reset of its loa
 * ----------------------------------------------------------------------------
 * Timeline (ns)
 * ----------------------------------------------------------------------------
-* Flip-flop 0 of the completion detector finds tap 16 high and inner 17 low
-* at its clock, so done rises and the clear that follows must set it again.
-* The sequencer's abort then holds for two 5 ns clock cycles.
+* The run starts under abort, as after a reset, so that every flip-flop and
+* ring stage has a defined state at the operating point. Flip-flop 0 of the
+* completion detector then finds tap 16 high and inner 17 low at its clock,
+* so done rises and the clear that follows must set it again. The
+* sequencer's abort then holds for two 5 ns clock cycles.
 .param edge    = 30p
-.param t_clock = 2n
-.param t_idle  = 7n
-.param t_abort = 9n
-.param t_end   = 22n
+.param t_start = 0.5n
+.param t_clock = 3n
+.param t_idle  = 8n
+.param t_abort = 10n
+.param t_end   = 23n
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -28,7 +31,7 @@ vss     vss      0  0
 
 * tapb0 through a ring node inverter, so the source falls to clock
 vtap    tap_s    0  pwl(0 {vdd} {t_clock} {vdd} {t_clock + edge} 0 {t_idle} 0 {t_idle + edge} {vdd})
-vabort  abort_s  0  pwl(0 0 {t_abort} 0 {t_abort + edge} {vdd} {t_abort + 10n} {vdd} {t_abort + 10n + edge} 0)
+vabort  abort_s  0  pwl(0 {vdd} {t_start} {vdd} {t_start + edge} 0 {t_abort} 0 {t_abort + edge} {vdd} {t_abort + 10n} {vdd} {t_abort + 10n + edge} 0)
 rtap    tap_s    tap_r    1k
 rabort  abort_s  abort_r  1k
 xtdn    tapb0    tap_r    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -65,7 +68,8 @@ xclear  done abort clear vdd vss  clear_timer
 * ----------------------------------------------------------------------------
 * Four ring stages stand for a ring filled by a stuck pulse. The first has
 * its input held high, so its clear device fights a fully on pull-up stack
-* for as long as clear lasts.
+* for as long as clear lasts, and must hold its tap under 0.25 V, where the
+* next stage no longer conducts.
 xst1    vdd   out1  in1  outb1  inb1  clear  vdd vss  ps_stage
 xst2    out1  out2  in2  outb2  inb2  clear  vdd vss  ps_stage
 xst3    out2  out3  in3  outb3  inb3  clear  vdd vss  ps_stage
@@ -184,17 +188,18 @@ let high = v(vdd)[0]*0.9
 
 meas tran clock_at    when v(tapb0)=$&h rise=1
 meas tran done_at     when v(done)=$&h rise=1
-meas tran done_off    when v(done)=$&h fall=1
-meas tran clear_at    when v(clear)=$&h rise=1
-meas tran clear_low   when v(clear)=$&low rise=1
-meas tran clear_high  when v(clear)=$&high rise=1
-meas tran clear_off   when v(clear)=$&h fall=1
-meas tran sample_off  when v(sample0)=$&h fall=1
-meas tran stage_off   when v(out1)=0.25 fall=1
-meas tran abort_at    when v(abort)=$&h rise=1
-meas tran abort_off   when v(abort)=$&h fall=1
-meas tran clear2_at   when v(clear)=$&h rise=2
-meas tran clear2_off  when v(clear)=$&h fall=2
+meas tran clear_at    when v(clear)=$&h rise=1 td=$&clock_at
+meas tran clear_low   when v(clear)=$&low rise=1 td=$&clock_at
+meas tran clear_high  when v(clear)=$&high rise=1 td=$&clock_at
+meas tran clear_off   when v(clear)=$&h fall=1 td=$&clear_at
+meas tran done_off    when v(done)=$&h fall=1 td=$&done_at
+meas tran sample_off  when v(sample0)=$&h fall=1 td=$&done_at
+meas tran stage_off   when v(out1)=$&h fall=1 td=$&done_at
+meas tran stage_held  min v(out1) from=$&clear_at to=$&clear_off
+meas tran abort_at    when v(abort)=$&h rise=1 td=$&clock_at
+meas tran abort_off   when v(abort)=$&h fall=1 td=$&abort_at
+meas tran clear2_at   when v(clear)=$&h rise=1 td=$&abort_at
+meas tran clear2_off  when v(clear)=$&h fall=1 td=$&abort_off
 
 * the later of the two resets sets the margin
 let reset_at = stage_off + (sample_off - stage_off) * (sample_off gt stage_off)
@@ -205,12 +210,13 @@ let clear_width_ps = (clear_off - clear_at)*1e12
 let clear_edge_ps = (clear_high - clear_low)*1e12
 let rearm_ps = (clear_off - done_at)*1e12
 let stage_reset_ps = (stage_off - clear_at)*1e12
+let stage_held_v = stage_held
 let saff_reset_ps = (sample_off - clear_at)*1e12
 let reset_margin_ps = (clear_off - reset_at)*1e12
 let done_fall_ps = (done_off - clear_at)*1e12
 let abort_to_clear_ps = (clear2_at - abort_at)*1e12
 let abort_release_ps = (clear2_off - abort_off)*1e12
-print clock_to_done_ps done_to_clear_ps clear_width_ps clear_edge_ps rearm_ps stage_reset_ps saff_reset_ps reset_margin_ps done_fall_ps abort_to_clear_ps abort_release_ps
+print clock_to_done_ps done_to_clear_ps clear_width_ps clear_edge_ps rearm_ps stage_reset_ps stage_held_v saff_reset_ps reset_margin_ps done_fall_ps abort_to_clear_ps abort_release_ps
 .endc
 
 .end
