@@ -18,15 +18,18 @@ from corners import ALL, CORNERS, CROSSINGS, PASSIVE_CROSSINGS, header
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "blocks"
 
+# divider clock rates and saff clock delays of the benches
+RATES_GHZ = {"1g0": 1.0, "1g5": 1.5, "2g0": 2.0, "2g5": 2.5, "3g0": 3.0,
+             "4g0": 4.0, "5g0": 5.0, "6g0": 6.0, "8g0": 8.0}
+DELAYS_PS = {"30ps": 30.0, "10ps": 10.0, "3ps": 3.0, "1ps": 1.0, "300fs": 0.3, "100fs": 0.1}
+
 # figures that each bench prints, in table order
 FIGURES = {
     "coarse_ring": ("period_ps", "first_edge_ps", "clock_gap_ps", "run_edges", "count_errors",
                     "run_fall_edges", "run_hold_swing_v", "resid_stop_edges",
                     "resid_hold_swing_v"),
-    "saff": ("clk_q_ps", "clk_qb_ps", "resolve_30ps_ps", "resolve_10ps_ps", "resolve_3ps_ps",
-             "resolve_1ps_ps", "resolve_300fs_ps", "resolve_100fs_ps", "tau_ps"),
-    "tspc_div2": tuple(f"errors_{rate}" for rate in
-                       ("1g0", "1g5", "2g0", "2g5", "3g0", "4g0", "5g0", "6g0", "8g0")),
+    "saff": ("clk_q_ps", "clk_qb_ps", *(f"resolve_{name}_ps" for name in DELAYS_PS), "tau_ps"),
+    "tspc_div2": tuple(f"errors_{name}" for name in RATES_GHZ),
     "clear_timer": ("clock_to_done_ps", "done_to_clear_ps", "clear_width_ps", "clear_edge_ps",
                     "rearm_ps", "stage_reset_ps", "stage_held_v", "saff_reset_ps", "reset_margin_ps",
                     "done_fall_ps", "abort_to_clear_ps", "abort_release_ps"),
@@ -122,11 +125,6 @@ def run_bench(block, corner, folder):
 # ----------------------------------------------------------------------------
 # Derived figures
 # ----------------------------------------------------------------------------
-
-RATES_GHZ = {"1g0": 1.0, "1g5": 1.5, "2g0": 2.0, "2g5": 2.5, "3g0": 3.0,
-             "4g0": 4.0, "5g0": 5.0, "6g0": 6.0, "8g0": 8.0}
-DELAYS_PS = {"30ps": 30.0, "10ps": 10.0, "3ps": 3.0, "1ps": 1.0, "300fs": 0.3, "100fs": 0.1}
-
 
 def highest_rate(figures):
     """Highest clock rate up to which every copy divided without error."""
