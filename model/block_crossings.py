@@ -38,6 +38,7 @@ FIGURES = {
                      "start_to_run_w_ps", "start_to_busy_w_ps", "lead_early_w_v",
                      "stop_to_stop_c_w_ps", "stop_to_lead_w_ps", "resid_to_trail_w_ps",
                      "clear_to_run_w_ps", "clear_to_lead_w_ps", "clear_to_busy_w_ps"),
+    "injector": ("lead_to_inj_ps", "offset_ps", "stage_ps", "offset_stages", "gain_error_ps"),
 }
 
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)$")
