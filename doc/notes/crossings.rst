@@ -63,7 +63,7 @@ show it.
 3. Testbenches
 --------------
 
-The following table describes the five testbenches. Times are taken at
+The following table describes the six testbenches. Times are taken at
 half the supply.
 
 ================  ==========================================================
@@ -99,6 +99,11 @@ Testbench         Circuit and stimulus
                   flag's inputs. A 1 ns input in mode F and clear, then
                   mode W with ``resid_end`` 1.13 ns after the stop, and
                   clear.
+``injector``      Injector behind the pulse former's output buffers, loaded
+                  with the ring's entry stage. A zero input (lead and trail
+                  together), then a 1 ns input, each ended by clear. The
+                  replica stage delay is taken on the rising edge from
+                  replica node 4 to node 12.
 ================  ==========================================================
 
 4. Budgets
@@ -132,8 +137,8 @@ pulse_former      ``run`` in mode F, ``lead`` before the stop   under 0.1 VDD
 5. Results
 ----------
 
-The tables below come from ``make block-crossings`` on commit c2b5f30
-(80 runs, 1814 s of CPU, 15 min 11 s on two cores).
+The tables below come from ``make block-crossings`` on commit 7d657cd
+(96 runs, 2102 s of CPU, 17 min 38 s on two cores).
 
 5.1 Coarse ring
 ~~~~~~~~~~~~~~~
@@ -323,12 +328,70 @@ mode F, ``lead`` stays low until the stop in mode W, and every output falls
 with ``clear``. The trailing path is 2.6 to 6.2 ps faster than the leading
 one, which the zero calibration takes out at each corner.
 
-6. Not run
+5.6 Injector
+~~~~~~~~~~~~
+
+The table below gives the delay from ``lead`` to ``inj``, the width of
+``inj`` for a zero input at half supply, the replica's stage delay on the
+rising edge, that width in replica stage delays, and the error of the
+width added by the 1 ns input.
+
+===============  ================  ===========  ==================  ===============  ===============
+Corner           Lead to inj (ps)  Offset (ps)  Replica stage (ps)  Offset (stages)  Gain error (ps)
+===============  ================  ===========  ==================  ===============  ===============
+tt               262               2590         168.0               15.41            -0.01
+ss_hot           379               3785         245.3               15.43            -0.03
+ss_cold          391               3157         206.1               15.32            0.00
+ff_cold          197               1864         121.1               15.39            0.01
+ss_cold_high     264               2481         161.3               15.38            -0.01
+ff_hot_low       266               2904         187.9               15.45            0.00
+sf_cold_low      336               2778         182.0               15.26            -0.01
+sf_cold_high     231               2223         145.0               15.34            0.00
+sf_hot_low       314               3260         211.8               15.39            -0.04
+sf_hot_high      234               2622         170.1               15.42            0.00
+fs_cold_low      317               2762         179.2               15.41            0.00
+fs_cold_high     221               2134         138.1               15.46            -0.01
+fs_hot_low       320               3443         222.1               15.50            0.00
+fs_hot_high      235               2665         171.7               15.52            -0.01
+ss_hot_rc_low    379               3785         245.3               15.43            -0.03
+ff_cold_rc_high  197               1864         121.1               15.39            0.01
+===============  ================  ===========  ==================  ===============  ===============
+
+The injector adds the input to its offset within 0.04 ps at every point.
+The offset spans 15.26 to 15.52 replica stage delays, against 15.32 to
+15.43 at the channel corners. Because the entry stage does not switch at
+half supply, this width is not the one that the detector compares with
+sixteen stages, and the offset margin that the ring sees was not measured
+at the crossings.
+
+6. Misses
+---------
+
+Every block works at every point. The table below lists the budgets that
+were missed. The ring stage and the clear timer were not re-sized here.
+
+============  ==========================  =================  ===============  ======
+Block         Figure                      Points             Value            Limit
+============  ==========================  =================  ===============  ======
+clear_timer   ``done`` to re-armed        ss_hot, ss_cold,   3.60 to 3.65 ns  2.5 ns
+                                          ss_hot_rc_low
+clear_timer   ``done`` to re-armed        ff_hot_low,        2.57 to 3.26 ns  2.5 ns
+                                          sf_cold_low,
+                                          sf_hot_low,
+                                          fs_cold_low,
+                                          fs_hot_low
+clear_timer   stuck stage held at         fs_hot_high        0.29 V           0.25 V
+============  ==========================  =================  ===============  ======
+
+The hand-over pair's unresolved share at ss_cold (section 5.2) has no
+limit in the architecture and is listed as a figure.
+
+7. Not run
 ----------
 
 The completion detector was run only inside the clear timer's testbench,
-with one flip-flop detecting, and the injector and the hand-over pair's
-output buffer were not run at the crossings. The whole channel ran at two
+with one flip-flop detecting, and the hand-over pair's output buffer only
+inside the coarse ring's testbench. The whole channel ran at two
 fs crossings only (pulse-shrinking ring notes, section 2.2), and the ring
 abort with a full ring was not run at fs, 1.98 V, 85 C, where the clear
 device holds a stuck stage highest.
