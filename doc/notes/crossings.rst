@@ -118,9 +118,9 @@ show that the block works.
 ================  ============================================  =============
 Block             Check                                         Limit
 ================  ============================================  =============
-coarse ring       coarse period                                 at most 1.25 ns
-coarse ring       counter clock, 1/(4 T_c)                      at most 0.38 GHz
-coarse ring       count bits, edges after ``run`` falls and     0 errors, at
+coarse_ring       coarse period                                 at most 1.25 ns
+coarse_ring       counter clock, 1/(4 T_c)                      at most 0.38 GHz
+coarse_ring       count bits, edges after ``run`` falls and     0 errors, at
                   after ``resid_end`` rises, node swing once    most 1 edge,
                   stopped                                       0.05 V
 saff              clock to q of DFF2                            T_c/4
@@ -132,6 +132,7 @@ clear_timer       every stage and flip-flop reset, ``done``     before
                   fallen                                        ``clear`` ends
 pulse_former      ``run`` in mode F, ``lead`` before the stop   under 0.1 VDD
                   in mode W
+injector          both inputs reach ``inj`` and end             every figure
 ================  ============================================  =============
 
 5. Results
