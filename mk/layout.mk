@@ -30,6 +30,12 @@ $(LVS_BUILD)/%.spice: spice/%.spice
 	@mkdir -p $(@D)
 	sed '/^[cC]/d' $< > $@
 
+# the ring with its stage cells in one file, for the channel's configuration
+layout: $(LVS_BUILD)/ps_ring_whole.spice
+
+$(LVS_BUILD)/ps_ring_whole.spice: $(addprefix $(LVS_BUILD)/,ps_ring.spice ps_stage.spice ps_entry.spice)
+	cat $^ > $@
+
 # picture for doc/notes/layout.rst, committed, so outside 'all'
 KLAYOUT         ?= klayout
 .PHONY: layout-plot

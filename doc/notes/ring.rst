@@ -22,13 +22,23 @@ load: one flip-flop clock input, one data input, one lap-output gate and
 edge at tap j, and compares ``innerb`` j+17 with ``tapb`` j+16.
 
 The shrink is made by the pfets. Both pull-ups are two-high stacks of the
-same low-Vt device, ``xpt`` and ``xp1`` at 2.125 um for the trailing edge and
-``xp2t`` and ``xp2`` at 1.89 um for the leading edge, so the pfet part of the
+same low-Vt device, ``xpt`` and ``xp1`` at 12.75 um for the trailing edge and
+``xp2t`` and ``xp2`` at 11.82 um for the leading edge, so the pfet part of the
 LSB is set by a width ratio of like devices and follows the stage delay over
-the corners. The nfets are low-Vt too. With standard-Vt nfets the slow
-leading-edge slew at the input of ``xn1`` added an nfet part that grew from
-0.6 ps at ff_cold to 8.9 ps at ss_cold. The low-Vt devices, balanced in
-width, keep it between -1.6 and -1.1 ps.
+the corners. Each stack is drawn as two stacks of half the width side by
+side, and the schematic lists them so. The nfets are low-Vt too, 4.2 um at
+0.25 um. With standard-Vt nfets the slow leading-edge slew at the input of
+``xn1`` added an nfet part that grew from 0.6 ps at ff_cold to 8.9 ps at
+ss_cold. The low-Vt devices, of equal width, keep it within 1 ps.
+
+Every ring device is six times as wide as in the second cut. There the
+mismatch of the pull-up stacks gave the shrink of a stage a sigma of 29 to
+40 % of the LSB, against the 20 % of the budget, and the drawn wiring
+(3.5 fF a tap against a 0.5 fF estimate) moved the LSB at ss over 14 ps.
+Section 2.3 gives the steps. The node inverters stay minimum, so the
+flip-flops' load on the ring does not grow. The wire estimates in the stage
+schematics are the extracted loads of the drawn ring, 5.8 fF a tap and
+3.9 fF an inner node.
 
 The injector (``spice/injector.spice``) buffers lead and trail through
 identical inverters, delays trail through 16 ``ps_stage`` instances, and forms
