@@ -54,26 +54,29 @@ what a ring node sees.
 
 ``make stage-table`` runs ``benches/tables/stage_chain.sp``, a chain of ten
 stages whose node inverters carry the ring's loads, at the four channel
-corners, and averages the half delays of stages 5 to 8. The following table
-gives its result for the present sizes (ps).
+corners, and averages the half delays of stages 5 to 8. The stages carry
+the extracted wire loads of the drawn ring. The following table gives its
+result for the present sizes (ps, commit 765b769).
 
 ==========  ======  ======  =======  =======  ======  ======  ======  ======  ====
 Corner      n lead  p lead  p trail  n trail  stage   nfet    pfet    LSB     R
 ==========  ======  ======  =======  =======  ======  ======  ======  ======  ====
-tt          83.39   84.45   74.32    84.56    163.37  -1.17   10.13   8.96    18.2
-ss_hot      124.92  120.26  106.44   126.49   239.06  -1.57   13.82   12.26   19.5
-ss_cold     95.21   110.83  97.94    96.29    200.14  -1.08   12.89   11.81   16.9
-ff_cold     59.24   61.64   53.88    60.44    117.60  -1.19   7.76    6.57    17.9
+tt          70.97   72.50   64.31    70.34    139.06  0.63    8.19    8.82    15.8
+ss_hot      100.09  101.19  89.88    98.82    194.99  1.27    11.32   12.58   15.5
+ss_cold     73.84   92.32   81.82    73.22    160.60  0.62    10.50   11.12   14.4
+ff_cold     53.83   54.06   47.85    53.57    104.65  0.26    6.21    6.47    16.2
 ==========  ======  ======  =======  =======  ======  ======  ======  ======  ====
 
 The nfet part is n lead minus n trail and the pfet part p lead minus p trail.
-The LSB spreads 1.87:1 from ff_cold to ss_hot, inside the 2.4:1 above which
+The LSB spreads 1.94:1 from ff_cold to ss_hot, inside the 2.4:1 above which
 the design would fall back to a trim, so no trim is built. The stage delay at
 ff_cold sets the loop condition: a 1.5 ns input plus sixteen leading-edge
 stages and the margin must leave a gap of at least 1.5 stages in 32 stages.
 
-The sizes were found with the same chain in a scratch script. The following
-table lists the steps (LSB in ps, ff_cold / tt / ss_hot / ss_cold).
+The second cut's sizes were found with the same chain in a scratch script.
+The following table lists its steps (LSB in ps, ff_cold / tt / ss_hot /
+ss_cold, 0.5 fF wire estimates). Section 2.3 gives the re-size that
+followed.
 
 =============================================  ==============================
 Step                                           Result
@@ -99,40 +102,29 @@ leading stack was widened to bring the LSB back.
 and temperature ranges, with the skewed process corners at every end
 because the LSB is a difference of pfet and nfet delays. The bare stage has
 no resistor or capacitor of the kit, so the passive corners do not apply to
-it. The table below gives the result (ps) of the run on commit 70fbcfe.
+it. The table below gives the result (ps) of the run on commit 765b769.
 
-============  ======  ======  =======  =======  ======  ======  ======  ======  ====
-Crossing      n lead  p lead  p trail  n trail  stage   nfet    pfet    LSB     R
-============  ======  ======  =======  =======  ======  ======  ======  ======  ====
-ss, 1.98 V,   74.65   86.47   75.70    76.52    156.67  -1.87   10.77   8.90    17.6
--20 C
-ff, 1.62 V,   98.94   88.82   78.11    99.55    182.71  -0.61   10.71   10.09   18.1
-85 C
-sf, 1.62 V,   69.98   111.85  97.48    71.26    175.28  -1.28   14.37   13.09   13.4
--20 C
-sf, 1.98 V,   55.92   88.82   76.67    58.18    139.80  -2.27   12.16   9.89    14.1
--20 C
-sf, 1.62 V,   92.24   119.46  104.66   93.76    205.06  -1.53   14.79   13.27   15.5
-85 C
-sf, 1.98 V,   73.50   96.44   83.73    76.14    164.91  -2.64   12.71   10.07   16.4
-85 C
-fs, 1.62 V,   100.29  78.79   69.98    100.63   174.84  -0.34   8.82    8.48    20.6
--20 C
-fs, 1.98 V,   75.95   61.93   54.55    77.29    134.86  -1.35   7.38    6.03    22.4
--20 C
-fs, 1.62 V,   130.87  91.11   80.23    132.10   217.16  -1.23   10.88   9.65    22.5
-85 C
-fs, 1.98 V,   98.12   73.43   64.38    100.37   168.15  -2.25   9.04    6.80    24.7
-85 C
-============  ======  ======  =======  =======  ======  ======  ======  ======  ====
+==================  ======  ======  =======  =======  ======  ======  ======  ======  ====
+Crossing            n lead  p lead  p trail  n trail  stage   nfet    pfet    LSB     R
+==================  ======  ======  =======  =======  ======  ======  ======  ======  ====
+ss, 1.98 V, -20 C   59.23   72.38   63.91    59.20    127.36  0.03    8.47    8.50    15.0
+ff, 1.62 V, 85 C    90.25   77.70   68.85    88.92    162.86  1.34    8.86    10.19   16.0
+sf, 1.62 V, -20 C   59.82   95.46   84.09    59.94    149.65  -0.13   11.37   11.24   13.3
+sf, 1.98 V, -20 C   48.96   75.49   66.25    49.56    120.13  -0.60   9.24    8.64    13.9
+sf, 1.62 V, 85 C    81.33   102.65  90.84    80.90    177.86  0.42    11.81   12.23   14.5
+sf, 1.98 V, 85 C    66.19   82.58   72.79    66.32    143.94  -0.13   9.80    9.67    14.9
+fs, 1.62 V, -20 C   80.99   66.80   59.59    79.66    143.52  1.33    7.21    8.54    16.8
+fs, 1.98 V, -20 C   63.35   53.19   47.24    62.76    113.27  0.59    5.95    6.54    17.3
+fs, 1.62 V, 85 C    109.44  78.00   69.06    107.53   182.02  1.90    8.93    10.84   16.8
+fs, 1.98 V, 85 C    84.09   63.44   56.03    83.18    143.37  0.90    7.41    8.32    17.2
+==================  ======  ======  =======  =======  ======  ======  ======  ======  ====
 
-Every crossing keeps the bare LSB inside 5 to 14 ps (6.03 to 13.27 ps,
-2.20:1). The ratio R of stage delay to LSB is not kept: at the fs
-crossings it reaches 20.6 to 24.7 against 16.9 to 19.5 at the four corners.
-There the pfet delays, which set the LSB, are short, and the nfet delays,
-half of the stage delay, are long. The mode F conversion time grows with R. The plan's formula gives
-about 44 ns for a 1.5 ns input at fs, 1.98 V and 85 C, over the 40 ns of
-the row. Section 2.2 gives the whole channel at two fs crossings.
+Every crossing keeps the bare LSB inside 5 to 14 ps (6.54 to 12.23 ps,
+1.87:1). The ratio R of stage delay to LSB reaches 16.8 to 17.3 at the fs
+crossings, where the pfet delays that set the LSB are short and the nfet
+delays are long, against 14.4 to 16.2 at the four corners. The second cut's
+stage reached 20.6 to 24.7 there, and the mode F conversion time grows
+with R. Section 2.2 gives the whole channel at two fs crossings.
 
 2.2 Channel at two crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -157,6 +149,53 @@ crossings in every other respect. The mend is a stage with a lower ratio R
 at the fs crossings, and it stays open (``crossings`` in
 ``signoff/pending``) until the ring is re-sized for its drawn wiring and
 its matching.
+
+2.3 Re-size for the drawn wiring and for matching
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second cut missed two budgets that both grow with the share of fixed
+load on a ring node. Its drawn ring carried about 3.5 fF a tap against the
+0.5 fF estimate, so its extracted LSB reached 18.4 to 19.2 ps at ss, and
+the mismatch of its stages gave the per-stage shrink a sigma of 29 to 40 %
+of the LSB (``doc/notes/mismatch.rst``). The delay of a stage whose load is
+mostly its own devices does not change with width, while the relative
+mismatch falls with the square root of the area, so every ring device was
+widened by the same factor and the wire share fell with it.
+
+The steps were taken on a scratch copy of the stage chain of twenty stages
+with the kit's mismatch models switched on, 16 shrinks a seed and 8 seeds
+a corner. The table below lists them (sigma of the shrinks over their
+mean: mean and greatest of the seeds; LSB in ps, ff_cold / tt / ss_hot /
+ss_cold).
+
+=============================================  ==============================
+Step                                           Result
+=============================================  ==============================
+second cut, 0.5 fF estimates                   31.6 and 40.1 % at tt,
+                                               37.5 and 47.2 % at ss_hot
+nfets four times as wide, pfets unchanged      30.1 % at tt, so the pfet
+                                               stacks set the mismatch
+every ring device four times as wide           15.3 and 20.1 % at tt
+five times, 8 fF a tap and 5 fF an inner       12.8 to 14.6 and 16.8 to
+node                                           19.9 %, LSB 6.2 / 8.7 / 12.6
+                                               / 11.5
+six times, nfets 4.2 um at 0.25 um, leading    LSB 6.6 / 9.2 / 13.2 / 11.9,
+stacks 11.82 um                                nfet part -0.1 to 0.8 ps
+drawn in two fingers, extracted wire loads     LSB 6.5 / 8.8 / 12.6 / 11.1
+5.8 fF a tap and 3.9 fF an inner node          (section 2)
+=============================================  ==============================
+
+The nfets were lengthened from 0.23 to 0.25 um to keep the stage delay at
+ff_cold near 105 ps, which leaves the loop gap above 1.5 stages. The clear
+device and the injector's drivers grew with the stage (``spice/injector.spice``),
+and the last replica stage drives the input devices of a ring stage, as
+every tap does. The drawn ring is described in ``doc/notes/layout.rst``.
+
+The re-sized ring met one numerical trap. With KLU the ring bench stopped
+at the lead edge of its seventh conversion with a time step too small.
+SPARSE and KLU with a 1e12 ohm shunt on every node (``rshunt``) both pass
+it, at the same speed and with the same codes, so both configurations set
+the shunt.
 
 3. Ring bench
 -------------
@@ -309,3 +348,13 @@ still high, the cleared replica drives ``trail_n`` high and ``inj`` rises
 again. The pulse former must drop lead together with clear. The ring bench
 drops lead and trail 5 ns after the trailing edge, once the replica has
 passed it.
+
+**The six-times ring stopped at 140.6 ns.** With every ring device six
+times as wide, the ring bench at tt stopped with a time step too small
+(2.5e-23 s, at ``vtrail``) exactly at the lead edge of its seventh slot,
+with no fault planted, on the schematic and on the extraction alike. The
+same deck ran through with that edge 50 ps later, with SPARSE in place of
+KLU, and with KLU and a 1e12 ohm shunt on every node, the last two with the
+same codes and run time (about 9.5 minutes of one core). The cause was not
+found. Both configurations set the shunt (``rshunt``), which the stop of
+the previous note did not answer to.
