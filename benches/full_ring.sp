@@ -20,6 +20,8 @@ wrasse-tdc full-ring bench: a stuck conversion fills the ring, one abort empties
 * former's clear takes it down. A 0.5 ns conversion follows. Edges sit
 * 2.371 ps off the picosecond lattice, as in the ring bench.
 .param skew    = 2.371p
+* lead and trail fall off the 10 ps lattice, as in benches/ring.sp
+.param hold    = {5n + 7.3p}
 .param t_stuck = {2n + skew}
 .param t_abort = {40n + skew}
 .param t_next  = {60n + skew}   in_next = 0.5n
@@ -36,10 +38,10 @@ vabort  abort_s  0  pwl(0 {vdd} {1n + skew} {vdd} {1n + skew + edge} 0
 +  {t_abort} 0 {t_abort + edge} {vdd} {t_abort + 10n} {vdd} {t_abort + 10n + edge} 0)
 vlead   lead_s   0  pwl(0 0
 +  {t_stuck} 0 {t_stuck + edge} {vdd} {t_abort + 0.3n} {vdd} {t_abort + 0.3n + edge} 0
-+  {t_next} 0 {t_next + edge} {vdd} {t_next + in_next + 5n} {vdd} {t_next + in_next + 5n + edge} 0)
++  {t_next} 0 {t_next + edge} {vdd} {t_next + in_next + hold} {vdd} {t_next + in_next + hold + edge} 0)
 vtrail  trail_s  0  pwl(0 0
-+  {t_next + in_next} 0 {t_next + in_next + edge} {vdd} {t_next + in_next + 5n} {vdd}
-+  {t_next + in_next + 5n + edge} 0)
++  {t_next + in_next} 0 {t_next + in_next + edge} {vdd} {t_next + in_next + hold} {vdd}
++  {t_next + in_next + hold + edge} 0)
 rabort  abort_s  abort  1k
 rlead   lead_s   lead   1k
 rtrail  trail_s  trail  1k

@@ -20,11 +20,14 @@ wrasse-tdc ring bench: PS ring, injector, completion and clear timer
 * and trail fall 5 ns after the trailing edge, once the replica has passed
 * it, so inj stays low and the pulse former's own timing is not needed.
 *
-* Every edge and the end sit 2.371 ps off the picosecond lattice. With
-* edges on it, ngspice stopped at an edge (timestep too small, 2.5e-23 s)
-* in runs that differed only in the end time or a shift of 3 ps, with the
-* planted fault and without it (doc/notes/ring.rst, section 4).
+* Every edge and the end sit 2.371 ps off the picosecond lattice, and lead
+* and trail fall 7.3 ps off the 10 ps lattice of the other edges. Through an
+* idle stretch ngspice takes steps of the full 20 ps cap from the last edge,
+* and where they lined up with the next edge the last one fell about 2e-22 s
+* short of it, under the least step, and the run stopped (timestep too
+* small, doc/notes/ring.rst, section 4).
 .param skew = 2.371p
+.param hold = {5n + 7.3p}
 .param t0 = {2n + skew}  in0 = 0n
 .param t1 = {16n + skew}  in1 = 0.1n
 .param t2 = {32.1n + skew}  in2 = 0.25n
@@ -48,23 +51,23 @@ vss     vss      0  0
 * the clear that follows its own done.
 vabort  abort_s  0  pwl(0 {vdd} {1n + skew} {vdd} {1n + skew + edge} 0)
 vlead   lead_s   0  pwl(0 0
-+  {t0} 0 {t0 + edge} {vdd} {t0 + in0 + 5n} {vdd} {t0 + in0 + 5n + edge} 0
-+  {t1} 0 {t1 + edge} {vdd} {t1 + in1 + 5n} {vdd} {t1 + in1 + 5n + edge} 0
-+  {t2} 0 {t2 + edge} {vdd} {t2 + in2 + 5n} {vdd} {t2 + in2 + 5n + edge} 0
-+  {t3} 0 {t3 + edge} {vdd} {t3 + in3 + 5n} {vdd} {t3 + in3 + 5n + edge} 0
-+  {t4} 0 {t4 + edge} {vdd} {t4 + in4 + 5n} {vdd} {t4 + in4 + 5n + edge} 0
-+  {t5} 0 {t5 + edge} {vdd} {t5 + in5 + 5n} {vdd} {t5 + in5 + 5n + edge} 0
-+  {t6} 0 {t6 + edge} {vdd} {t6 + in6 + 5n} {vdd} {t6 + in6 + 5n + edge} 0
-+  {t7} 0 {t7 + edge} {vdd} {t7 + in7 + 5n} {vdd} {t7 + in7 + 5n + edge} 0)
++  {t0} 0 {t0 + edge} {vdd} {t0 + in0 + hold} {vdd} {t0 + in0 + hold + edge} 0
++  {t1} 0 {t1 + edge} {vdd} {t1 + in1 + hold} {vdd} {t1 + in1 + hold + edge} 0
++  {t2} 0 {t2 + edge} {vdd} {t2 + in2 + hold} {vdd} {t2 + in2 + hold + edge} 0
++  {t3} 0 {t3 + edge} {vdd} {t3 + in3 + hold} {vdd} {t3 + in3 + hold + edge} 0
++  {t4} 0 {t4 + edge} {vdd} {t4 + in4 + hold} {vdd} {t4 + in4 + hold + edge} 0
++  {t5} 0 {t5 + edge} {vdd} {t5 + in5 + hold} {vdd} {t5 + in5 + hold + edge} 0
++  {t6} 0 {t6 + edge} {vdd} {t6 + in6 + hold} {vdd} {t6 + in6 + hold + edge} 0
++  {t7} 0 {t7 + edge} {vdd} {t7 + in7 + hold} {vdd} {t7 + in7 + hold + edge} 0)
 vtrail  trail_s  0  pwl(0 0
-+  {t0 + in0} 0 {t0 + in0 + edge} {vdd} {t0 + in0 + 5n} {vdd} {t0 + in0 + 5n + edge} 0
-+  {t1 + in1} 0 {t1 + in1 + edge} {vdd} {t1 + in1 + 5n} {vdd} {t1 + in1 + 5n + edge} 0
-+  {t2 + in2} 0 {t2 + in2 + edge} {vdd} {t2 + in2 + 5n} {vdd} {t2 + in2 + 5n + edge} 0
-+  {t3 + in3} 0 {t3 + in3 + edge} {vdd} {t3 + in3 + 5n} {vdd} {t3 + in3 + 5n + edge} 0
-+  {t4 + in4} 0 {t4 + in4 + edge} {vdd} {t4 + in4 + 5n} {vdd} {t4 + in4 + 5n + edge} 0
-+  {t5 + in5} 0 {t5 + in5 + edge} {vdd} {t5 + in5 + 5n} {vdd} {t5 + in5 + 5n + edge} 0
-+  {t6 + in6} 0 {t6 + in6 + edge} {vdd} {t6 + in6 + 5n} {vdd} {t6 + in6 + 5n + edge} 0
-+  {t7 + in7} 0 {t7 + in7 + edge} {vdd} {t7 + in7 + 5n} {vdd} {t7 + in7 + 5n + edge} 0)
++  {t0 + in0} 0 {t0 + in0 + edge} {vdd} {t0 + in0 + hold} {vdd} {t0 + in0 + hold + edge} 0
++  {t1 + in1} 0 {t1 + in1 + edge} {vdd} {t1 + in1 + hold} {vdd} {t1 + in1 + hold + edge} 0
++  {t2 + in2} 0 {t2 + in2 + edge} {vdd} {t2 + in2 + hold} {vdd} {t2 + in2 + hold + edge} 0
++  {t3 + in3} 0 {t3 + in3 + edge} {vdd} {t3 + in3 + hold} {vdd} {t3 + in3 + hold + edge} 0
++  {t4 + in4} 0 {t4 + in4 + edge} {vdd} {t4 + in4 + hold} {vdd} {t4 + in4 + hold + edge} 0
++  {t5 + in5} 0 {t5 + in5 + edge} {vdd} {t5 + in5 + hold} {vdd} {t5 + in5 + hold + edge} 0
++  {t6 + in6} 0 {t6 + in6 + edge} {vdd} {t6 + in6 + hold} {vdd} {t6 + in6 + hold + edge} 0
++  {t7 + in7} 0 {t7 + in7 + edge} {vdd} {t7 + in7 + hold} {vdd} {t7 + in7 + hold + edge} 0)
 rabort  abort_s  abort  1k
 rlead   lead_s   lead   1k
 rtrail  trail_s  trail  1k

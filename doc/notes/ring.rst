@@ -130,25 +130,26 @@ with R. Section 2.2 gives the whole channel at two fs crossings.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``function`` bench ran at the two fs crossings at 85 C, with slow
-passives at 1.62 V and fast ones at 1.98 V (``signoff sim`` of a scratch
-configuration with these corners added, on commit 70fbcfe). The table
-below gives what it printed.
+passives at 1.62 V and fast ones at 1.98 V, on the extracted ring
+(``signoff sim`` of a scratch copy of ``signoff/wrasse_tdc.toml`` with
+these corners added, on commit 765b769). The table below gives what it
+printed, with the second cut's run on commit 70fbcfe.
 
-================  =========  ===================  ==================  ========
-Crossing          1.5 ns     Mode F codes         Mode W codes        Gain
-                  (ns)       (0, 0.25, 1.5 ns)    (1, 6 ns)
-================  =========  ===================  ==================  ========
-fs, 1.62 V, 85 C  42.4       5, 31, 165           585, 1120           1.0015
-fs, 1.98 V, 85 C  over 45    3, 42, overrange     631, 1385           \-
-================  =========  ===================  ==================  ========
+================  ======  =========  ===================  ==================  ========
+Crossing          Cut     1.5 ns     Mode F codes         Mode W codes        Gain
+                          (ns)       (0, 0.25, 1.5 ns)    (1, 6 ns)
+================  ======  =========  ===================  ==================  ========
+fs, 1.62 V, 85 C  second  42.4       5, 31, 165           585, 1120           1.0015
+fs, 1.62 V, 85 C  third   32.1       3, 26, 142           579, 1051           1.0182
+fs, 1.98 V, 85 C  second  over 45    3, 42, overrange     631, 1385           \-
+fs, 1.98 V, 85 C  third   31.1       2, 31, 183           614, 1231           1.0201
+================  ======  =========  ===================  ==================  ========
 
-At 1.62 V the 1.5 ns input converts in 42.4 ns, over the 40 ns of the
-``f_conversion_time`` row. At 1.98 V it runs past the 45 ns watchdog and is
-aborted, so its code is flagged overrange. The channel works at both
-crossings in every other respect. The mend is a stage with a lower ratio R
-at the fs crossings, and it stays open (``crossings`` in
-``signoff/pending``) until the ring is re-sized for its drawn wiring and
-its matching.
+The second cut's stage, with a stage delay over LSB of 22.5 and 24.7 at
+these crossings, missed the 40 ns of ``f_conversion_time`` at 1.62 V and
+ran past the 45 ns watchdog at 1.98 V. The re-sized ring (section 2.3)
+converts the 1.5 ns input in 31 to 32 ns at both. A zero input codes 2 at
+fs, 1.98 V, 85 C, one under the 3 that the four corners hold.
 
 2.3 Re-size for the drawn wiring and for matching
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -191,11 +192,9 @@ device and the injector's drivers grew with the stage (``spice/injector.spice``)
 and the last replica stage drives the input devices of a ring stage, as
 every tap does. The drawn ring is described in ``doc/notes/layout.rst``.
 
-The re-sized ring met one numerical trap. With KLU the ring bench stopped
-at the lead edge of its seventh conversion with a time step too small.
-SPARSE and KLU with a 1e12 ohm shunt on every node (``rshunt``) both pass
-it, at the same speed and with the same codes, so both configurations set
-the shunt.
+The re-sized ring met one numerical trap in the ring bench, a time step
+too small at the lead edge of its seventh conversion, whose cause and fix
+are in section 4.
 
 3. Ring bench
 -------------
@@ -350,11 +349,17 @@ drops lead and trail 5 ns after the trailing edge, once the replica has
 passed it.
 
 **The six-times ring stopped at 140.6 ns.** With every ring device six
-times as wide, the ring bench at tt stopped with a time step too small
+times as wide, the ring bench stopped with a time step too small
 (2.5e-23 s, at ``vtrail``) exactly at the lead edge of its seventh slot,
-with no fault planted, on the schematic and on the extraction alike. The
-same deck ran through with that edge 50 ps later, with SPARSE in place of
-KLU, and with KLU and a 1e12 ohm shunt on every node, the last two with the
-same codes and run time (about 9.5 minutes of one core). The cause was not
-found. Both configurations set the shunt (``rshunt``), which the stop of
-the previous note did not answer to.
+with no fault planted, at tt and ss_hot, on the schematic and on the
+extraction alike. The waveform shows the cause of this stop and probably of
+the two before it. Through the idle stretch before the edge ngspice took
+steps of exactly the 20 ps cap, which lined up with the edge because every
+edge of the deck lay on the same 10 ps lattice, and the last point fell
+about 2e-22 s short of the edge. That is just over the least step (1e-11
+times the cap), so the point did not count as the edge, and the step after
+the edge, a tenth of the one before it, fell under the least step. A 1e12
+ohm shunt on every node let the tt run pass but not the ss_hot one, and
+SPARSE in place of KLU failed the same way at ss_hot. Lead and trail now
+fall 7.3 ps off the lattice (``hold`` in ``benches/ring.sp`` and
+``benches/full_ring.sp``), so no idle stretch ends on a lattice edge.
