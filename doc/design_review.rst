@@ -146,13 +146,14 @@ The table below gives the state of each in this revision.
    * - C4
      - Rows that call for the extracted PS ring could pass on the
        schematic ring.
-     - Partly. The ring is drawn and the ring configuration signs off
-       ``fine_lsb`` on its extraction, which gives 12.92 ps at tt against
-       8.93 ps on the schematic. The channel still simulates the schematic
-       ring until the ring is re-sized for its drawn wiring
-       (``case-extracted-ring``).
-     - ``signoff run`` of ``signoff/ps_ring.toml`` in CI (DRC, LVS, the
-       extraction and the planted contact fault).
+     - Fixed. The ring was re-sized for its drawn wiring and its matching
+       and redrawn, and the channel's configuration simulates its
+       extraction in ``ring``, ``code_w``, ``function`` and ``full_ring``.
+       The injector's replica keeps the schematic stages, whose wire
+       estimates are the extracted loads (5.8 fF a tap, 3.9 fF an inner
+       node).
+     - ``signoff run`` of both configurations in CI. The ring
+       configuration adds DRC, LVS and the planted contact fault.
    * - C5
      - K is measured over a different fine span from the one at a coarse
        boundary.
@@ -202,19 +203,22 @@ fixes and their state in this revision.
      - blocking
      - Fixed. The shrink is made by two low-Vt pfet stacks of equal
        topology, and low-Vt nfets keep the nfet lead-trail difference
-       within 2 ps at every corner. The bare stage spreads 1.89:1, so no
-       trim is needed (doc/notes/ring.rst).
-     - Row ``fine_lsb`` at every corner. The crossings are not run yet
-       (``crossings``).
+       within 2 ps at every corner. The bare stage of the re-sized ring
+       spreads 1.94:1 over the corners and 1.87:1 over ten crossings of
+       supply, temperature and skewed process, so no trim is needed
+       (doc/notes/ring.rst).
+     - Row ``fine_lsb`` at every corner on the extraction.
+       ``make stage-crossings`` outside CI.
    * - S4
      - The offset margin was about 5 ps, so a zero input clipped to code 0.
      - serious
-     - Fixed at the four corners. The replica carries the ring's node
-       inverters and loads, and two lead inverters in the injector set the
-       margin to 0.39 to 0.78 stage, so a zero input codes 5 to 12 (ring
-       bench). Over seeds 1 to 20 a zero input codes 3 at worst (tt and
-       ff_cold), and the per-stage shrink sigma misses its 20 % budget at
-       every corner (mismatch note, ``mismatch``).
+     - Fixed. The replica carries the ring's node inverters and loads and
+       the extracted wire loads, and two lead inverters in the injector
+       set the margin near half a stage, so a zero input codes 7 to 12 on
+       the extracted ring. The ring stages are six times as wide as in
+       the second cut, so over seeds 1 to 20 the per-stage shrink sigma
+       stays under its 20 % budget and a zero input codes at least 6
+       (mismatch note).
      - Project row ``ring_zero_code`` (at least 3) at every corner.
        ``make mismatch`` outside CI.
    * - S5

@@ -121,9 +121,10 @@ One corner is run by hand with the same configuration as follows.
 4. Results
 ----------
 
-The figures below come from ``make mismatch MISMATCH_OUT=/work/runs/mismatch``
-on commit 7f5dfe9 (later commits change comments only), run on 21 December
-2026 on the schematics with estimated wire loads, seeds 1 to 20. The worst
+The figures below come from ``make mismatch MISMATCH_OUT=/work/runs/rs2_mm``
+on commit e1517de (the ring stages of ad0d792, the injector of 9214ca0),
+seeds 1 to 20. They simulate the schematic ring of six-times stages with
+the extracted wire loads of the drawn ring, not its extraction. The worst
 seed is the greatest value for ``shrink_sigma_pct`` and ``shrink_max_ps``,
 the least for ``shrink_min_ps``, ``offset_ps``, ``offset_lsb`` and
 ``zero_code``, and the value farthest from the mean for ``lsb_ps`` and
@@ -132,34 +133,34 @@ the least for ``shrink_min_ps``, ``offset_ps``, ``offset_lsb`` and
 ====================  ========  ======  ========  ========  ========
 Figure                Corner    Seeds   Mean      Sigma     Worst   
 ====================  ========  ======  ========  ========  ========
-``lsb_ps``            tt            20     8.897    0.4636     9.867
-``lsb_ps``            ss_hot        20     12.12    0.7793     13.79
-``lsb_ps``            ss_cold       20     11.68    0.7296      10.2
-``lsb_ps``            ff_cold       20     6.485    0.2934      7.08
-``shrink_sigma_pct``  tt            20      32.9     4.645     45.39
-``shrink_sigma_pct``  ss_hot        20     39.92     5.687     54.03
-``shrink_sigma_pct``  ss_cold       20     36.62     4.975     50.59
-``shrink_sigma_pct``  ff_cold       20     29.01     4.545     40.89
-``shrink_min_ps``     tt            20     2.644    0.9892     0.818
-``shrink_min_ps``     ss_hot        20     1.892     1.527    -1.087
-``shrink_min_ps``     ss_cold       20     2.616     1.253     0.082
-``shrink_min_ps``     ff_cold       20     2.467    0.6218     1.559
-``shrink_max_ps``     tt            20     14.91      1.06     16.79
-``shrink_max_ps``     ss_hot        20     22.09     1.902     25.15
-``shrink_max_ps``     ss_cold       20     20.54     1.629     23.76
-``shrink_max_ps``     ff_cold       20     10.37    0.8459     12.34
-``offset_ps``         tt            20    -92.53     10.16    -109.8
-``offset_ps``         ss_hot        20    -130.5     17.83    -164.3
-``offset_ps``         ss_cold       20    -127.2     15.98    -156.1
-``offset_ps``         ff_cold       20    -69.29     6.366    -79.75
-``offset_lsb``        tt            20    -10.41      1.12    -12.53
-``offset_lsb``        ss_hot        20    -10.79     1.441    -13.43
-``offset_lsb``        ss_cold       20    -10.91     1.346    -13.48
-``offset_lsb``        ff_cold       20    -10.69    0.9828    -12.69
-``zero_code``         tt            20      6.85     1.725         3
-``zero_code``         ss_hot        20      7.55     1.572         4
-``zero_code``         ss_cold       20      10.5     2.236         6
-``zero_code``         ff_cold       20      5.55     1.504         3
+``lsb_ps``            tt            20     8.848    0.2091     9.424
+``lsb_ps``            ss_hot        20     12.65     0.348     13.63
+``lsb_ps``            ss_cold       20      11.2    0.3314     12.17
+``lsb_ps``            ff_cold       20     6.434    0.1479     6.825
+``shrink_sigma_pct``  tt            20     12.18     1.111     13.88
+``shrink_sigma_pct``  ss_hot        20     12.53     1.583      15.7
+``shrink_sigma_pct``  ss_cold       20      12.5     1.636     15.91
+``shrink_sigma_pct``  ff_cold       20     13.46     1.602     15.81
+``shrink_min_ps``     tt            20     6.557    0.4826     5.469
+``shrink_min_ps``     ss_hot        20     9.415    0.6067     7.683
+``shrink_min_ps``     ss_cold       20     8.409    0.6067     7.076
+``shrink_min_ps``     ff_cold       20     4.653     0.391     3.728
+``shrink_max_ps``     tt            20     11.19    0.5396      12.4
+``shrink_max_ps``     ss_hot        20     16.09    0.7769     17.61
+``shrink_max_ps``     ss_cold       20     14.32    0.7679     16.15
+``shrink_max_ps``     ff_cold       20      8.22    0.4518     9.573
+``offset_ps``         tt            20    -59.05      4.26    -64.46
+``offset_ps``         ss_hot        20    -82.28     7.429    -92.63
+``offset_ps``         ss_cold       20    -81.53     6.938    -90.87
+``offset_ps``         ff_cold       20    -45.36     2.573    -48.93
+``offset_lsb``        tt            20    -6.673    0.4444    -7.429
+``offset_lsb``        ss_hot        20    -6.502    0.5565    -7.457
+``offset_lsb``        ss_cold       20    -7.274    0.5717    -8.133
+``offset_lsb``        ff_cold       20    -7.049    0.3478     -7.64
+``zero_code``         tt            20       9.5     1.235         7
+``zero_code``         ss_hot        20      9.85     1.226         7
+``zero_code``         ss_cold       20      14.8     1.824        12
+``zero_code``         ff_cold       20         8    0.6489         7
 ``flip_ps``           tt            20     31.28      2.14     26.86
 ``flip_ps``           ss_hot        20     48.82     2.595     54.86
 ``flip_ps``           ss_cold       20     41.25     2.158     36.19
@@ -172,51 +173,31 @@ must hold in every seed.
 ==============================  =======  =====================================
 Limit                           Verdict  Figure
 ==============================  =======  =====================================
-shrink sigma, at most 20% LSB   missed   all 80 seeds above, least 23.5%
-                                         (ff_cold), worst 54.0% (ss_hot)
-zero code, at least 3           met      least 3 at tt and ff_cold, 4 at
-                                         ss_hot, 6 at ss_cold
+shrink sigma, at most 20% LSB   met      12.2 to 13.5% on the mean, 15.9% in
+                                         the worst seed (ss_cold)
+zero code, at least 3           met      least 7 at tt, ss_hot and ff_cold,
+                                         12 at ss_cold
 ==============================  =======  =====================================
 
-The shrink limit is missed at every corner. The mean over the seeds is 29%
-to 40% of the LSB, 1.5 to 2 times the limit, and the worst seed is 2.7
-times the limit. The spread is random, with no stage index standing out.
-Over the 20 seeds at tt the mean shrinks of the 32 stage indices spread by
-0.76 ps (sigma), as 20 draws of a pooled sigma of 2.9 ps within a seed
-would, and without mismatch the bench gives 2.7%. At ss_hot one stage of
-one seed widens the pulse (``shrink_min_ps`` of -1.1 ps).
+The second cut, whose ring devices were a sixth as wide, missed the shrink
+limit in all 80 seeds (29 to 40% on the mean, 54.0% at worst at ss_hot,
+commit 7f5dfe9), and a zero input coded 3 at worst. The pull-up stacks
+set that mismatch: a copy of the stage chain with only the nfets four
+times as wide still gave 30% at tt (doc/notes/ring.rst, section 2.3).
 
-``offset_ps`` is negative at every corner. The pulse at ``inj`` is about 0.55
+``offset_ps`` is negative at every corner. The pulse at ``inj`` is about 0.4
 stage delays shorter than sixteen ring stages, and a zero input still codes
-3 to 15 only because the detector flip-flops count a leading edge that
+at least 7 only because the detector flip-flops count a leading edge that
 reaches their data after their clock edge (section 5). The margin that the
 code sees is therefore set by the saff as much as by the replica and the
-margin gate.
+margin gate. The hand-over pair is unchanged, so ``flip_ps`` is that of the
+second cut.
 
-In 10 seeds at ss_hot and 11 at ss_cold, 1 to 4 trials stayed unresolved
-for the 0.5 ns of clock-high time, so in those seeds DFF1 is still
-unresolved 0.5 ns after the clock over a window of up to about 8 ps, and
-``flip_bracket_ps`` widens to 10 ps. No trial at tt or ff_cold stayed
-unresolved.
-
-One seed costs the CPU times below (user and system time of ngspice on seed
-1, taken one after the other, two at a time, on the shared machine at a
-load of about 8). The post script adds about a second. The whole run took
-2,370 s of user time for 160 runs on two cores, 21 minutes of wall time.
-
-=========  ==============  ==============  ======
-Corner     mismatch (s)    mismatch_dff1   Sum
-                           (s)
-=========  ==============  ==============  ======
-tt         24.3            5.4             29.7
-ss_hot     32.3            5.4             37.7
-ss_cold    30.5            4.9             35.4
-ff_cold    21.9            5.9             27.8
-=========  ==============  ==============  ======
-
-The ring deck alone took 18.9 s of user time a seed at tt at a lower load.
-The budget of 20 s a seed is missed at every corner once both decks are
-counted, and by half at the slow corners.
+One seed of the ring deck took 22.7 s of user time at tt and 26.9 s at
+ss_hot (``signoff sim`` of seeds 1 and 2 on two cores, at a load of about
+8, post script included), and the DFF1 deck about 5 s more. The budget of
+20 s a seed is missed. Each pull-up stack is now two devices a finger, as
+drawn, so the ring has 128 more devices than the second cut's.
 
 5. Design failures
 ------------------
