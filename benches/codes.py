@@ -8,6 +8,7 @@ prints the bench figures:
     python3 benches/codes.py gain --f-inputs 0 0.25 1.5 --f-starts 180 230 280
                                   --w-inputs 1 6 --w-starts 520 570 [--log LOG]
     python3 benches/codes.py list --starts F:200 W:400 [--log LOG]
+    python3 benches/codes.py sweep --inputs 3 3.075 ... --starts 200 265 ... [--log LOG]
 
 Starts are the deck's start edges in ns. The results answer the starts in
 order, and a result left over, a start left without one, a result before its
@@ -24,6 +25,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 RESULT = re.compile(r"^result\b(.*)$")
+CALIBRATION = re.compile(r"^calibration\b(.*)$")
 FIELD = re.compile(r"(\w+)=(\S+)")
 FIELDS = ("time_ns", "mode", "code", "raw_coarse", "raw_fine", "overrange")
 
@@ -73,7 +75,12 @@ class Input:
 
 
 def match(results, inputs):
-    """The code of each input, from the result that answers its start.
+    """The code of each input, from the result that answers its start."""
+    return [result.code for result in matched(results, inputs)]
+
+
+def matched(results, inputs):
+    """The result that answers each input's start.
 
     Conversions run one at a time, so the k-th result answers the k-th start.
     Each result must come after its own start and carry its mode, and no
@@ -88,7 +95,7 @@ def match(results, inputs):
         missing = inputs[order[len(results)]].start_ns
         raise BadRun(f"no result for the start at {missing} ns "
                      f"({len(results)} results for {len(inputs)} starts)")
-    codes = [0] * len(inputs)
+    answers = [None] * len(inputs)
     for result, index in zip(results, order):
         owner = inputs[index]
         if result.time_ns <= owner.start_ns:
@@ -99,8 +106,29 @@ def match(results, inputs):
                          f"mode {owner.mode} start at {owner.start_ns} ns")
         if result.overrange:
             raise BadRun(f"result at {result.time_ns} ns is flagged overrange")
-        codes[index] = result.code
-    return codes
+        answers[index] = result
+    return answers
+
+
+def read_calibration(text, before_ns):
+    """K and the guard of the last calibration logged before a time."""
+    found = None
+    for line in text.splitlines():
+        match_line = CALIBRATION.match(line.strip())
+        if not match_line:
+            continue
+        fields = dict(FIELD.findall(match_line[1]))
+        try:
+            time_ns, k, guard = float(fields["time_ns"]), int(fields["k"]), int(fields["guard"])
+        except (KeyError, ValueError) as error:
+            raise BadRun(f"garbled calibration line: {line.strip()!r}") from error
+        if time_ns < before_ns:
+            found = (k, guard)
+    if found is None:
+        raise BadRun(f"no calibration logged before {before_ns} ns")
+    if found[0] <= 0:
+        raise BadRun(f"calibration gave K = {found[0]}")
+    return found
 
 
 def parse_start(text):
@@ -164,6 +192,41 @@ def gain_ratio(f_inputs, f_codes, w_inputs, w_codes):
 
 
 # ----------------------------------------------------------------------------
+# Stop sweep
+# ----------------------------------------------------------------------------
+
+def sweep_figures(codes, coarse, k):
+    """Steps of codes taken at stops that rise in equal steps, in LSB.
+
+    A boundary step is one across which the coarse count changes. Its
+    excess over the mean of the other steps is K less the fine codes that
+    the coarse period really spans.
+    """
+    if len(codes) != len(coarse) or len(codes) < 11:
+        raise BadRun(f"a sweep needs eleven or more codes, {len(codes)} given")
+    steps = [b - a for a, b in zip(codes, codes[1:])]
+    mean = sum(steps) / len(steps)
+    boundaries = [index for index in range(len(steps)) if coarse[index + 1] != coarse[index]]
+    if not boundaries:
+        raise BadRun("the sweep crossed no coarse boundary")
+    inner = [step for index, step in enumerate(steps) if index not in boundaries]
+    if not inner:
+        raise BadRun("every step of the sweep crosses a coarse boundary")
+    inner_mean = sum(inner) / len(inner)
+    errors = [steps[index] - inner_mean for index in boundaries]
+    return {
+        "step_mean_lsb": mean,
+        "step_min_lsb": min(steps),
+        "step_max_lsb": max(steps),
+        "step_worst_lsb": max(abs(step - mean) for step in steps),
+        "boundary_error_lsb": max(errors, key=abs),
+        "boundary_period_lsb": k - max(errors, key=abs),
+        "span_periods": (codes[-1] - codes[0]) / k,
+        "step_periods": mean / k,
+    }
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -180,6 +243,10 @@ def main(argv=None):
     gain.add_argument("--w-inputs", type=float, nargs="+", required=True)
     gain.add_argument("--w-starts", type=float, nargs="+", required=True)
     gain.add_argument("--log")
+    sweep = commands.add_parser("sweep")
+    sweep.add_argument("--inputs", type=float, nargs="+", required=True)
+    sweep.add_argument("--starts", type=float, nargs="+", required=True)
+    sweep.add_argument("--log")
     listing = commands.add_parser("list")
     listing.add_argument("--starts", nargs="+", required=True)
     listing.add_argument("--log")
@@ -193,6 +260,21 @@ def main(argv=None):
             for item, code in zip(inputs, match(results, inputs)):
                 print(f"{item.mode.lower()}_code{counts[item.mode]} = {code}")
                 counts[item.mode] += 1
+        elif args.command == "sweep":
+            text = path.read_text()
+            inputs = inputs_of("W", args.starts, len(args.inputs))
+            answers = matched(read_results(text), inputs)
+            k, guard = read_calibration(text, min(args.starts))
+            codes = [answer.code for answer in answers]
+            figures = sweep_figures(codes, [answer.raw_coarse for answer in answers], k)
+            for index, answer in enumerate(answers):
+                print(f"code{index} = {answer.code}")
+                print(f"coarse{index} = {answer.raw_coarse}")
+                print(f"fine{index} = {answer.raw_fine}")
+            print(f"k = {k}")
+            print(f"guard = {guard}")
+            for name, value in figures.items():
+                print(f"{name} = {value:.4g}")
         elif args.command == "line":
             codes = match(results, inputs_of("W", args.starts, len(args.inputs)))
             for index, code in enumerate(codes):

@@ -39,7 +39,7 @@ xsbn    stop_c   stop_m   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.
 xsbp    stop_c   stop_m   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * DFF2's clock, cal_set and clear are held low, so DFF1 alone evaluates
-xhand   stop_c coarse0 vss vss vss resid_end vdd vss  handover
+xhand   stop_c coarse0 vss vss vss vss vss vss vss resid_end vdd vss  handover
 
 .save v(coarse0) v(stop_c) v(xhand.xdff1.outn) v(xhand.xdff1.outp)
 

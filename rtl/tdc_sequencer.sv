@@ -43,7 +43,6 @@ module tdc_sequencer (
   localparam int         W_CHECK_NS    = 205;
   localparam int         W_BACKSTOP_NS = 300;
   localparam int         FLUSH_CYCLES  = 4;
-  localparam logic [9:0] GUARD         = 10'd511;
 
   // Watchdog compare values, counted from the synchronised start flag
   localparam logic [5:0] F_LAST  = 6'(F_LIMIT_NS / CLK_NS - SYNC_CYCLES - 1);
@@ -306,6 +305,7 @@ module tdc_sequencer (
   logic [8:0] fine_a;
   logic [9:0] k_factor;
   logic [9:0] k_next;
+  logic [20:0] code_base;
   logic       cal_good;
   logic [1:0] drain_count;
   logic       drained;
@@ -315,11 +315,17 @@ module tdc_sequencer (
   // and its conversion then finishes in its own mode before calibration.
   assign drained = (drain_count == 2'd3) && busy_quiet && !watch_run && !flush_run && !new_start;
 
-  // Calibration K = fine_A - fine_B + 1, rejected unless it is positive
+  // Calibration K = fine_A - fine_B + 1, rejected unless it is positive.
+  // Conversion A holds DFF1 until the coarse tap after DFF2's first edge,
+  // so its residue is the guard and one period, and conversion B sets DFF1
+  // from the start, so its residue is the guard.
   assign k_next   = {1'b0, fine_a} - {1'b0, decode_fine} + 10'd1;
   assign cal_good = !decode_over && (fine_a >= decode_fine);
 
-  // arm and cal_set settle one cycle before cal_zero launches the start
+  // The core tells the two conversions apart by cal_set at the rise of arm.
+  // In A it rises with cal_zero, after arm. In B it rises in CAL_WAIT_B,
+  // while arm is low. arm and cal_set settle one cycle before cal_zero
+  // launches the start.
   always_comb begin
     state_next = state;
     case (state)
@@ -350,6 +356,7 @@ module tdc_sequencer (
       cal_busy    <= 1'b1;
       fine_a      <= '0;
       k_factor    <= '0;
+      code_base   <= '0;
     end else begin
       state       <= state_next;
       drain_count <= (state != DRAIN) ? 2'd0 : (drain_count == 2'd3) ? drain_count : drain_count + 2'd1;
@@ -357,11 +364,15 @@ module tdc_sequencer (
       mode        <= (state_next == RUN || state_next == DRAIN)
                      ? ((state == RUN || state == DRAIN) ? mode : range_sync) : 1'b1;
       cal_zero    <= state_next == CAL_CONV_A || state_next == CAL_CONV_B;
-      cal_set     <= state_next == CAL_ARM_B || state_next == CAL_CONV_B;
+      cal_set     <= state_next == CAL_CONV_A || state_next == CAL_WAIT_B
+                     || state_next == CAL_ARM_B || state_next == CAL_CONV_B;
       ready       <= state_next == RUN;
       cal_busy    <= state_next != RUN;
       if (state == CAL_CONV_A && decode_valid && decode_cal) fine_a <= decode_fine;
-      if (state == CAL_CONV_B && decode_valid && decode_cal && cal_good) k_factor <= k_next;
+      if (state == CAL_CONV_B && decode_valid && decode_cal && cal_good) begin
+        k_factor  <= k_next;
+        code_base <= 21'(decode_fine) - 21'(k_next);
+      end
     end
 
   // --------------------------------------------------------------------------
@@ -402,12 +413,16 @@ module tdc_sequencer (
     endcase
   endfunction
 
-  // Radix-4 rows of coarse * K plus the guard offset, reduced in carry-save
-  // form so the only carry chain is the final add in the next stage.
+  // code = (coarse - 1) * K + guard - fine, where the guard is fine_B, the
+  // residue of a stop taken exactly at a DFF1 edge. The count node rises
+  // once before DFF1's first edge in every conversion, which the -1 removes,
+  // so the code counts from one period before that edge. Radix-4 rows of
+  // coarse * K and the base are reduced in carry-save form, modulo 2^21, so
+  // the only carry chain is the final add in the next stage.
   always_comb begin
     for (int i = 0; i < 5; i++)
       rows[i] = k_multiple(decode_coarse[2*i +: 2], k_factor, k_triple) << (2*i);
-    rows[5] = 21'(GUARD - {1'b0, decode_fine});
+    rows[5] = code_base - 21'(decode_fine);
 
     for (int i = 0; i < 2; i++) begin
       level1_sum[i]   = rows[3*i] ^ rows[3*i + 1] ^ rows[3*i + 2];

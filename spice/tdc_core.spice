@@ -39,7 +39,7 @@ xabt2n  abort_c  abort_i  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0
 * ---------------------------------------------------------------------------
 * Pulse former and injector
 * ---------------------------------------------------------------------------
-xformer  start stop arm_c mode_c cal_c dff1_clk resid_end clear
+xformer  start stop arm_c mode_c cal_c cal_tap resid_end clear
 +        lead trail run stop_c busy vdd vss  pulse_former
 xinject  lead trail clear inj vdd vss  injector
 
@@ -69,12 +69,23 @@ xclear   done abort_c clear vdd vss  clear_timer
 * ---------------------------------------------------------------------------
 * Coarse ring, hand-over and count bits
 * ---------------------------------------------------------------------------
-* Ring node 1 clocks DFF1 and launches the calibration stop, node 2 clocks
-* DFF2 and node 0 clocks the count. Node 1 is the only one of the three
-* that idles low, so the calibration stop can only follow its first rising
-* edge after the ring starts, never the level it idles at.
-xcoarse  run resid_end count_clk dff1_clk dff2_clk vdd vss  coarse_ring
-xhand    stop_c dff1_clk dff2_clk set_c clear resid_end vdd vss  handover
+* Rising edges of the fifteen-stage ring, in stage delays after en rises:
+*   node 4   count       20, 50, ...
+*   node 6   DFF1        22, 52, ...
+*   node 14  DFF2        30, 60, ...
+*   node 7   cal stop     8, 38, ...
+*   node 11  gate tap    12, 42, ...
+* DFF2 follows DFF1 by a quarter period. Its output stops the ring about
+* twelve stage delays later, half-way between the count node's falling edge
+* (35) and its rising edge (50), so the count is the same whatever the
+* flip-flops' own delays. The calibration stop comes from node 7, whose edge
+* reaches stop_c about when DFF1's clock rises, so both calibration residues
+* match a real coarse boundary. DFF1 is held reset or set through every
+* calibration conversion and never samples that stop. Nodes 7 and 11 idle
+* low, so neither acts before the ring has started.
+xcoarse  run resid_end count_clk dff1_clk dff2_clk cal_tap gate_tap vdd vss  coarse_ring
+xhand    stop_c dff1_clk dff2_clk gate_tap cnt0 arm_c cal_c set_c clear resid_end
++        vdd vss  handover
 
 * ---------------------------------------------------------------------------
 * Conversion flags for the sequencer's watchdog

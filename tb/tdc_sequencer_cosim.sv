@@ -104,6 +104,13 @@ module tdc_sequencer_cosim (
   // keeps beside the code but does not bring out.
   wire [7:0] mode_letter = sequencer.result_mode ? "W" : "F";
 
+  // calibration log: K and the guard (fine code of conversion B) once ready
+  wire [20:0] guard_code = sequencer.code_base + 21'(sequencer.k_factor);
+
+  always @(posedge ready)
+    $strobe("calibration time_ns=%0.3f k=%0d fine_a=%0d guard=%0d",
+             $realtime, sequencer.k_factor, sequencer.fine_a, guard_code);
+
   always @(posedge valid)
     $strobe("result time_ns=%0.3f mode=%s code=%0d raw_coarse=%0d raw_fine=%0d overrange=%0d",
              $realtime, mode_letter, code, raw_coarse, raw_fine, overrange);

@@ -151,3 +151,92 @@ def test_list_refuses_garbled_start(tmp_path):
     path.write_text(log(row("F", 112, time=240)))
     assert codes.main(["list", "--starts", "X:200", "--log", str(path)]) == 1
     assert codes.main(["list", "--starts", "F200", "--log", str(path)]) == 1
+
+
+# stop sweep
+
+def calibration(k, guard, time=150.0):
+    return f"calibration time_ns={time} k={k} fine_a={guard + k - 1} guard={guard}"
+
+
+def sweep_log(codes_in, coarse, k=100, guard=40):
+    rows = [calibration(k, guard)]
+    for index, (code, count) in enumerate(zip(codes_in, coarse)):
+        rows.append(f"result time_ns={250 + 65 * index} mode=W code={code} raw_coarse={count} "
+                    f"raw_fine=50 overrange=0")
+    return log(*rows)
+
+
+SWEEP_STARTS = [str(200 + 65 * index) for index in range(14)]
+SWEEP_INPUTS = [str(index) for index in range(14)]
+
+
+def test_even_sweep_has_no_error():
+    figures = codes.sweep_figures(list(range(100, 240, 10)), [3] * 7 + [4] * 7, 100)
+    assert figures["step_mean_lsb"] == pytest.approx(10)
+    assert figures["step_worst_lsb"] == pytest.approx(0)
+    assert figures["boundary_error_lsb"] == pytest.approx(0)
+    assert figures["span_periods"] == pytest.approx(1.3)
+    assert figures["step_periods"] == pytest.approx(0.1)
+
+
+def test_short_k_shows_at_the_boundary_both_signs():
+    # K two short of the period: the boundary step is two below the others
+    low = list(range(100, 170, 10)) + list(range(168, 238, 10))
+    figures = codes.sweep_figures(low, [3] * 7 + [4] * 7, 100)
+    assert figures["boundary_error_lsb"] == pytest.approx(-2)
+    assert figures["boundary_period_lsb"] == pytest.approx(102)
+    high = list(range(100, 170, 10)) + list(range(173, 243, 10))
+    assert codes.sweep_figures(high, [3] * 7 + [4] * 7, 100)["boundary_error_lsb"] == pytest.approx(3)
+
+
+def test_extra_count_edge_is_the_worst_step():
+    # a coarse period too many at one step, as a late DFF1 would give
+    values = list(range(100, 170, 10)) + list(range(270, 340, 10))
+    figures = codes.sweep_figures(values, [3] * 7 + [5] * 7, 100)
+    assert figures["step_max_lsb"] == 110
+    assert figures["step_worst_lsb"] > 90
+
+
+def test_falling_step_is_the_least():
+    values = [100, 110, 120, 115, 140, 150, 160, 170, 180, 190, 200, 210]
+    assert codes.sweep_figures(values, [3] * 6 + [4] * 6, 100)["step_min_lsb"] == -5
+
+
+def test_sweep_without_a_boundary_fails():
+    with pytest.raises(codes.BadRun, match="no coarse boundary"):
+        codes.sweep_figures(list(range(100, 220, 10)), [3] * 12, 100)
+
+
+def test_short_sweep_fails():
+    with pytest.raises(codes.BadRun):
+        codes.sweep_figures(list(range(100, 200, 10)), [3] * 5 + [4] * 5, 100)
+
+
+def test_calibration_is_the_last_before_the_sweep():
+    text = log(calibration(90, 30, time=100), calibration(97, 41, time=180),
+               calibration(50, 10, time=900))
+    assert codes.read_calibration(text, 200) == (97, 41)
+
+
+def test_missing_or_garbled_calibration_fails():
+    with pytest.raises(codes.BadRun, match="no calibration"):
+        codes.read_calibration(log(row("W", 10)), 200)
+    with pytest.raises(codes.BadRun, match="garbled"):
+        codes.read_calibration(log("calibration time_ns=100 k=x9 guard=3"), 200)
+
+
+def test_sweep_command_prints_figures(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(sweep_log(list(range(100, 240, 10)), [3] * 7 + [4] * 7))
+    assert codes.main(["sweep", "--inputs", *SWEEP_INPUTS, "--starts", *SWEEP_STARTS,
+                       "--log", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "code13 = 230" in out and "k = 100" in out and "step_worst_lsb = 0" in out
+
+
+def test_sweep_command_fails_on_a_result_left_over(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(sweep_log(list(range(100, 250, 10)), [3] * 7 + [4] * 8))
+    assert codes.main(["sweep", "--inputs", *SWEEP_INPUTS, "--starts", *SWEEP_STARTS,
+                       "--log", str(path)]) == 1
