@@ -11,12 +11,17 @@ wrasse-tdc handover aperture bench: stop phases that DFF1 leaves unresolved at D
 * Stimulus
 * ----------------------------------------------------------------------------
 * The ring starts at t_run and DFF1 takes its first clock about 22 stage
-* delays later. The stop edge at t_stop is searched by bisection, once for
-* each side of the window in which q1 - qb1 is still within half the supply
-* of zero when DFF2's clock crosses half the supply.
-.param t_run  = 0.5n
-.param t_stop = 10n
-.param edge   = 30p
+* delays later. The stop edge is searched by bisection, once for each side
+* of the window in which q1 - qb1 is still within half the supply of zero
+* when DFF2's clock crosses half the supply. ngspice passes a value from one
+* run to the next as text of six digits, so the stop is t_base plus a shift
+* in ps, searched first, and a shift in attoseconds, searched around it.
+.param t_run    = 0.5n
+.param t_base   = 10n
+.param shift_ps = 0
+.param shift_as = 0
+.param t_stop   = {t_base + shift_ps * 1e-12 + shift_as * 1e-18}
+.param edge     = 30p
 
 vdd     vdd      0  {vdd}
 vss     vss      0  0
@@ -57,82 +62,128 @@ clstopc stop_c   vss  3f
 * ----------------------------------------------------------------------------
 .control
 option reltol=1e-6 abstol=1e-15 vntol=1e-9
+set numdgt = 16
 
+* Vectors live in the plot of their run, so every figure carried from one
+* run to the next is kept as a variable.
 * reference run, no stop: DFF1 and DFF2 clock edges and the period
 tran 1p 3.5n
 meas tran clock1 when v(dff1_clk)=half rise=1
 meas tran clock2 when v(dff2_clk)=half rise=1
 meas tran clock2b when v(dff2_clk)=half rise=2
 let period = clock2b - clock2
+let spacing = clock2 - clock1
 let t_end = clock2 + 20p
+set clock1 = "$&clock1"
+set clock2 = "$&clock2"
+set period = "$&period"
+set spacing = "$&spacing"
+set t_end = "$&t_end"
 
 * delay from the stop source to stop_c
-alterparam t_stop = 1n
+alterparam t_base = 1n
 reset
 tran 1p 1.5n
 meas tran stop_edge when v(stop_c)=half rise=1
 let stop_delay = stop_edge - 1n
+let base = $clock1 - stop_delay
+set stop_delay = "$&stop_delay"
+set base = "$&base"
+alterparam t_base = $base
 
-* the two sides of the window
-let side = 0
-let found0 = 0
-let found1 = 0
-while side < 2
-  if side = 0
-    let target = half
+* the two sides of the window, each by bisection in ps, then in as
+set side = 0
+while $side < 2
+  if $side = 0
+    set target = "$&half"
   else
     let target = -half
+    set target = "$&target"
   end
-  let low = clock1 - stop_delay - 200p
-  let high = clock1 - stop_delay + 200p
-  let checks = 0
-  while high - low > 1e-20
-    let trial = (low + high) / 2
-    alterparam t_stop = $&trial
+
+  alterparam shift_as = 0
+  set low = -200
+  set high = 200
+  repeat 20
+    let trial = ($low + $high) / 2
+    set trial = "$&trial"
+    alterparam shift_ps = $trial
     reset
-    tran 1p $&t_end
+    tran 1p $t_end
     meas tran clock2_now when v(dff2_clk)=half rise=1
-    meas tran split find v(xhand.q1,xhand.qb1) at=$&clock2_now
-    if split > target
-      let low = trial
+    meas tran q_now find v(xhand.q1) at=clock2_now
+    meas tran qb_now find v(xhand.qb1) at=clock2_now
+    let split = q_now - qb_now
+    if split > $target
+      set low = "$trial"
     else
-      let high = trial
+      set high = "$trial"
     end
-    let checks = checks + 1
   end
-  if side = 0
-    let found0 = (low + high) / 2
+  set coarse = "$low"
+
+  alterparam shift_ps = $coarse
+  set low = -1000
+  set high = 1000
+  repeat 22
+    let trial = ($low + $high) / 2
+    set trial = "$&trial"
+    alterparam shift_as = $trial
+    reset
+    tran 1p $t_end
+    meas tran clock2_now when v(dff2_clk)=half rise=1
+    meas tran q_now find v(xhand.q1) at=clock2_now
+    meas tran qb_now find v(xhand.qb1) at=clock2_now
+    let split = q_now - qb_now
+    if split > $target
+      set low = "$trial"
+    else
+      set high = "$trial"
+    end
+  end
+  if $side = 0
+    set coarse0 = "$coarse"
+    set fine0 = "$low"
+    set side = 1
   else
-    let found1 = (low + high) / 2
+    set coarse1 = "$coarse"
+    set fine1 = "$low"
+    set side = 2
   end
-  let side = side + 1
 end
 
-* both ends of the bracket must give the two outcomes
-let early = found0 - 200p
-alterparam t_stop = $&early
+* both ends of the search must give the two outcomes
+alterparam shift_as = 0
+let early = $coarse0 - 200
+set early = "$&early"
+alterparam shift_ps = $early
 reset
-tran 1p $&t_end
-meas tran split_early find v(xhand.q1,xhand.qb1) at=$&clock2
-let late = found1 + 200p
-alterparam t_stop = $&late
+tran 1p $t_end
+meas tran q_now find v(xhand.q1) at=$clock2
+meas tran qb_now find v(xhand.qb1) at=$clock2
+let split_early = q_now - qb_now
+set split_early = "$&split_early"
+let late = $coarse1 + 200
+set late = "$&late"
+alterparam shift_ps = $late
 reset
-tran 1p $&t_end
-meas tran split_late find v(xhand.q1,xhand.qb1) at=$&clock2
+tran 1p $t_end
+meas tran q_now find v(xhand.q1) at=$clock2
+meas tran qb_now find v(xhand.qb1) at=$clock2
+let split_late = q_now - qb_now
 
-let window = found1 - found0
-let share = 100 * window / period
-let flip = (found0 + stop_delay - clock1) * 1e12
-let period_ns = period * 1e9
-let spacing_ps = (clock2 - clock1) * 1e12
-let window_fs = window * 1e15
+let window_fs = ($coarse1 - $coarse0) * 1e3 + ($fine1 - $fine0) * 1e-3
+let unresolved_pct = 100 * window_fs * 1e-15 / $period
+let flip_ps = $coarse0
+let period_ns = $period * 1e9
+let dff_spacing_ps = $spacing * 1e12
 echo "period_ns = $&period_ns"
-echo "dff_spacing_ps = $&spacing_ps"
-echo "flip_ps = $&flip"
-echo "split_early_v = $&split_early"
+echo "dff_spacing_ps = $&dff_spacing_ps"
+echo "flip_ps = $&flip_ps"
+echo "split_early_v = $split_early"
 echo "split_late_v = $&split_late"
 echo "window_fs = $&window_fs"
-echo "unresolved_pct = $&share"
+echo "unresolved_pct = $&unresolved_pct"
 rusage time
 .endc
 

@@ -43,6 +43,7 @@ module tdc_sequencer (
   localparam int         W_CHECK_NS    = 205;
   localparam int         W_BACKSTOP_NS = 300;
   localparam int         FLUSH_CYCLES  = 4;
+  localparam logic [20:0] OFFSET       = 21'd64;
 
   // Watchdog compare values, counted from the synchronised start flag
   localparam logic [5:0] F_LAST  = 6'(F_LIMIT_NS / CLK_NS - SYNC_CYCLES - 1);
@@ -371,7 +372,7 @@ module tdc_sequencer (
       if (state == CAL_CONV_A && decode_valid && decode_cal) fine_a <= decode_fine;
       if (state == CAL_CONV_B && decode_valid && decode_cal && cal_good) begin
         k_factor  <= k_next;
-        code_base <= 21'(decode_fine) - 21'(k_next);
+        code_base <= OFFSET + 21'(decode_fine) - 21'(k_next);
       end
     end
 
@@ -413,10 +414,11 @@ module tdc_sequencer (
     endcase
   endfunction
 
-  // code = (coarse - 1) * K + guard - fine, where the guard is fine_B, the
-  // residue of a stop taken exactly at a DFF1 edge. The count node rises
-  // once before DFF1's first edge in every conversion, which the -1 removes,
-  // so the code counts from one period before that edge. Radix-4 rows of
+  // code = offset + (coarse - 1) * K + guard - fine, where the guard is
+  // fine_B, the residue of a stop taken exactly at a DFF1 edge. The count
+  // node rises once before DFF1's first edge in every conversion, which the
+  // -1 removes. A zero input then codes a few LSB, and the offset keeps it
+  // clear of zero at every corner and seed. Radix-4 rows of
   // coarse * K and the base are reduced in carry-save form, modulo 2^21, so
   // the only carry chain is the final add in the next stage.
   always_comb begin

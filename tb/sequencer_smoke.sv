@@ -10,6 +10,7 @@ module sequencer_smoke;
   localparam int FINE_B     = 20;
   localparam int K_EXPECTED = FINE_A - FINE_B + 1;
   localparam int GUARD      = FINE_B;
+  localparam int OFFSET     = 64;
   localparam int WAIT_LIMIT = 400;
 
   logic        clk = 1'b0;
@@ -215,7 +216,7 @@ module sequencer_smoke;
     if (mode !== 1'b1) $fatal(1, "mode not set after calibration");
 
     external_conversion(150, 37, 1'b0);
-    expect_result("mode W", 36 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_result("mode W", OFFSET + 36 * K_EXPECTED + GUARD - 150, 1'b0);
 
     external_conversion(40, 1000, 1'b0);
     expect_result("mode W over", 0, 1'b1);
@@ -225,19 +226,19 @@ module sequencer_smoke;
     expect_result("mode W no stop", 0, 1'b1);
     if (aborts != 3) $fatal(1, "mode W no stop: %0d aborts, 3 expected", aborts);
     external_conversion(150, 37, 1'b0);
-    expect_result("mode W next", 36 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_result("mode W next", OFFSET + 36 * K_EXPECTED + GUARD - 150, 1'b0);
     expect_quiet("mode W next", 60);
 
     // a handed-over conversion with a slow fine stage runs past the check
     external_conversion(150, 37, 1'b0, 240);
-    expect_result("mode W long", 36 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_result("mode W long", OFFSET + 36 * K_EXPECTED + GUARD - 150, 1'b0);
     if (aborts != 3) $fatal(1, "mode W long: %0d aborts, 3 expected", aborts);
 
     // range change while a conversion runs: it finishes in its own mode
     external_conversion(150, 37, 1'b0, 60);
     repeat (2) @(posedge clk);
     range = 1'b0;
-    expect_result("mode W range", 36 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_result("mode W range", OFFSET + 36 * K_EXPECTED + GUARD - 150, 1'b0);
     if (dut.result_mode !== 1'b1) $fatal(1, "mode W range: result labelled mode F");
     wait_for_ready();
     if (mode !== 1'b0) $fatal(1, "mode not cleared after calibration");
@@ -259,7 +260,7 @@ module sequencer_smoke;
     wait_for_ready();
     if (mode !== 1'b1) $fatal(1, "mode not set after the slipped conversion");
     external_conversion(150, 37, 1'b0);
-    expect_result("mode W after", 36 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_result("mode W after", OFFSET + 36 * K_EXPECTED + GUARD - 150, 1'b0);
     expect_quiet("mode W after", 60);
 
     $display("sequencer smoke: %0d passed, 0 failed", passed);

@@ -105,7 +105,7 @@ module tdc_sequencer_cosim (
   wire [7:0] mode_letter = sequencer.result_mode ? "W" : "F";
 
   // calibration log: K and the guard (fine code of conversion B) once ready
-  wire [20:0] guard_code = sequencer.code_base + 21'(sequencer.k_factor);
+  wire [20:0] guard_code = sequencer.code_base + 21'(sequencer.k_factor) - sequencer.OFFSET;
 
   always @(posedge ready)
     $strobe("calibration time_ns=%0.3f k=%0d fine_a=%0d guard=%0d",
