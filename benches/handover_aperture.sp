@@ -172,6 +172,17 @@ meas tran q_now find v(xhand.q1) at=$clock2
 meas tran qb_now find v(xhand.qb1) at=$clock2
 let split_late = q_now - qb_now
 
+* A clean stop on either side must give a full outcome at DFF2's clock, or
+* the criterion does not apply and no window is printed.
+if split_late > -half
+  echo "aperture: a late stop leaves q1 - qb1 at $&split_late V, no window"
+  quit 1
+end
+if $split_early < $&half
+  echo "aperture: an early stop leaves q1 - qb1 at $split_early V, no window"
+  quit 1
+end
+
 let window_fs = ($coarse1 - $coarse0) * 1e3 + ($fine1 - $fine0) * 1e-3
 let unresolved_pct = 100 * window_fs * 1e-15 / $period
 let flip_ps = $coarse0

@@ -221,13 +221,29 @@ fixes and their state in this revision.
      - The hand-over stops the coarse ring about 0.1 ns from an edge of the
        count node, so a late DFF1 adds a coarse period.
      - serious
-     - Open (``saff-aperture``, ``case-stop-sweep``).
-     - None yet.
+     - Fixed. DFF1 is clocked by coarse node 6, DFF2 by node 14 a quarter
+       period later, and the count by node 4, so the enable falls 0.21 to
+       0.29 periods from either edge of the count node at tt, ss_hot and
+       ff_cold, and the count node rises exactly once more whatever the
+       flip-flops' delays. DFF1 carries a 0.42 um nfet that bridges its
+       sense nodes while the clock is high (hand-over note, sections 1
+       and 5).
+     - ``make stop-sweep``: fourteen mode W stops over one coarse period
+       after calibration rise by 8 to 10 LSB at every step at tt and ss_hot
+       (worst step 1.6 LSB from the mean). ``make aperture``: 0.55 % of
+       stop phases leave DFF1 within half the supply at DFF2's clock at tt
+       (0.80 % without the bridge); not measured at ss_hot
+       (``saff-aperture``). Neither runs in CI.
    * - S6
      - A half-period guard leaves no slot margin at ss.
      - serious
-     - Open. The guard is still half a period (``case-guard``).
-     - Model row ``slot_end`` (pending until the model exists).
+     - Partly fixed. DFF2 samples a quarter period after DFF1, which cuts
+       the residue by 0.23 ns (tt) to 0.33 ns (ss_hot). The pair's own
+       delays add 0.21 to 0.47 ns to the quarter period, so the residue
+       still reaches 1.42 ns at tt and 1.99 ns at ss_hot against the plan's
+       1.25 and 1.71 ns (``case-guard``).
+     - ``make handover`` (guard and residues at tt, ss_hot and ff_cold).
+       Model row ``slot_end`` (pending until the model exists).
    * - S7
      - Results were labelled with the sequencer's present mode, so a late
        mode F result was taken as mode W.
@@ -317,8 +333,14 @@ gives its five findings and their state in this revision.
      - Calibration spans a stretch of the fine ring about one lap away from
        a coarse boundary's.
      - serious
-     - Open (``case-calibration-span``).
-     - A stop sweep over one coarse period (not built yet).
+     - Fixed. DFF1 never samples in calibration. It is set through
+       ``cal_set`` from the start in one conversion, and in the other held
+       reset until coarse node 11's second edge, between DFF2's first and
+       second edges, and set from then on. The calibration stop comes from
+       node 7, so the two residues lie within 38 ps of the guard and of the
+       guard plus one period (hand-over note, section 2).
+     - ``make stop-sweep``: the step across the coarse boundary is within
+       0.5 LSB of the other steps at tt and ss_hot.
    * - T5
      - Idle cuts alone cannot bring a whole-channel deck to 15 CPU-minutes.
      - serious
