@@ -186,3 +186,35 @@ Fix
    250 ns of ``function`` from 4,119 to 2,365, but the first calibration
    conversion then took 39.4 ns instead of 30.7 ns and the zero input's
    conversion 1.6 ns longer, so the default of 1 stays.
+
+12. Channel on the schematic ring only
+======================================
+
+Symptom
+   The channel's benches met their rows on the schematic ring, while the
+   drawn ring's extraction gave an LSB 45 % larger at tt, 18.4 to 19.2 ps
+   at ss, and a zero input coded 0.
+Cause
+   The schematic carried 0.5 fF of wiring a node against about 3.5 fF
+   drawn, and the injector's replica stages carried none of the drawn
+   wiring, so the offset margin vanished on the extraction.
+Fix
+   The ring stages were made six times as wide (Pulse-shrinking ring,
+   section 2.3) and redrawn, the stage schematics carry the extracted
+   loads, and the channel's configuration lists ``ps_ring`` with its
+   layout, so ``ring``, ``code_w``, ``function`` and ``full_ring`` all
+   simulate the extraction. The table below gives the analysis time of one
+   core (s) in the local ``.ci/run`` of 9174fed, with the second cut's
+   schematic runs of 7442034.
+
+   ==============  ===========  ======  =======  =======  =======
+   Deck            Second cut   tt      ss_hot   ss_cold  ff_cold
+   ==============  ===========  ======  =======  =======  =======
+   ``function``    1110 - 1223  936     836      1040     1042
+   ``code_w``      959 - 1094   853     753      986      962
+   ``full_ring``   about 230    166     159      171      181
+   ==============  ===========  ======  =======  =======  =======
+
+   The extracted ring of wider stages costs no more time than the second
+   cut's schematic ring. Its conversions are shorter (1.5 ns in 31.4 ns at
+   ss_hot against 39.2 ns).

@@ -299,6 +299,12 @@ The 1.5 ns mode F input takes 39.1 ns at ss_hot, as on the ring of the
 previous revision (39.2 ns). That row depends on the fine ring, not on the
 hand-over.
 
+Every run above used the second-cut PS ring. The hand-over was then merged
+with the re-sized, extracted ring, and the sign-off run of a local
+``.ci/run`` of commit 9174fed met every channel row at the four corners
+with both (figures in the README). The stop sweep and the hand-over and
+aperture benches were not run again on that commit.
+
 6. Design failures
 ------------------
 

@@ -222,51 +222,33 @@ schematic.
 3. Extracted ring
 -----------------
 
-The ring bench was run once on the extraction of the third cut at tt
-(``signoff sim signoff/ps_ring.toml ring --corner tt --out
-/work/runs/ly_ring_tt``), on commit 41b6b6a, whose layout equals that of
-commit 4dd4a6b. The run did not finish. ngspice stopped at 140.6 ns, at the
-start of the seventh slot (1.25 ns input), with "Timestep too small" on
-``vtrail#branch``, so the bench gave no figure and fine_lsb is not measured
-on this cut.
+Both configurations simulate the ring as Magic extracts it, with the
+injector's replica on the schematic stages, whose wire estimates are the
+extracted loads of section 1.2 (5.8 fF a tap, 3.9 fF an inner node). The
+table below gives the ring bench in the sign-off run of a local ``.ci/run``
+of commit 9174fed, with the second cut's extraction for comparison (tt, on
+d2e1858).
 
-The six conversions before the stop (0 to 1 ns) had completed. Their
-figures were read from that waveform with the bench's post script
-(``python3 benches/ring.py --inputs 0 0.1 0.25 0.5 0.75 1 --starts 2 16
-32.1 51.35 75.85 105.6``), with the line fitted over the three conversions
-past the first lap. To see whether the stop lies in the circuit, the deck
-of that run was then run once more by ngspice alone with gear integration
-(``.option seed=1 klu method=gear``, ``/work/runs/ly_ring_tt_diag``), as
-the schematic figures of Pulse-shrinking ring, section 3, were. That run
-completed all eight
-conversions and was read with the post script's full command. Neither is a
-sign-off result. The table compares them with the second cut's run.
+====================================  ==========  ======  =======  =======  =======
+Figure                                Second cut  tt      ss_hot   ss_cold  ff_cold
+====================================  ==========  ======  =======  =======  =======
+Fine LSB (ps)                         12.92       8.77    12.50    11.07    6.43
+Lap spread (%)                        1.8         0.18    2.18     1.22     0.45
+Line error (LSB)                      12.3        0.78    0.00     0.99     1.06
+Gap of the widest pulse (stages)      10.38       6.41    9.37     8.09     2.95
+Code of a zero input                  0           7       7        12       7
+====================================  ==========  ======  =======  =======  =======
 
-====================================  ==============  ================  ================
-Figure                                Second cut      Third, six runs   Third, gear
-====================================  ==============  ================  ================
-Fine LSB (ps)                         12.92           8.77              8.74
-Shrink per stage, laps 1 to 3 (ps)    12.73, 12.63,   8.76, 8.77,       8.63, 8.62,
-                                      12.86           8.68              8.72
-Line error (LSB)                      12.3            0.84              0.99
-Gap of the widest pulse (stages)      10.38           10.2 (1 ns)       6.87
-Stage delay (ps)                      211.1           146.2             147.6
-Stage delay over LSB                  16.3            16.7              16.9
-Tap-to-tap delay spread (ps)          4.9             2.3               3.9
-Code of a zero input                  0               2                 2
-====================================  ==============  ================  ================
+At ss_hot the five conversions past the first lap took 48, 68, 88, 108 and
+128 stages, exactly 20 stages for every 250 ps, so the line error is 0.
 
-In the gear run the conversions of 0 to 1.5 ns took 3, 14, 31, 60, 90, 118,
-146 and 175 stages, and the 1.5 ns input was done 29.4 ns after the start
-of its slot. The wiring is now a small part of every node, so the stage
-delay is 147 ps and the LSB 8.7 ps, near the schematic's figures of the
-first sizing (168.6 ps and 8.93 ps). Small inputs are no longer lost, but
-the offset margin is 0.13 to 0.20 stages against the 0.5 aimed at. The
-replica stages of the injector carry the schematic's estimates (5 fF on
-inner, 8 fF on out) in place of the extracted 3.9 fF and 5.8 fF. The
-tap-to-tap delays lie within 144.9 to 148.8 ps and do not follow the tap
-capacitances of section 1.2, and the stage that drives tap 23 is no faster
-than the others. The other corners were not run on this cut.
+A first run of the ring bench on this cut, with the replica stages still
+carrying the schematic's earlier estimates (5 fF and 8 fF) and, in the ring
+configuration, no wire estimates at all, stopped at 140.6 ns at tt with a
+time step too small. Pulse-shrinking ring, section 4, gives the cause and
+the fix in the deck. A copy of that deck with gear integration
+(``/work/runs/ly_ring_tt_diag``) gave 8.74 ps and a zero-input code of 2,
+because the replica of that configuration carried no wiring.
 
 4. Failures
 -----------

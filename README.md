@@ -29,65 +29,51 @@ and assembles the code.
 
 ## Results
 
-The table below gives the figures of this revision. The ring, channel and
-full-ring rows come from the sign-off run of a local `.ci/run` of commit
-5d177c9 (clean clone, empty HOME, CI=true), which gave the same ring and
-channel figures as one of 7442034, and the core's power from `make power`
-on the working tree of 70fbcfe. All of them simulate
-schematics (transistor netlists with estimated wire loads). The last column
-is the drawn ring's extraction at tt (`signoff sim signoff/ps_ring.toml ring
---corner tt` on the layout branch's commit 816efc3, doc/notes/layout.rst).
-A dash marks a figure that its run did not produce.
+The table below gives the figures of this revision. The channel rows come
+from the sign-off run of a local `.ci/run` of commit 9174fed (clean clone,
+empty HOME, CI=true), in which every bench simulated the drawn PS ring as
+extracted (wiring capacitance included) and the other blocks as schematics
+with estimated wire loads. The core's power comes from `make power` on the
+second-cut ring (working tree of 70fbcfe) and has not been run again since
+the ring was re-sized.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | tt, extracted ring | Bench |
-|---|---|---|---|---|---|---|---|
-| Fine LSB, fitted over conversions (ps) | 5 to 14 | 8.93 | 12.19 | 11.78 | 6.39 | 12.92 | ring |
-| Shrink per stage, laps 1 to 3, spread (%) | at most 5 | 0.79 | 0.45 | 0.48 | 1.01 | 1.8 | ring |
-| Worst conversion from the fitted line (LSB) | at most 2 | 1.00 | 0.79 | 0.53 | 1.43 | 12.3 | ring |
-| Leading-edge stage delay (ps) | | 168.6 | 245.6 | 206.6 | 121.8 | 211.1 | ring |
-| Stage delay over LSB | | 18.9 | 20.1 | 17.5 | 19.1 | 16.3 | ring |
-| Gap of the widest pulse (stages) | at least 1.5 | 7.60 | 10.4 | 9.36 | 4.23 | 10.38 | ring |
-| Code of a zero input | at least 3 | 7 | 8 | 12 | 5 | 0 | ring |
-| Mode W over mode F slope | 0.95 to 1.05 | 1.0079 | 1.0167 | 1.0106 | 1.0042 | | function |
-| Mode F conversion of 1.5 ns (ns) | at most 40 | 33.8 | 39.2 | 34.2 | 31.4 | | function |
-| Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.43 | 0.131 | 0.698 | 0.167 | | code_w |
-| Sum of the 32 taps after one abort of a full ring (V) | at most 0.2 | 0.0012 | 0.0014 | 0.0002 | 0.0018 | | full_ring |
-| Conversion of 0.5 ns after that abort (ns) | at most 40 | 14.57 | 17.89 | 16.26 | 12.99 | | full_ring |
-| Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.562 | | | | | power (make power) |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Fine LSB, fitted over conversions (ps) | 5 to 14 | 8.77 | 12.50 | 11.07 | 6.43 | ring |
+| Shrink per stage, laps 1 to 3, spread (%) | at most 5 | 0.18 | 2.18 | 1.22 | 0.45 | ring |
+| Worst conversion from the fitted line (LSB) | at most 2 | 0.78 | 0.00 | 0.99 | 1.06 | ring |
+| Gap of the widest pulse (stages) | at least 1.5 | 6.41 | 9.37 | 8.09 | 2.95 | ring |
+| Code of a zero input | at least 3 | 7 | 7 | 12 | 7 | ring |
+| Mode W over mode F slope | 0.95 to 1.05 | 0.9998 | 1.0266 | 1.0222 | 1.0082 | function |
+| Mode F conversion of 1.5 ns (ns) | at most 40 | 29.7 | 31.4 | 29.7 | 29.0 | function |
+| Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.584 | 0.075 | 0.358 | 0.21 | code_w |
+| Sum of the 32 taps after one abort of a full ring (V) | at most 0.2 | 0.0001 | 0.0004 | 0.00002 | 0.0001 | full_ring |
+| Conversion of 0.5 ns after that abort (ns) | at most 40 | 12.97 | 14.59 | 14.19 | 12.07 | full_ring |
+| Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.562 | | | | power (make power) |
 
-The drawn ring's own configuration signs off its extraction at the four
-corners. The table below gives the ring bench on it in the sign-off run of
-a local `.ci/run` of commit 5d177c9, which gave the same figures as those
-of d2e1858 and 7442034.
+The drawn ring's own configuration (`signoff/ps_ring.toml`) signs off its
+DRC, LVS, the planted contact fault and `fine_lsb` on its extraction at the
+four corners, and that run ended in `SIGNOFF PASS`. Its ring bench is the
+channel's, with the same figures. The ring is 123.8 um by 28.9 um
+(doc/notes/layout.rst).
 
-| Figure, extracted ring | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Fine LSB (ps) | 5 to 14 | 12.92 | 18.44 | 19.19 | 8.83 |
-| Leading-edge stage delay (ps) | | 211.1 | 308.2 | 264.7 | 152.1 |
-| Stage delay over LSB | | 16.3 | 16.7 | 13.8 | 17.2 |
-| Gap of the widest pulse (stages) | at least 1.5 | 10.38 | 12.61 | 12.02 | 7.64 |
-| Code of a zero input | at least 3 | 0 | 0 | 0 | 0 |
-
-The extracted ring misses the line and zero-code rows because the
-injector's replica stages carry none of the ring's drawn wiring, so inputs
-under about 150 ps detect at once. Its LSB is 45 % above the schematic's,
-because a tap carries about 3.5 fF of wiring against the schematic's
-0.5 fF estimate. The channel still simulates the schematic ring until the
-ring is re-sized for its drawn wiring.
-
-Over seeds 1 to 20 the per-stage shrink has a sigma of 29 to 40 % of the
-LSB on the mean, against a budget of 20 %, and a zero input codes 3 at
-worst (`make mismatch`, doc/notes/mismatch.rst). At the crossings of supply,
-temperature and skewed process the bare stage keeps its LSB inside 5 to
-14 ps, but its stage delay over LSB reaches 24.7 (doc/notes/ring.rst,
-section 2.1).
+Over seeds 1 to 20 at the four corners the per-stage shrink has a sigma of
+12.2 to 13.5 % of the LSB on the mean and 15.9 % at worst, against a budget
+of 20 %, and a zero input codes at least 7 (`make mismatch`,
+doc/notes/mismatch.rst). At ten crossings of supply, temperature and skewed
+process the bare stage keeps its LSB inside 5 to 14 ps, and the channel
+meets its rows at the two fs crossings at 85 C (doc/notes/ring.rst,
+section 2). A mode W sweep of the stop over one coarse period after
+calibration rises at every step, with every step within 1.7 LSB of the mean,
+at tt and ss_hot (`make stop-sweep` on the hand-over branch's commit
+293247d with the second-cut ring, doc/notes/handover.rst).
 
 Rows not met, parts not built yet (model, sequencer bench and flow,
 datasheet) and two planted faults are listed in `signoff/pending`, which
 CI prints. The coarse ring runs at 0.88 ns (tt), 1.24 ns (ss) and 0.66 ns
-(ff_cold) per period, from the block benches in `doc/notes/detect.rst`.
-The bare ring stage is tabulated at the four corners by `make stage-table`
-(doc/notes/ring.rst, section 2).
+(ff_cold) per period (doc/notes/handover.rst). The bare ring stage is
+tabulated at the four corners by `make stage-table` (doc/notes/ring.rst,
+section 2).
 
 ## Use
 
@@ -141,6 +127,26 @@ outside CI (doc/notes/mismatch.rst):
 
 ```
 make mismatch
+```
+
+The hand-over benches (coarse period, stop margins and calibration
+residues; DFF1's unresolved window) and the mode W sweep of the stop over
+one coarse period after calibration, about 37 minutes of one core at each
+corner, run outside CI too (doc/notes/handover.rst):
+
+```
+make handover
+make aperture
+make stop-sweep
+```
+
+The blocks other than the ring stage run at the four corners and twelve
+crossings of supply, temperature, process and passives, and the bare ring
+stage at ten (doc/notes/crossings.rst, doc/notes/ring.rst):
+
+```
+make block-crossings
+make stage-crossings
 ```
 
 ## Repository
