@@ -204,15 +204,15 @@ Fix
    loads, and the channel's configuration lists ``ps_ring`` with its
    layout, so ``ring``, ``code_w``, ``function`` and ``full_ring`` all
    simulate the extraction. The table below gives the analysis time of one
-   core (s) in the local ``.ci/run`` of 9174fed, with the second cut's
+   core (s) in the local ``.ci/run`` of 8123f61, with the second cut's
    schematic runs of 7442034.
 
    ==============  ===========  ======  =======  =======  =======
    Deck            Second cut   tt      ss_hot   ss_cold  ff_cold
    ==============  ===========  ======  =======  =======  =======
-   ``function``    1110 - 1223  936     836      1040     1042
-   ``code_w``      959 - 1094   853     753      986      962
-   ``full_ring``   about 230    166     159      171      181
+   ``function``    1110 - 1223  957     850      1066     1086
+   ``code_w``      959 - 1094   868     786      1014     976
+   ``full_ring``   about 230    171     165      159      171
    ==============  ===========  ======  =======  =======  =======
 
    The extracted ring of wider stages costs no more time than the second

@@ -301,7 +301,7 @@ hand-over.
 
 Every run above used the second-cut PS ring. The hand-over was then merged
 with the re-sized, extracted ring, and the sign-off run of a local
-``.ci/run`` of commit 9174fed met every channel row at the four corners
+``.ci/run`` of commits 9174fed and 8123f61 met every channel row at the four corners
 with both (figures in the README). The stop sweep and the hand-over and
 aperture benches were not run again on that commit.
 

@@ -226,7 +226,7 @@ Both configurations simulate the ring as Magic extracts it, with the
 injector's replica on the schematic stages, whose wire estimates are the
 extracted loads of section 1.2 (5.8 fF a tap, 3.9 fF an inner node). The
 table below gives the ring bench in the sign-off run of a local ``.ci/run``
-of commit 9174fed, with the second cut's extraction for comparison (tt, on
+of commit 8123f61 (the same figures as 9174fed), with the second cut's extraction for comparison (tt, on
 d2e1858).
 
 ====================================  ==========  ======  =======  =======  =======

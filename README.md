@@ -30,8 +30,9 @@ and assembles the code.
 ## Results
 
 The table below gives the figures of this revision. The channel rows come
-from the sign-off run of a local `.ci/run` of commit 9174fed (clean clone,
-empty HOME, CI=true), in which every bench simulated the drawn PS ring as
+from the sign-off run of a local `.ci/run` of commit 8123f61 (clean clone,
+empty HOME, CI=true, exit 0 in 38 minutes on 8 cores), which gave the same
+figures as one of 9174fed, and in which every bench simulated the drawn PS ring as
 extracted (wiring capacitance included) and the other blocks as schematics
 with estimated wire loads. The core's power comes from `make power` on the
 second-cut ring (working tree of 70fbcfe) and has not been run again since
