@@ -55,7 +55,7 @@ endef
 
 # one short conversion sequence at typical, codes printed
 DEMO_CONFIG := build/demo/demo.toml
-DEMO_STARTS := F:160 W:340
+DEMO_STARTS := F:145 W:335
 
 demo: all
 	$(call bench_config,$(DEMO_CONFIG),demo,benches/demo.sp,python3 benches/codes.py list --starts $(DEMO_STARTS),30)

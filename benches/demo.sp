@@ -24,10 +24,10 @@ wrasse-tdc demo: one short conversion sequence at typical
 * its calibration and one mode W input. The starts are repeated in the
 * Makefile's demo target.
 .param t_reset = 10n
-.param t_f0    = 160n   in_f0 = 1n
-.param t_range = 200n
-.param t_w0    = 340n   in_w0 = 2n
-.param t_end   = 440n
+.param t_f0    = 145n   in_f0 = 1n
+.param t_range = 185n
+.param t_w0    = 335n   in_w0 = 2n
+.param t_end   = 400n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------

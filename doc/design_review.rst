@@ -160,11 +160,13 @@ The table below gives the state of each in this revision.
    * - C5
      - K is measured over a different fine span from the one at a coarse
        boundary.
-     - Fixed (finding T4). DFF1 is held through ``cal_set`` in both
+     - Partly (finding T4). DFF1 is held through ``cal_set`` in both
        calibration conversions, so both residues are those of a real
-       coarse boundary, 18 to 38 ps from it (hand-over note).
-     - ``make stop-sweep`` outside CI: at tt and ss_hot the step at the
-       coarse boundary differs from K by 0.5 LSB at most.
+       coarse boundary, 18 to 38 ps from it (hand-over note). With the
+       re-sized ring the boundary step at tt differs from K by 1.5 LSB,
+       over the 1 LSB allowed (``case-calibration-span``).
+     - ``make stop-sweep`` outside CI: 0.5 LSB at most at tt and ss_hot on
+       the second-cut ring, 1.5 LSB at tt on 8123f61.
 
 4 Review of the first cut
 =========================

@@ -302,7 +302,12 @@ hand-over.
 Every run above used the second-cut PS ring. The hand-over was then merged
 with the re-sized, extracted ring, and the sign-off run of a local
 ``.ci/run`` of commits 9174fed and 8123f61 met every channel row at the four corners
-with both (figures in the README). The stop sweep and the hand-over and
+with both (figures in the README). The stop sweep ran again at tt on
+8123f61 (``make stop-sweep SWEEP_CORNERS=tt``, 2070 s of one core). Its
+codes, 413 to 525 with K = 102, rise at every step by 8 to 10 LSB, 1.39 LSB
+at worst from their mean of 8.6, but the step at the coarse boundary is
+1.5 LSB off K, over the 1 LSB of the ``sweep_boundary`` row, so the
+calibration is to be mended (``case-calibration-span``). The hand-over and
 aperture benches were not run again on that commit.
 
 6. Design failures

@@ -66,8 +66,10 @@ process the bare stage keeps its LSB inside 5 to 14 ps, and the channel
 meets its rows at the two fs crossings at 85 C (doc/notes/ring.rst,
 section 2). A mode W sweep of the stop over one coarse period after
 calibration rises at every step, with every step within 1.7 LSB of the mean,
-at tt and ss_hot (`make stop-sweep` on the hand-over branch's commit
-293247d with the second-cut ring, doc/notes/handover.rst).
+at tt and ss_hot on the second-cut ring (`make stop-sweep` on commit
+293247d, doc/notes/handover.rst). On 8123f61 at tt it still rises at every
+step (within 1.4 LSB of the mean), but the step at the coarse boundary
+differs from K by 1.5 LSB, over the 1 LSB allowed (`signoff/pending`).
 
 Rows not met, parts not built yet (model, sequencer bench and flow,
 datasheet) and two planted faults are listed in `signoff/pending`, which
@@ -90,10 +92,11 @@ prints its own last line.
 
 One short conversion sequence at typical (reset and calibration, a 1 ns
 mode F input, a range change with its calibration and a 2 ns mode W input),
-with its codes printed. It is one whole-channel transient of 440 ns, six
-conversions in all. On commit 9677635, alone on the machine, it printed the
-codes 119 (mode F) and 710 (mode W) and an analysis time of 523 s of one
-core:
+with its codes printed. It is one whole-channel transient of 400 ns, six
+conversions in all, on the schematic ring with the extracted wire loads. On
+commit 06c86bf with this timeline, alone on the machine, it printed the
+codes 123 (mode F) and 297 (mode W) and an analysis time of 728 s of one
+core, over the 10 minutes it is meant to take (`signoff/pending`):
 
 ```
 make demo
