@@ -94,7 +94,7 @@ One short conversion sequence at typical (reset and calibration, a 1 ns
 mode F input, a range change with its calibration and a 2 ns mode W input),
 with its codes printed. It is one whole-channel transient of 400 ns, six
 conversions in all, on the schematic ring with the extracted wire loads. On
-commit 06c86bf with this timeline, alone on the machine, it printed the
+commit 04dae84, alone on the machine, it printed the
 codes 123 (mode F) and 297 (mode W) and an analysis time of 728 s of one
 core, over the 10 minutes it is meant to take (`signoff/pending`):
 
