@@ -190,8 +190,12 @@ stage delays shorter than sixteen ring stages, and a zero input still codes
 at least 7 only because the detector flip-flops count a leading edge that
 reaches their data after their clock edge (section 5). The margin that the
 code sees is therefore set by the saff as much as by the replica and the
-margin gate. The hand-over pair is unchanged, so ``flip_ps`` is that of the
-second cut.
+margin gate. ``flip_ps`` in the table is that of the plain saff that DFF1
+still was on e1517de. The hand-over rework merged after it (9174fed) made
+DFF1 a bridged saff. On the present tree ``mismatch_dff1`` gives 20.28 and
+20.46 ps at tt for seeds 1 and 2 (``signoff sim`` of the mismatch
+configuration, ``--samples 2``), and it was not run over 20 seeds or at the
+other corners.
 
 One seed of the ring deck took 22.7 s of user time at tt and 26.9 s at
 ss_hot (``signoff sim`` of seeds 1 and 2 on two cores, at a load of about
