@@ -76,7 +76,7 @@ xn2  out  mid  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.1
 * ----------------------------------------------------------------------------
 * Circuit, wired as in tdc_core
 * ----------------------------------------------------------------------------
-xformer  start stop arm vdd cal cal_tap resid_end clear
+xformer  start stop arm vdd cal cal cal_tap resid_end clear
 +        lead trail run stop_c busy vdd vss  pulse_former
 xring    run resid_end count_clk dff1_clk dff2_clk cal_tap gate_tap vdd vss  coarse_ring
 xhand    stop_c dff1_clk dff2_clk gate_tap cnt0 arm cal set clear resid_end vdd vss  handover

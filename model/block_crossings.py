@@ -37,7 +37,9 @@ FIGURES = {
                      "run_f_max_v", "clear_to_lead_f_ps", "clear_to_trail_f_ps", "clear_to_busy_f_ps",
                      "start_to_run_w_ps", "start_to_busy_w_ps", "lead_early_w_v",
                      "stop_to_stop_c_w_ps", "stop_to_lead_w_ps", "resid_to_trail_w_ps",
-                     "clear_to_run_w_ps", "clear_to_lead_w_ps", "clear_to_busy_w_ps"),
+                     "clear_to_run_w_ps", "clear_to_lead_w_ps", "clear_to_busy_w_ps",
+                     "stray_stop_v", "early_stop_v", "same_stop_ps", "drain_stop_ps",
+                     "drain_busy_v", "held_busy_v", "held_stop_v"),
     "injector": ("lead_to_inj_ps", "offset_ps", "stage_ps", "offset_stages", "gain_error_ps"),
 }
 
@@ -214,6 +216,13 @@ def misses(block, figures, corner, coarse):
     elif block == "pulse_former":
         check(figures["run_f_max_v"] < vdd / 10, "run rises in mode F")
         check(figures["lead_early_w_v"] < vdd / 10, "lead rises before stop in mode W")
+        check(figures["stray_stop_v"] < vdd / 10, "a stop with no start is taken")
+        check(figures["early_stop_v"] < vdd / 10, "a stop 0.4 ns before its start is taken")
+        check(figures["same_stop_ps"] < figures["stop_to_stop_c_w_ps"] + 10,
+              "a stop with its start is late or lost")
+        check(figures["drain_busy_v"] > vdd * 0.9, "a start under a low arm drops busy")
+        check(figures["held_busy_v"] < vdd / 10 and figures["held_stop_v"] < vdd / 10,
+              "a start or stop passes hold")
     return found
 
 

@@ -2,10 +2,11 @@
 * pulse_former.spice  Start and stop capture, mode and calibration routing
 * ----------------------------------------------------------------------------
 * Junctions use a 0.29 um diffusion run: ad = as = 0.29*W, pd = ps = 2*W + 0.58.
-* Start and stop take structurally identical paths (AO22 clock gate, saff,
-* AO22 mode select, buffer), so their delays cancel in mode F.
+* Start and stop take structurally identical paths (AO22 clock gate, two
+* inverters, saff, AO22 mode select, buffer), so their delays cancel in
+* mode F.
 
-.subckt pulse_former start stop arm mode cal_zero cal_tap resid_end clear
+.subckt pulse_former start stop arm mode cal_zero hold cal_tap resid_end clear
 + lead trail run stop_c busy vdd vss
 
 * ---------------------------------------------------------------------------
@@ -13,8 +14,10 @@
 * ---------------------------------------------------------------------------
 xarmp  arm_b   arm      vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xarmn  arm_b   arm      vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcalp  cal_b   cal_zero vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcaln  cal_b   cal_zero vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hold is high through every calibration state and closes the user's start
+* and stop by level, not only while cal_zero is up
+xholp  hold_b  hold     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xholn  hold_b  hold     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmodp  mode_b  mode     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmodn  mode_b  mode     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -24,41 +27,90 @@ xmodn  mode_b  mode     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1
 * AO22 as three NAND2, 0.84 um pull-ups and series pull-downs for a
 * 25 ps edge into the saff clock
 xsa1p  sa1  start    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsa2p  sa1  cal_b    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsa2p  sa1  hold_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsa1n  sa1  start    sa1m vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsa2n  sa1m cal_b    vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsa2n  sa1m hold_b   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsb1p  sb1  cal_zero vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsb2p  sb1  vdd      vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsb1n  sb1  cal_zero sb1m vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsb2n  sb1m vdd      vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsc1p  clk_start  sa1  vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
-xsc2p  clk_start  sb1  vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
-xsc1n  clk_start  sa1  clk_sm   vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xsc1p  clk_sa     sa1  vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xsc2p  clk_sa     sb1  vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xsc1n  clk_sa     sa1  clk_sm   vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 xsc2n  clk_sm     sb1  vss      vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 
 * ---------------------------------------------------------------------------
 * Stop clock: stop outside calibration, cal_tap in calibration
 * ---------------------------------------------------------------------------
 xpa1p  pa1  stop     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpa2p  pa1  cal_b    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpa2p  pa1  hold_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpa1n  pa1  stop     pa1m vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpa2n  pa1m cal_b    vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpa2n  pa1m hold_b   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpb1p  pb1  cal_tap  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpb2p  pb1  cal_zero vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpb1n  pb1  cal_tap  pb1m vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpb2n  pb1m cal_zero vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpc1p  clk_stop  pa1  vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
-xpc2p  clk_stop  pb1  vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
-xpc1n  clk_stop  pa1  clk_pm   vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xpc1p  clk_pa    pa1  vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xpc2p  clk_pa    pb1  vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xpc1n  clk_pa    pa1  clk_pm   vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
 xpc2n  clk_pm    pb1  vss      vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+
+* ---------------------------------------------------------------------------
+* Clock delay
+* ---------------------------------------------------------------------------
+* Two inverters on each clock let the stop enable below settle before a
+* stop that comes with its start is sampled.
+xsd1p  clk_sb     clk_sa   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xsd1n  clk_sb     clk_sa   vss  vss  sky130_fd_pr__nfet_01v8  w=0.63 l=0.15  ad=0.183 as=0.183 pd=1.84 ps=1.84
+xsd2p  clk_start  clk_sb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xsd2n  clk_start  clk_sb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpd1p  clk_pb     clk_pa   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xpd1n  clk_pb     clk_pa   vss  vss  sky130_fd_pr__nfet_01v8  w=0.63 l=0.15  ad=0.183 as=0.183 pd=1.84 ps=1.84
+xpd2p  clk_stop   clk_pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpd2n  clk_stop   clk_pb   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ---------------------------------------------------------------------------
+* Start enable: arm, or a start already taken
+* ---------------------------------------------------------------------------
+* A start during a drain samples arm low, and must not undo the start of
+* the conversion in flight, so a set q_s holds itself.
+xsep1  sen_m   arm      vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsep2  sen_b   q_s      sen_m   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsen1  sen_b   arm      vss     vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsen2  sen_b   q_s      vss     vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xseip  sen     sen_b    vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsein  sen     sen_b    vss     vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Stop enable: a start already taken, or an armed start now rising
+* ---------------------------------------------------------------------------
+* pen_b = not (q_s or (start and arm and hold_b)). The start leg is one
+* gate from the pin, so pen has settled about two gate delays before the
+* delayed stop clock of a stop that comes with its start. A stop with no
+* start, or one before it, samples pen low and changes nothing.
+xpep1  pen_pm  q_s      vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpep2  pen_b   start    pen_pm  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpep3  pen_b   arm      pen_pm  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpep4  pen_b   hold_b   pen_pm  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpen1  pen_b   q_s      vss     vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpen2  pen_b   start    pen_n1  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xpen3  pen_n1  arm      pen_n2  vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xpen4  pen_n2  hold_b   vss     vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xpeip  pen     pen_b    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xpein  pen     pen_b    vss     vss  sky130_fd_pr__nfet_01v8  w=0.63 l=0.15  ad=0.183 as=0.183 pd=1.84 ps=1.84
+
+* Equal loads on the stop pin and on q_p, so that start and stop keep one
+* edge rate and lead and trail one delay in mode F
+xpldp  vdd     stop     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15  ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpldn  vss     stop     vss     vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.10 ps=3.10
+xqldp  vdd     q_p      vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.52 l=0.15  ad=0.731 as=0.731 pd=5.62 ps=5.62
+xqldn  vss     q_p      vss     vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------------------
 * Edge capture
 * ---------------------------------------------------------------------------
-* Both flip-flops sample arm, so a start and a stop that arrive together
-* are both taken. Later edges sample arm again and keep q high.
-xfs    arm  arm_b  clk_start  vss  clear  q_s  q_s_b  vdd  vss  saff
-xfp    arm  arm_b  clk_stop   vss  clear  q_p  q_p_b  vdd  vss  saff
+xfs    sen  sen_b  clk_start  vss  clear  q_s  q_s_b  vdd  vss  saff
+xfp    pen  pen_b  clk_stop   vss  clear  q_p  q_p_b  vdd  vss  saff
 
 * ---------------------------------------------------------------------------
 * Mode select: lead and trail
@@ -123,6 +175,7 @@ xbu2n  busy     busy_b   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.
 * wire estimates
 cwcs   clk_start  vss  1f
 cwcp   clk_stop   vss  1f
+cwsen  pen        vss  1f
 cwqs   q_s        vss  1f
 cwqp   q_p        vss  1f
 cwld   lead       vss  2f

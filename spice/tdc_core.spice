@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * Junctions use a 0.29 um diffusion run: ad = as = 0.29*W, pd = ps = 2*W + 0.58.
 
-.subckt tdc_core start stop arm mode cal_zero cal_set abort sample0 sample1
+.subckt tdc_core start stop arm mode cal_zero cal_set cal_hold abort sample0 sample1
 + sample2 sample3 sample4 sample5 sample6 sample7 sample8 sample9 sample10
 + sample11 sample12 sample13 sample14 sample15 sample16 sample17 sample18
 + sample19 sample20 sample21 sample22 sample23 sample24 sample25 sample26
@@ -31,6 +31,10 @@ xset1p  set_i    cal_set  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0
 xset1n  set_i    cal_set  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xset2p  set_c    set_i    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xset2n  set_c    set_i    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhld1p  hold_i   cal_hold vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhld1n  hold_i   cal_hold vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhld2p  hold_c   hold_i   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhld2n  hold_c   hold_i   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xabt1p  abort_i  abort    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
 xabt1n  abort_i  abort    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xabt2p  abort_c  abort_i  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -39,7 +43,7 @@ xabt2n  abort_c  abort_i  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0
 * ---------------------------------------------------------------------------
 * Pulse former and injector
 * ---------------------------------------------------------------------------
-xformer  start stop arm_c mode_c cal_c cal_tap resid_end clear
+xformer  start stop arm_c mode_c cal_c hold_c cal_tap resid_end clear
 +        lead trail run stop_c busy vdd vss  pulse_former
 xinject  lead trail clear inj vdd vss  injector
 
