@@ -53,13 +53,16 @@ define bench_config
 	   $(if $(4),echo 'post = "$(4)"';) echo 'minutes = $(5)'; } > $(1)
 endef
 
-# one short conversion sequence at typical, codes printed
+# one short conversion sequence at typical, each conversion printed as a
+# user reads it
 DEMO_CONFIG := build/demo/demo.toml
-DEMO_STARTS := F:145 W:335
+DEMO_RUN    := build/demo/run
+DEMO_SHOW   := python3 benches/codes.py show --inputs 1.5 17.4 --starts 200 250
 
 demo: all
-	$(call bench_config,$(DEMO_CONFIG),demo,benches/demo.sp,python3 benches/codes.py list --starts $(DEMO_STARTS),30)
-	signoff sim $(DEMO_CONFIG) demo --corner tt
+	$(call bench_config,$(DEMO_CONFIG),demo,benches/demo.sp,$(DEMO_SHOW),30)
+	signoff sim $(DEMO_CONFIG) demo --corner tt --out $(DEMO_RUN)
+	@$(DEMO_SHOW) --log $(DEMO_RUN)/spec/demo/tt/run.log | grep '^#' | cut -c3-
 
 # Core power at typical. The power row also needs the routed sequencer's
 # report, which does not exist yet, so the run stays out of CI until then.
@@ -69,13 +72,25 @@ power: all
 	$(call bench_config,$(POWER_CONFIG),power,benches/power.sp,,60)
 	signoff sim $(POWER_CONFIG) power --corner tt
 
-# The fault cases of the design review are one whole-channel run of about
-# 1.2 us at typical, too long for the CI budget next to the signed-off
-# benches.
-REVIEW_CONFIG := build/review/cases.toml
-REVIEW_EXPECT := flagged:F:150 good:F:240 good:F:470 good:F:520 good:F:560 good:F:620 good:W:800 \
-                 flagged:W:860 good:W:1110
+# The fault cases of the design review are three whole-channel runs at
+# typical and at the slow hot corner, about an hour of one core each, too
+# long for the CI budget next to the signed-off benches. Every case is
+# printed as met or missed.
+REVIEW_CONFIG  := build/review/cases.toml
+REVIEW_CORNERS ?= tt,ss_hot
+REVIEW_EXPECT  := flagged:F:150 good:F:240 good:F:470 good:F:520 good:F:560 good:F:620 good:W:800 \
+                  flagged:W:860 good:W:1110
+SLOT_EXPECT    := good:W:200 good:W:450 flagged:W:500 good:W:750
+STOP_EXPECT    := good:W:250 good:W:300 good:W:350 flagged:F:680 good:F:740
 
 review-cases: all
-	$(call bench_config,$(REVIEW_CONFIG),cases,benches/cases.sp,python3 benches/cases.py $(REVIEW_EXPECT),90)
-	signoff sim $(REVIEW_CONFIG) cases --corner tt
+	@mkdir -p $(dir $(REVIEW_CONFIG))
+	@{ $(CONFIG_HEAD); \
+	   echo '[[bench]]'; echo 'name = "cases"'; echo 'deck = "benches/cases.sp"'; \
+	   echo 'post = "python3 benches/cases.py $(REVIEW_EXPECT)"'; echo 'minutes = 120'; echo; \
+	   echo '[[bench]]'; echo 'name = "cases_slot"'; echo 'deck = "benches/cases_slot.sp"'; \
+	   echo 'post = "python3 benches/cases.py $(SLOT_EXPECT)"'; echo 'minutes = 120'; echo; \
+	   echo '[[bench]]'; echo 'name = "cases_stop"'; echo 'deck = "benches/cases_stop.sp"'; \
+	   echo 'post = "python3 benches/cases.py --k-spread 2 $(STOP_EXPECT)"'; echo 'minutes = 120'; \
+	 } > $(REVIEW_CONFIG)
+	signoff sim -j 6 $(REVIEW_CONFIG) cases cases_slot cases_stop --corner $(REVIEW_CORNERS)

@@ -6,8 +6,10 @@ edge in ns. KIND is good (an unflagged result of that mode) or flagged (an
 overrange result). Conversions run one at a time, so the results answer the
 expected starts in order. A result before its own start, of the wrong mode
 or flag, a start without a result and a result left over are each missed.
+With --k-spread, every K logged by a calibration must lie within that many
+codes of the others, since all calibrations of one run see one corner.
 
-    python3 benches/cases.py flagged:F:150 good:F:240 ... [--log LOG]
+    python3 benches/cases.py flagged:F:150 good:F:240 ... [--k-spread 2] [--log LOG]
 """
 
 import argparse
@@ -15,7 +17,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from codes import BadRun, log_path, read_results  # noqa: E402
+from codes import CALIBRATION, FIELD, BadRun, log_path, read_results  # noqa: E402
 
 
 def parse_expectation(text):
@@ -48,25 +50,56 @@ def judge(results, expectations):
     return missed
 
 
+def calibrated_k(text):
+    """Every K that the run's calibrations logged, in order."""
+    values = []
+    for line in text.splitlines():
+        found = CALIBRATION.match(line.strip())
+        if not found:
+            continue
+        try:
+            values.append(int(dict(FIELD.findall(found[1]))["k"]))
+        except (KeyError, ValueError) as error:
+            raise BadRun(f"garbled calibration line: {line.strip()!r}") from error
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("expectations", nargs="+")
+    parser.add_argument("--k-spread", type=int)
     parser.add_argument("--log")
     args = parser.parse_args(argv)
     path = log_path(args.log, parser)
     try:
-        results = read_results(path.read_text())
+        text = path.read_text()
+        results = read_results(text)
         missed = judge(results, args.expectations)
+        k_values = calibrated_k(text) if args.k_spread is not None else []
+        if args.k_spread is not None and len(k_values) < 2:
+            raise BadRun(f"{len(k_values)} calibrations logged, two or more needed for --k-spread")
     except (OSError, BadRun) as error:
         print(f"cases.py: {error}", file=sys.stderr)
         return 1
     for result in results:
         print(f"# result at {result.time_ns:.1f} ns: mode {result.mode} code {result.code}"
               f"{' overrange' if result.overrange else ''}")
+    for text in args.expectations:
+        print(f"# {'missed' if text in missed else 'met'} {text}")
     for text in missed:
-        print(f"# missed {text}")
+        if text not in args.expectations:
+            print(f"# missed {text}")
+    total = len(args.expectations)
+    if k_values:
+        spread = max(k_values) - min(k_values)
+        good = spread <= args.k_spread
+        print(f"# {'met' if good else 'missed'} calibrations K {' '.join(map(str, k_values))}")
+        print(f"k_spread = {spread}")
+        total += 1
+        if not good:
+            missed.append("k-spread")
     print(f"cases_missed = {len(missed)}")
-    print(f"cases_met = {sum(1 for text in args.expectations if text not in missed)}")
+    print(f"cases_met = {total - sum(1 for text in missed if not text.startswith('result at'))}")
     return 0
 
 

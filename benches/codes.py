@@ -9,6 +9,7 @@ prints the bench figures:
                                   --w-inputs 1 6 --w-starts 520 570 [--log LOG]
     python3 benches/codes.py list --starts F:200 W:400 [--log LOG]
     python3 benches/codes.py sweep --inputs 3 3.075 ... --starts 200 265 ... [--log LOG]
+    python3 benches/codes.py show --inputs 1.5 17.4 --starts 200 250 [--log LOG]
 
 Starts are the deck's start edges in ns. The results answer the starts in
 order, and a result left over, a start left without one, a result before its
@@ -28,6 +29,7 @@ RESULT = re.compile(r"^result\b(.*)$")
 CALIBRATION = re.compile(r"^calibration\b(.*)$")
 FIELD = re.compile(r"(\w+)=(\S+)")
 FIELDS = ("time_ns", "mode", "code", "raw_coarse", "raw_fine", "overrange")
+OFFSET_CODES = 64
 
 
 class BadRun(Exception):
@@ -158,6 +160,25 @@ def log_path(given, parser):
     parser.error("give the log, or run under signoff")
 
 
+def read_period(text):
+    """The coarse period in ps that the deck measured."""
+    found = [line for line in text.splitlines() if line.strip().startswith("coarse_period_ps")]
+    if len(found) != 1:
+        raise BadRun(f"{len(found)} coarse_period_ps lines in the log, one expected")
+    try:
+        period = float(found[0].split("=", 1)[1].split()[0])
+    except (IndexError, ValueError) as error:
+        raise BadRun(f"garbled period line: {found[0].strip()!r}") from error
+    if not 100 < period < 5000:
+        raise BadRun(f"coarse period of {period} ps")
+    return period
+
+
+def code_time_ps(code, lsb_ps):
+    """Time of a mode W code, the offset of 64 codes taken off."""
+    return (code - OFFSET_CODES) * lsb_ps
+
+
 # ----------------------------------------------------------------------------
 # Line fit
 # ----------------------------------------------------------------------------
@@ -247,6 +268,10 @@ def main(argv=None):
     sweep.add_argument("--inputs", type=float, nargs="+", required=True)
     sweep.add_argument("--starts", type=float, nargs="+", required=True)
     sweep.add_argument("--log")
+    show = commands.add_parser("show")
+    show.add_argument("--inputs", type=float, nargs="+", required=True)
+    show.add_argument("--starts", type=float, nargs="+", required=True)
+    show.add_argument("--log")
     listing = commands.add_parser("list")
     listing.add_argument("--starts", nargs="+", required=True)
     listing.add_argument("--log")
@@ -260,6 +285,22 @@ def main(argv=None):
             for item, code in zip(inputs, match(results, inputs)):
                 print(f"{item.mode.lower()}_code{counts[item.mode]} = {code}")
                 counts[item.mode] += 1
+        elif args.command == "show":
+            text = path.read_text()
+            answers = matched(results, inputs_of("W", args.starts, len(args.inputs)))
+            k, guard = read_calibration(text, min(args.starts))
+            period = read_period(text)
+            lsb = period / k
+            print(f"# calibration: K = {k} codes a coarse period of {period:.1f} ps, "
+                  f"{lsb:.2f} ps a code, guard {guard} codes")
+            for index, (value, answer) in enumerate(zip(args.inputs, answers)):
+                print(f"# conversion {index + 1}: mode {answer.mode}, input {value:.3f} ns, "
+                      f"code {answer.code} (coarse {answer.raw_coarse}, fine {answer.raw_fine}), "
+                      f"{code_time_ps(answer.code, lsb):.0f} ps")
+                print(f"w_code{index} = {answer.code}")
+                print(f"w_time{index}_ps = {code_time_ps(answer.code, lsb):.1f}")
+            print(f"k = {k}")
+            print(f"lsb_ps = {lsb:.3f}")
         elif args.command == "sweep":
             text = path.read_text()
             inputs = inputs_of("W", args.starts, len(args.inputs))

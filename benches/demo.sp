@@ -1,6 +1,6 @@
-wrasse-tdc demo: one short conversion sequence at typical
+wrasse-tdc demo: calibration and two mode W conversions at typical
 * ----------------------------------------------------------------------------
-* demo.sp             Short channel sequence, both modes, codes printed
+* demo.sp             Short channel sequence in mode W, codes printed
 * ----------------------------------------------------------------------------
 
 .include ../spice/saff.spice
@@ -20,14 +20,14 @@ wrasse-tdc demo: one short conversion sequence at typical
 * ----------------------------------------------------------------------------
 * Timeline (ns)
 * ----------------------------------------------------------------------------
-* Reset, the start-up calibration, one mode F input, a range change with
-* its calibration and one mode W input. The starts are repeated in the
-* Makefile's demo target.
+* Reset in mode W, the start-up calibration and two inputs. A mode F
+* input would need a range change and a second calibration, which would
+* double the run. The starts and inputs are repeated in the Makefile's
+* demo target.
 .param t_reset = 10n
-.param t_f0    = 145n   in_f0 = 1n
-.param t_range = 185n
-.param t_w0    = 335n   in_w0 = 2n
-.param t_end   = 400n
+.param t_w0    = 200n   in_w0 = 1.5n
+.param t_w1    = 250n   in_w1 = 17.4n
+.param t_end   = 330n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------
@@ -42,13 +42,13 @@ vss     vss  0  0
 
 vclk    clk_s   0  pulse(0 {vdd} 2.5n {edge} {edge} 2.47n 5n)
 vrst    rst_s   0  pwl(0 0 {t_reset} 0 {t_reset + edge} {vdd})
-vrange  range_s 0  pwl(0 0 {t_range} 0 {t_range + edge} {vdd})
+vrange  range_s 0  {vdd}
 vstart  start_s 0  pwl(0 0
-+  {t_f0} 0 {t_f0 + edge} {vdd} {t_f0 + 5n} {vdd} {t_f0 + 5n + edge} 0
-+  {t_w0} 0 {t_w0 + edge} {vdd} {t_w0 + 5n} {vdd} {t_w0 + 5n + edge} 0)
++  {t_w0} 0 {t_w0 + edge} {vdd} {t_w0 + 5n} {vdd} {t_w0 + 5n + edge} 0
++  {t_w1} 0 {t_w1 + edge} {vdd} {t_w1 + 5n} {vdd} {t_w1 + 5n + edge} 0)
 vstop   stop_s  0  pwl(0 0
-+  {t_f0 + in_f0} 0 {t_f0 + in_f0 + edge} {vdd} {t_f0 + in_f0 + 5n} {vdd} {t_f0 + in_f0 + 5n + edge} 0
-+  {t_w0 + in_w0} 0 {t_w0 + in_w0 + edge} {vdd} {t_w0 + in_w0 + 5n} {vdd} {t_w0 + in_w0 + 5n + edge} 0)
++  {t_w0 + in_w0} 0 {t_w0 + in_w0 + edge} {vdd} {t_w0 + in_w0 + 5n} {vdd} {t_w0 + in_w0 + 5n + edge} 0
++  {t_w1 + in_w1} 0 {t_w1 + in_w1 + edge} {vdd} {t_w1 + in_w1 + 5n} {vdd} {t_w1 + in_w1 + 5n + edge} 0)
 
 * source impedance of the pixel front end and the clock tree
 rclk    clk_s    clk    500
@@ -75,11 +75,14 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 * idle stretch. A 1 ns cap leaves the step to the truncation error while
 * edges are in flight.
 .tran 50p {t_end} 0 1n uic
-.save v(start) v(stop) v(xdut.done) v(valid)
+.save v(start) v(stop) v(xdut.done) v(valid) v(xdut.cnt0)
 
-* codes are logged by the sequencer's wrapper and printed by codes.py
-.control
-run
-rusage time
-.endc
+* Coarse period from four count edges of the long input, for the LSB that
+* calibration implies (period over K). The codes are logged by the
+* sequencer's wrapper and printed by codes.py. With these .meas cards a
+* .control section would run the transient twice.
+.meas tran count_span trig v(xdut.cnt0) val={vdd/2} rise=1 td={t_w1 + 2n}
++                     targ v(xdut.cnt0) val={vdd/2} rise=3 td={t_w1 + 2n}
+.meas tran coarse_period_ps param='count_span / 4 * 1e12'
+
 .end

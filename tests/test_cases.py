@@ -64,3 +64,38 @@ def test_command_counts(tmp_path, capsys):
     assert cases.main(["good:F:200", "flagged:F:140", "--log", str(path)]) == 0
     out = capsys.readouterr().out
     assert "cases_missed = 2" in out and "cases_met = 0" in out
+
+
+def write_log(path, k_values, results):
+    lines = [f"calibration time_ns={100 + 50 * i}.0 k={k} fine_a=120 guard=20"
+             for i, k in enumerate(k_values)]
+    lines += [f"result time_ns={time}.0 mode={mode} code=100 raw_coarse=1 raw_fine=40 overrange={flag}"
+              for time, mode, flag in results]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_k_spread_met_and_missed(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    write_log(log, [102, 103], [(230, "W", 0)])
+    assert cases.main(["good:W:200", "--k-spread", "2", "--log", str(log)]) == 0
+    out = capsys.readouterr().out
+    assert "k_spread = 1" in out and "cases_missed = 0" in out and "cases_met = 2" in out
+    write_log(log, [103, 90], [(230, "W", 0)])
+    assert cases.main(["good:W:200", "--k-spread", "2", "--log", str(log)]) == 0
+    out = capsys.readouterr().out
+    assert "k_spread = 13" in out and "cases_missed = 1" in out and "cases_met = 1" in out
+
+
+def test_k_spread_needs_two_calibrations(tmp_path):
+    log = tmp_path / "run.log"
+    write_log(log, [102], [(230, "W", 0)])
+    assert cases.main(["good:W:200", "--k-spread", "2", "--log", str(log)]) == 1
+
+
+def test_every_expectation_printed(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    write_log(log, [102], [(185, "F", 1), (230, "F", 1)])
+    assert cases.main(["flagged:F:140", "good:F:200", "--log", str(log)]) == 0
+    out = capsys.readouterr().out
+    assert "# met flagged:F:140" in out and "# missed good:F:200" in out
+    assert "cases_met = 1" in out

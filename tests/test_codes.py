@@ -240,3 +240,31 @@ def test_sweep_command_fails_on_a_result_left_over(tmp_path):
     path.write_text(sweep_log(list(range(100, 250, 10)), [3] * 7 + [4] * 8))
     assert codes.main(["sweep", "--inputs", *SWEEP_INPUTS, "--starts", *SWEEP_STARTS,
                        "--log", str(path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Demo listing
+# ----------------------------------------------------------------------------
+
+def show_log(tmp_path, period_line="coarse_period_ps    =  8.800000e+02"):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join([calibration(100, 20), period_line,
+                               log(row("W", 64 + 171, time=230.0), row("W", 64 + 1977, time=290.0))]))
+    return path
+
+
+def test_show_prints_time_at_the_calibrated_lsb(tmp_path, capsys):
+    path = show_log(tmp_path)
+    assert codes.main(["show", "--inputs", "1.5", "17.4", "--starts", "200", "250",
+                       "--log", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "lsb_ps = 8.800" in out
+    assert "w_time0_ps = 1504.8" in out and "w_time1_ps = 17397.6" in out
+    assert "input 17.400 ns, code 2041" in out
+
+
+def test_show_fails_without_one_period(tmp_path):
+    for line in ("", "coarse_period_ps = x", "coarse_period_ps = 1e-9"):
+        path = show_log(tmp_path, line)
+        assert codes.main(["show", "--inputs", "1.5", "17.4", "--starts", "200", "250",
+                           "--log", str(path)]) == 1
