@@ -59,8 +59,8 @@ xcdbn   clear    clear_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.
 * ----------------------------------------------------------------------------
 * Circuit, as in the core
 * ----------------------------------------------------------------------------
-xcoarse  run resid_end count_clk dff1_clk dff2_clk vdd vss  coarse_ring
-xhand    stop_c dff1_clk dff2_clk vss clear resid_end vdd vss  handover
+xcoarse  run resid_end count_clk dff1_clk dff2_clk cal_tap gate_tap vdd vss  coarse_ring
+xhand    stop_c dff1_clk dff2_clk gate_tap cnt0 vdd vss vss clear resid_end vdd vss  handover
 
 xcrsp    count_rst run      vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcrsn    count_rst run      vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
