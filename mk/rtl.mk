@@ -5,7 +5,7 @@
 IVERILOG        ?= iverilog
 VVP             ?= vvp
 RTL_BUILD       := build/rtl
-RTL_SOURCES     := rtl/tdc_sequencer.sv
+RTL_SOURCES     := rtl/tdc_clock_gate.sv rtl/tdc_sequencer.sv
 RTL_FLAGS       := -g2012 -Wall
 
 .PHONY: rtl rtl-smoke

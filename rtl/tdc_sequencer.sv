@@ -23,6 +23,7 @@ module tdc_sequencer (
   output logic        mode,
   output logic        cal_zero,
   output logic        cal_set,
+  output logic        cal_hold,
   output logic        abort,
   output logic [15:0] code,
   output logic [9:0]  raw_coarse,
@@ -37,18 +38,14 @@ module tdc_sequencer (
   // Parameters
   // --------------------------------------------------------------------------
 
-  localparam int         CLK_NS        = 5;
-  localparam int         SYNC_CYCLES   = 2;
-  localparam int         F_LIMIT_NS    = 45;
-  localparam int         W_CHECK_NS    = 205;
-  localparam int         W_BACKSTOP_NS = 300;
-  localparam int         FLUSH_CYCLES  = 4;
-  localparam logic [20:0] OFFSET       = 21'd64;
+  // Watchdog counts from the synchronised start flag (sequencer note, entry 7)
+  localparam logic [5:0] F_LAST  = 6'd6;
+  localparam logic [5:0] W_CHECK = 6'd41;
+  localparam logic [5:0] W_LAST  = 6'd46;
 
-  // Watchdog compare values, counted from the synchronised start flag
-  localparam logic [5:0] F_LAST  = 6'(F_LIMIT_NS / CLK_NS - SYNC_CYCLES - 1);
-  localparam logic [5:0] W_CHECK = 6'(W_CHECK_NS / CLK_NS - SYNC_CYCLES - 1);
-  localparam logic [5:0] W_LAST  = 6'(W_BACKSTOP_NS / CLK_NS - SYNC_CYCLES - 1);
+  localparam logic [9:0] OFFSET  = 10'd64;
+  localparam int         K_MIN   = 80;
+  localparam int         K_MAX   = 140;
 
   typedef struct packed {
     logic [31:0] sample;
@@ -69,14 +66,20 @@ module tdc_sequencer (
     DRAIN
   } state_t;
 
+  state_t state;
+  state_t state_next;
+
   // --------------------------------------------------------------------------
   // Reset synchroniser
   // --------------------------------------------------------------------------
 
+  logic       control_clk;
   logic [1:0] reset_pipe;
   logic       reset_n;
 
-  always_ff @(posedge clk or negedge rst_n)
+  // The synchroniser runs on the control clock, which is on whenever the
+  // state is CAL_WAIT_A, so also through every reset.
+  always_ff @(posedge control_clk or negedge rst_n)
     if (!rst_n) reset_pipe <= '0;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
 
@@ -90,6 +93,7 @@ module tdc_sequencer (
   logic [4:0] count_b;
   logic [7:0] coarse_count;
   logic       coarse_overflow;
+  logic [8:0] coarse_clocks;
 
   always_ff @(negedge lap_a or posedge clear)
     if (clear) count_a <= '0;
@@ -99,15 +103,25 @@ module tdc_sequencer (
     if (clear) count_b <= '0;
     else       count_b <= count_b + 5'd1;
 
+  // The coarse count ripples, so only its first stage runs at the cnt1 rate.
+  // It settles within a few flip-flop delays of the ring stopping, long
+  // before the fine conversion ends in done.
+  assign coarse_clocks = {coarse_count, cnt1};
+
+  for (genvar i = 0; i < 8; i++) begin : coarse_stage
+    logic count_bit;
+
+    always_ff @(negedge coarse_clocks[i] or posedge clear)
+      if (clear) count_bit <= 1'b0;
+      else       count_bit <= ~count_bit;
+
+    assign coarse_count[i] = count_bit;
+  end
+
   // Overflow is sticky so a long interval is flagged instead of wrapping
-  always_ff @(negedge cnt1 or posedge clear)
-    if (clear) begin
-      coarse_count    <= '0;
-      coarse_overflow <= 1'b0;
-    end else begin
-      coarse_count    <= coarse_count + 8'd1;
-      if (&coarse_count) coarse_overflow <= 1'b1;
-    end
+  always_ff @(negedge coarse_clocks[8] or posedge clear)
+    if (clear) coarse_overflow <= 1'b0;
+    else       coarse_overflow <= 1'b1;
 
   // --------------------------------------------------------------------------
   // Capture banks
@@ -117,64 +131,194 @@ module tdc_sequencer (
   capture_t bank0;
   capture_t bank1;
   logic     write_sel;
+  logic     bank_sel;
+  logic     done0;
+  logic     done1;
 
-  assign capture_now = {sample, count_a, count_b, coarse_count, cnt1, cnt0, coarse_overflow};
+  // The coarse count reaches the banks only once the stop is handed over,
+  // when the count has stopped. The count runs at up to 0.7 GHz, and the
+  // banks' input latches would otherwise follow every count edge.
+  assign capture_now = {sample, count_a, count_b,
+                        {coarse_count, cnt1, cnt0} & {10{handed}}, coarse_overflow};
 
   // Banks alternate, so the clock domain reads one bank while the next
   // conversion is captured into the other and re-arming never waits for clk.
-  always_ff @(posedge done)
-    if (write_sel) bank1 <= capture_now;
-    else           bank0 <= capture_now;
-
+  // write_sel toggles as done rises and names the capture to the clock
+  // domain. bank_sel follows it as done falls, so each bank's clock is done
+  // gated by a select that is still while done is high.
   always_ff @(posedge done or negedge reset_n)
     if (!reset_n) write_sel <= 1'b0;
     else          write_sel <= ~write_sel;
 
+  always_ff @(negedge done or negedge reset_n)
+    if (!reset_n) bank_sel <= 1'b0;
+    else          bank_sel <= ~bank_sel;
+
+  assign done0 = done & ~bank_sel;
+  assign done1 = done & bank_sel;
+
+  always_ff @(posedge done0) bank0 <= capture_now;
+  always_ff @(posedge done1) bank1 <= capture_now;
+
   // --------------------------------------------------------------------------
-  // Synchronisers
+  // Free-running synchronisers
   // --------------------------------------------------------------------------
 
-  logic [1:0] capture_pipe;
   logic [1:0] start_pipe;
-  logic [1:0] handed_pipe;
-  logic [1:0] busy_pipe;
-  logic [1:0] range_pipe;
-  logic       capture_seen;
   logic       start_seen;
-  logic [1:0] quiet_count;
-  logic       new_capture;
+  logic [1:0] range_pipe;
   logic       new_start;
-  logic       handed_sync;
-  logic       busy_quiet;
   logic       range_sync;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      capture_pipe <= '0;
-      capture_seen <= 1'b0;
-      start_pipe   <= '0;
-      start_seen   <= 1'b0;
-      handed_pipe  <= '0;
-      busy_pipe    <= '0;
-      range_pipe   <= '0;
-      quiet_count  <= '0;
+      start_pipe <= '0;
+      range_pipe <= '0;
     end else begin
-      capture_pipe <= {capture_pipe[0], write_sel};
-      capture_seen <= capture_pipe[1];
-      start_pipe   <= {start_pipe[0], start_flag};
-      start_seen   <= start_pipe[1];
-      handed_pipe  <= {handed_pipe[0], handed};
-      busy_pipe    <= {busy_pipe[0], busy};
-      range_pipe   <= {range_pipe[0], range};
-      if (busy_pipe[1])        quiet_count <= '0;
-      else if (!quiet_count[1]) quiet_count <= quiet_count + 2'd1;
+      start_pipe <= {start_pipe[0], start_flag};
+      range_pipe <= {range_pipe[0], range};
     end
 
-  assign new_capture = capture_pipe[1] ^ capture_seen;
-  assign new_start   = start_pipe[1] ^ start_seen;
-  assign handed_sync = handed_pipe[1];
-  assign busy_quiet  = quiet_count[1];
-  assign range_sync  = range_pipe[1];
+  // start_seen is clocked with the watchdog, which always takes the edge
+  // that follows new_start.
+  assign new_start  = start_pipe[1] ^ start_seen;
+  assign range_sync = range_pipe[1];
+
+  // --------------------------------------------------------------------------
+  // Watchdog
+  // --------------------------------------------------------------------------
+
+  logic       watch_clk;
+  logic       late_clk;
+  logic [1:0] capture_pipe;
+  logic [1:0] handed_pipe;
+  logic [5:0] watch_count;
+  logic       watch_sel;
+  logic [3:0] flush;
+  logic       timing;
+  logic       captured;
+  logic       watch_late;
+  logic       watch_fire;
+  logic       timeout;
+  logic       abort_hold;
+
+  // A count of zero means no conversion is timed.
+  assign timing     = watch_count != '0;
+  assign captured   = capture_pipe[1] != watch_sel;
+  assign watch_late = mode ? (watch_count == W_LAST || (watch_count == W_CHECK && !handed_pipe[1]))
+                           : (watch_count == F_LAST);
+
+  // A start or a capture in the same cycle wins over the count, so a fire
+  // always times the conversion that is still running.
+  assign watch_fire = timing && watch_late && !new_start && !captured;
+
+  // After a fire the flush register shifts a run of ones out over four
+  // cycles, and the abort is held for the first two. A done that races the
+  // abort still gives a valid capture, so the conversion is timed out only
+  // when no capture follows within the window. A capture of the aborted
+  // conversion always comes before the next start has been synchronised,
+  // so that start ends the window early.
+  assign abort_hold = flush[2];
+  assign timeout    = flush[0] && !captured && (!flush[1] || new_start);
+
+  // The abort names its conversion by the start flag and the capture bank
+  // at that conversion's start. Both inputs gate it without a clock, so a
+  // done or a new start that beats the synchronisers still drops it, and an
+  // abort never reaches the next conversion.
+  assign abort = !reset_n || (abort_hold && (start_flag == start_seen) && (write_sel == watch_sel));
+
+  // The watchdog clock runs while a conversion is timed or flushed. The
+  // start registers take the late clock only as a start is seen, and the
+  // hand-over synchroniser and the flush register only in the two cycles
+  // before the check and after a fire.
+  tdc_clock_gate watch_gate (
+    .clk       (clk),
+    .enable    (timing || new_start || flush[0]),
+    .gated_clk (watch_clk)
+  );
+
+  tdc_clock_gate late_gate (
+    .clk       (watch_clk),
+    .enable    (new_start || watch_fire || flush[0] || watch_count == W_CHECK - 6'd2
+                || watch_count == W_CHECK - 6'd1),
+    .gated_clk (late_clk)
+  );
+
+  always_ff @(posedge watch_clk or negedge reset_n)
+    if (!reset_n) begin
+      capture_pipe <= '0;
+      watch_count  <= '0;
+    end else begin
+      capture_pipe <= {capture_pipe[0], write_sel};
+      if (new_start)                   watch_count <= 6'd1;
+      else if (captured || watch_fire) watch_count <= '0;
+      else if (timing)                 watch_count <= watch_count + 6'd1;
+    end
+
+  always_ff @(posedge late_clk or negedge reset_n)
+    if (!reset_n) begin
+      start_seen  <= 1'b0;
+      watch_sel   <= 1'b0;
+      handed_pipe <= '0;
+      flush       <= '0;
+    end else begin
+      start_seen  <= start_pipe[1];
+      if (new_start) watch_sel <= capture_pipe[1];
+      handed_pipe <= {handed_pipe[0], handed};
+      if (watch_fire)                 flush <= 4'b1111;
+      else if (captured || timeout)   flush <= '0;
+      else                            flush <= flush >> 1;
+    end
+
+  // --------------------------------------------------------------------------
+  // Result queue
+  // --------------------------------------------------------------------------
+
+  // Captures are counted by the bank select, so one capture can wait while
+  // the arithmetic is busy. A timed-out conversion waits in timeout_pending,
+  // and timeout_first tells whether it is older than the waiting capture.
+  logic       result_clk;
+  logic [2:0] step;
+  logic       decoded_sel;
+  logic       pending;
+  logic       timeout_pending;
+  logic       timeout_first;
+  logic       result_start;
+  logic       take_timeout;
+  logic       result_report;
+
+  assign pending      = capture_pipe[1] ^ decoded_sel;
+  assign result_start = (step == 3'd0) && (pending || timeout_pending);
+  assign take_timeout = timeout_pending && (timeout_first || !pending);
+
+  tdc_clock_gate result_gate (
+    .clk       (clk),
+    .enable    (result_start || step != 3'd0 || valid || timeout),
+    .gated_clk (result_clk)
+  );
+
+  always_ff @(posedge result_clk or negedge reset_n)
+    if (!reset_n) begin
+      step            <= '0;
+      valid           <= 1'b0;
+      timeout_pending <= 1'b0;
+      timeout_first   <= 1'b0;
+    end else begin
+      if (result_start)           step <= 3'd1;
+      else if (step == 3'd7)      step <= '0;
+      else if (step != 3'd0)      step <= step + 3'd1;
+
+      valid <= step == 3'd7 && result_report;
+
+      if (timeout) begin
+        timeout_pending <= 1'b1;
+        timeout_first   <= !pending || (result_start && !take_timeout);
+      end else if (result_start && take_timeout) begin
+        timeout_pending <= 1'b0;
+      end else if (result_start) begin
+        timeout_first   <= 1'b1;
+      end
+    end
 
   // --------------------------------------------------------------------------
   // Fine decode
@@ -189,139 +333,198 @@ module tdc_sequencer (
       if (edges[i]) first_detect = 6'(i);
   endfunction
 
+  logic       load_clk;
   capture_t   bank_read;
-  capture_t   fetched;
   logic [5:0] detect;
   logic [4:0] laps;
   logic       fine_bad;
   logic [8:0] fine_value;
+  logic [8:0] result_fine;
+  logic [9:0] result_coarse;
+  logic       result_over;
+  logic       result_cal;
 
-  // The bank written last is the one opposite the synchronised select. It
-  // is copied into the clock domain first to keep the mux out of the decode.
-  assign bank_read = capture_pipe[1] ? bank0 : bank1;
-
-  always_ff @(posedge clk)
-    if (new_capture) fetched <= bank_read;
-
-  assign detect = first_detect(fetched.sample);
+  // The decode may take two clk cycles. A bank is written at least two
+  // edges before it is loaded, through the capture synchroniser, and
+  // decoded_sel changes a whole result earlier, so the constraints can
+  // carry a multicycle path from both to the load registers.
+  assign bank_read = decoded_sel ? bank1 : bank0;
+  assign detect    = first_detect(bank_read.sample);
 
   // Read the lap counter whose tap lies farthest from the detecting stage,
   // so no counter edge races the capture.
-  assign laps       = detect[4] ? fetched.count_a - 5'd1 : fetched.count_b;
-  assign fine_bad   = detect[5] | laps[4] | (detect[4] & (fetched.count_a == '0));
+  assign laps       = detect[4] ? bank_read.count_a - 5'd1 : bank_read.count_b;
+  assign fine_bad   = detect[5] | laps[4] | (detect[4] & (bank_read.count_a == '0));
   assign fine_value = {laps[3:0], detect[4:0]};
 
+  tdc_clock_gate load_gate (
+    .clk       (result_clk),
+    .enable    (result_start),
+    .gated_clk (load_clk)
+  );
+
+  always_ff @(posedge load_clk or negedge reset_n)
+    if (!reset_n) decoded_sel <= 1'b0;
+    else          decoded_sel <= decoded_sel ^ !take_timeout;
+
+  always_ff @(posedge load_clk) begin
+    result_fine   <= (take_timeout || fine_bad) ? 9'h1ff : fine_value;
+    result_coarse <= take_timeout ? 10'h3ff : bank_read.coarse;
+    result_over   <= take_timeout | fine_bad | bank_read.overflow;
+    result_cal    <= state == CAL_CONV_A || state == CAL_CONV_B;
+    result_report <= state == RUN || state == DRAIN;
+  end
+
   // --------------------------------------------------------------------------
-  // Watchdog
+  // Calibration
   // --------------------------------------------------------------------------
 
-  logic       watch_run;
-  logic [5:0] watch_count;
-  logic       watch_mode;
-  logic       watch_flag;
-  logic       watch_sel;
-  logic       watch_late;
-  logic       watch_fire;
-  logic       flush_run;
-  logic [2:0] flush_count;
-  logic       timeout;
-  logic       abort_hold;
-  logic       abort_again;
+  logic              k_clk;
+  logic              base_clk;
+  logic [8:0]        k_factor;
+  logic [8:0]        k_triple;
+  logic signed [9:0] code_base;
+  logic signed [10:0] k_next;
+  logic              k_good;
 
-  // Mode W checks for a handed-over stop at W_CHECK and gives a fine
-  // conversion that never completes until W_LAST. A start or a capture in
-  // the same cycle wins over the count, so a fire always times the
-  // conversion that is still running.
-  assign watch_late = watch_mode ? (watch_count == W_LAST || (watch_count == W_CHECK && !handed_sync))
-                                 : (watch_count == F_LAST);
-  assign watch_fire = watch_run && watch_late && !new_start && !new_capture;
-  assign timeout    = flush_run && (flush_count == 3'd1) && !new_capture;
+  // K = fine_A - fine_B + 1. Conversion A holds DFF1 until the coarse tap
+  // after DFF2's first edge, so its residue is the guard and one period,
+  // and conversion B sets DFF1 from the start, so its residue is the guard.
+  // k_factor holds fine_A until conversion B is decoded.
+  assign k_next = $signed({2'b00, k_factor}) - $signed({2'b00, result_fine}) + 11'sd1;
+  assign k_good = !result_over && k_next >= K_MIN && k_next <= K_MAX;
 
-  // The abort names its conversion by the start flag and the capture bank
-  // at that conversion's start. Both inputs gate it without a clock, so a
-  // done or a new start that beats the synchronisers still drops it, and an
-  // abort never reaches the next conversion.
-  assign abort = !reset_n || (abort_hold && (start_flag == watch_flag) && (write_sel == watch_sel));
+  tdc_clock_gate k_gate (
+    .clk       (result_clk),
+    .enable    (result_cal && step == 3'd1),
+    .gated_clk (k_clk)
+  );
 
-  // A done that races the abort still gives a valid capture, so the
-  // overrange result is only reported when no capture follows within
-  // the flush window.
-  always_ff @(posedge clk or negedge reset_n)
+  tdc_clock_gate base_gate (
+    .clk       (result_clk),
+    .enable    (result_cal && step == 3'd2),
+    .gated_clk (base_clk)
+  );
+
+  always_ff @(posedge k_clk or negedge reset_n)
+    if (!reset_n)                 k_factor <= '0;
+    else if (state == CAL_CONV_A) k_factor <= result_fine;
+    else                          k_factor <= k_next[8:0];
+
+  // code_base = offset + guard - K, with fine_B as the guard
+  always_ff @(posedge base_clk or negedge reset_n)
     if (!reset_n) begin
-      watch_run   <= 1'b0;
-      watch_count <= '0;
-      watch_mode  <= 1'b0;
-      watch_flag  <= 1'b0;
-      watch_sel   <= 1'b0;
-      flush_run   <= 1'b0;
-      flush_count <= '0;
-      abort_again <= 1'b0;
-      abort_hold  <= 1'b1;
+      code_base <= '0;
+      k_triple  <= '0;
     end else begin
-      if (new_start) begin
-        watch_run   <= 1'b1;
-        watch_count <= 6'd1;
-        watch_mode  <= mode;
-        watch_flag  <= start_pipe[1];
-        watch_sel   <= capture_pipe[1];
-      end else if (new_capture || watch_fire) begin
-        watch_run   <= 1'b0;
-        watch_count <= '0;
-      end else if (watch_run) begin
-        watch_count <= watch_count + 6'd1;
-      end
+      code_base <= $signed(OFFSET + {1'b0, result_fine} - {1'b0, k_factor});
+      k_triple  <= k_factor + {k_factor[7:0], 1'b0};
+    end
 
-      if (watch_fire) begin
-        flush_run   <= 1'b1;
-        flush_count <= 3'(FLUSH_CYCLES);
-      end else if (new_capture || timeout) begin
-        flush_run   <= 1'b0;
-        flush_count <= '0;
-      end else if (flush_run) begin
-        flush_count <= flush_count - 3'd1;
-      end
+  // --------------------------------------------------------------------------
+  // Code arithmetic
+  // --------------------------------------------------------------------------
 
-      abort_again <= watch_fire;
-      abort_hold  <= watch_fire | abort_again;
+  // code = offset + (coarse - 1) * K + guard - fine, where the count node
+  // rises once before DFF1's first edge in every conversion. {high, low}
+  // starts as (code_base - fine) * 2^10 and takes one radix-4 digit of the
+  // coarse count a cycle, least significant first: add digit * K to the
+  // high part, then shift the pair right by two. After five digits it holds
+  // the code as a signed number.
+  logic               arith_clk;
+  logic signed [10:0] high;
+  logic        [9:0]  low;
+  logic        [1:0]  digit;
+  logic        [8:0]  multiple;
+  logic signed [10:0] partial;
+  logic               over_value;
+  logic               result_bad;
+
+  assign digit = step == 3'd2 ? result_coarse[1:0]
+               : step == 3'd3 ? result_coarse[3:2]
+               : step == 3'd4 ? result_coarse[5:4]
+               : step == 3'd5 ? result_coarse[7:6]
+               : step == 3'd6 ? result_coarse[9:8]
+               :                2'd0;
+
+  assign multiple = digit == 2'd0 ? 9'd0
+                  : digit == 2'd1 ? k_factor
+                  : digit == 2'd2 ? {k_factor[7:0], 1'b0}
+                  :                 k_triple;
+
+  assign partial = high + $signed({2'b00, multiple});
+
+  tdc_clock_gate arith_gate (
+    .clk       (result_clk),
+    .enable    (step != 3'd0 && step != 3'd7),
+    .gated_clk (arith_clk)
+  );
+
+  always_ff @(posedge arith_clk) begin
+    if (step == 3'd1) high <= $signed({code_base[9], code_base}) - $signed({2'b00, result_fine});
+    else              high <= partial >>> 2;
+    low <= {partial[1:0], low[9:2]};
+  end
+
+  // --------------------------------------------------------------------------
+  // Outputs
+  // --------------------------------------------------------------------------
+
+  logic output_clk;
+  logic result_mode;
+
+  // A mode W value below zero or of 2^16 or more is out of range.
+  assign over_value = high[10] || high[9:6] != '0;
+  assign result_bad = result_over || (mode && over_value);
+
+  tdc_clock_gate output_gate (
+    .clk       (result_clk),
+    .enable    (step == 3'd7 && result_report),
+    .gated_clk (output_clk)
+  );
+
+  always_ff @(posedge output_clk or negedge reset_n)
+    if (!reset_n) begin
+      code        <= '0;
+      overrange   <= 1'b0;
+      raw_coarse  <= '0;
+      raw_fine    <= '0;
+      result_mode <= 1'b0;
+    end else begin
+      code        <= result_bad ? 16'hffff : mode ? {high[5:0], low} : {7'd0, result_fine};
+      overrange   <= result_bad;
+      raw_coarse  <= result_coarse;
+      raw_fine    <= result_fine;
+      result_mode <= mode;
     end
 
   // --------------------------------------------------------------------------
   // Control sequence
   // --------------------------------------------------------------------------
 
-  state_t     state;
-  state_t     state_next;
-  logic       fetch_valid;
-  logic       fetch_timeout;
-  logic       fetch_cal;
-  logic       fetch_report;
-  logic       fetch_mode;
-  logic       decode_valid;
-  logic       decode_cal;
-  logic       decode_report;
-  logic       decode_mode;
-  logic [8:0] decode_fine;
-  logic [9:0] decode_coarse;
-  logic       decode_over;
-  logic [8:0] fine_a;
-  logic [9:0] k_factor;
-  logic [9:0] k_next;
-  logic [20:0] code_base;
-  logic       cal_good;
-  logic [1:0] drain_count;
+  logic [1:0] busy_pipe;
+  logic       busy_seen;
+  logic       busy_quiet;
+  logic [1:0] wait_count;
+  logic       waiting;
+  logic       settled;
   logic       drained;
+  logic [2:0] cal_step;
+
+  // The busy synchroniser runs on the control clock, which is on through
+  // every wait state, and is read only once three cycles have flushed it.
+  assign busy_quiet = !busy_pipe[1] && !busy_seen;
+  assign waiting    = state == CAL_WAIT_A || state == CAL_WAIT_B || state == DRAIN;
+  assign settled    = wait_count == 2'd3;
+  assign cal_step   = result_cal ? step : 3'd0;
 
   // A range change first lowers arm and keeps the mode. A start that the
   // core took just before arm fell shows as new_start within three cycles,
   // and its conversion then finishes in its own mode before calibration.
-  assign drained = (drain_count == 2'd3) && busy_quiet && !watch_run && !flush_run && !new_start;
-
-  // Calibration K = fine_A - fine_B + 1, rejected unless it is positive.
-  // Conversion A holds DFF1 until the coarse tap after DFF2's first edge,
-  // so its residue is the guard and one period, and conversion B sets DFF1
-  // from the start, so its residue is the guard.
-  assign k_next   = {1'b0, fine_a} - {1'b0, decode_fine} + 10'd1;
-  assign cal_good = !decode_over && (fine_a >= decode_fine);
+  // The mode changes only when no conversion or result is in flight, so the
+  // watchdog and the arithmetic read it directly.
+  assign drained = settled && busy_quiet && !timing && flush == '0 && !new_start
+                   && step == 3'd0 && !pending && !timeout_pending;
 
   // The core tells the two conversions apart by cal_set at the rise of arm.
   // In A it rises with cal_zero, after arm. In B it rises in CAL_WAIT_B,
@@ -330,14 +533,14 @@ module tdc_sequencer (
   always_comb begin
     state_next = state;
     case (state)
-      CAL_WAIT_A: if (busy_quiet) state_next = CAL_ARM_A;
+      CAL_WAIT_A: if (settled && busy_quiet) state_next = CAL_ARM_A;
       CAL_ARM_A:  state_next = CAL_CONV_A;
-      CAL_CONV_A: if (decode_valid && decode_cal && decode_over) state_next = CAL_WAIT_A;
-                  else if (decode_valid && decode_cal)          state_next = CAL_WAIT_B;
-      CAL_WAIT_B: if (busy_quiet) state_next = CAL_ARM_B;
+      CAL_CONV_A: if (cal_step == 3'd1 && result_over) state_next = CAL_WAIT_A;
+                  else if (cal_step == 3'd1)       state_next = CAL_WAIT_B;
+      CAL_WAIT_B: if (settled && busy_quiet) state_next = CAL_ARM_B;
       CAL_ARM_B:  state_next = CAL_CONV_B;
-      CAL_CONV_B: if (decode_valid && decode_cal && !cal_good) state_next = CAL_WAIT_A;
-                  else if (decode_valid && decode_cal)        state_next = RUN;
+      CAL_CONV_B: if (cal_step == 3'd1 && !k_good) state_next = CAL_WAIT_A;
+                  else if (cal_step == 3'd2)      state_next = RUN;
       RUN:        if (range_sync != mode) state_next = DRAIN;
       DRAIN:      if (range_sync == mode) state_next = RUN;
                   else if (drained)       state_next = CAL_WAIT_A;
@@ -345,208 +548,39 @@ module tdc_sequencer (
     endcase
   end
 
-  always_ff @(posedge clk or negedge reset_n)
+  tdc_clock_gate control_gate (
+    .clk       (clk),
+    .enable    (state_next != state || waiting),
+    .gated_clk (control_clk)
+  );
+
+  always_ff @(posedge control_clk or negedge reset_n)
     if (!reset_n) begin
-      state       <= CAL_WAIT_A;
-      drain_count <= '0;
-      arm         <= 1'b0;
-      mode        <= 1'b1;
-      cal_zero    <= 1'b0;
-      cal_set     <= 1'b0;
-      ready       <= 1'b0;
-      cal_busy    <= 1'b1;
-      fine_a      <= '0;
-      k_factor    <= '0;
-      code_base   <= '0;
+      busy_pipe  <= '0;
+      busy_seen  <= 1'b0;
+      state      <= CAL_WAIT_A;
+      wait_count <= '0;
+      arm        <= 1'b0;
+      mode       <= 1'b1;
+      cal_zero   <= 1'b0;
+      cal_set    <= 1'b0;
+      cal_hold   <= 1'b1;
+      ready      <= 1'b0;
+      cal_busy   <= 1'b1;
     end else begin
-      state       <= state_next;
-      drain_count <= (state != DRAIN) ? 2'd0 : (drain_count == 2'd3) ? drain_count : drain_count + 2'd1;
-      arm         <= state_next != CAL_WAIT_A && state_next != CAL_WAIT_B && state_next != DRAIN;
-      mode        <= (state_next == RUN || state_next == DRAIN)
-                     ? ((state == RUN || state == DRAIN) ? mode : range_sync) : 1'b1;
-      cal_zero    <= state_next == CAL_CONV_A || state_next == CAL_CONV_B;
-      cal_set     <= state_next == CAL_CONV_A || state_next == CAL_WAIT_B
-                     || state_next == CAL_ARM_B || state_next == CAL_CONV_B;
-      ready       <= state_next == RUN;
-      cal_busy    <= state_next != RUN;
-      if (state == CAL_CONV_A && decode_valid && decode_cal) fine_a <= decode_fine;
-      if (state == CAL_CONV_B && decode_valid && decode_cal && cal_good) begin
-        k_factor  <= k_next;
-        code_base <= OFFSET + 21'(decode_fine) - 21'(k_next);
-      end
-    end
-
-  // --------------------------------------------------------------------------
-  // Result pipeline
-  // --------------------------------------------------------------------------
-
-  logic        product_valid;
-  logic        product_mode;
-  logic [8:0]  product_fine;
-  logic [9:0]  product_coarse;
-  logic        product_over;
-  logic [20:0] product_sum;
-  logic [20:0] product_carry;
-  logic [11:0] k_triple;
-  logic [20:0] rows [6];
-  logic [20:0] level1_sum [2];
-  logic [20:0] level1_carry [2];
-  logic [20:0] level2_sum;
-  logic [20:0] level2_carry;
-  logic [20:0] level3_sum;
-  logic [20:0] level3_carry;
-  logic [20:0] code_sum;
-  logic        sum_valid;
-  logic        sum_mode;
-  logic [8:0]  sum_fine;
-  logic [9:0]  sum_coarse;
-  logic        sum_over;
-  logic [20:0] sum_value;
-  logic        result_mode;
-
-  function automatic logic [20:0] k_multiple(input logic [1:0] digit, input logic [9:0] k,
-                                             input logic [11:0] k3);
-    case (digit)
-      2'd0:    k_multiple = '0;
-      2'd1:    k_multiple = 21'(k);
-      2'd2:    k_multiple = 21'({k, 1'b0});
-      default: k_multiple = 21'(k3);
-    endcase
-  endfunction
-
-  // code = offset + (coarse - 1) * K + guard - fine, where the guard is
-  // fine_B, the residue of a stop taken exactly at a DFF1 edge. The count
-  // node rises once before DFF1's first edge in every conversion, which the
-  // -1 removes. A zero input then codes a few LSB, and the offset keeps it
-  // clear of zero at every corner and seed. Radix-4 rows of
-  // coarse * K and the base are reduced in carry-save form, modulo 2^21, so
-  // the only carry chain is the final add in the next stage.
-  always_comb begin
-    for (int i = 0; i < 5; i++)
-      rows[i] = k_multiple(decode_coarse[2*i +: 2], k_factor, k_triple) << (2*i);
-    rows[5] = code_base - 21'(decode_fine);
-
-    for (int i = 0; i < 2; i++) begin
-      level1_sum[i]   = rows[3*i] ^ rows[3*i + 1] ^ rows[3*i + 2];
-      level1_carry[i] = ((rows[3*i] & rows[3*i + 1]) | (rows[3*i] & rows[3*i + 2])
-                         | (rows[3*i + 1] & rows[3*i + 2])) << 1;
-    end
-
-    level2_sum   = level1_sum[0] ^ level1_carry[0] ^ level1_sum[1];
-    level2_carry = ((level1_sum[0] & level1_carry[0]) | (level1_sum[0] & level1_sum[1])
-                    | (level1_carry[0] & level1_sum[1])) << 1;
-
-    level3_sum   = level2_sum ^ level2_carry ^ level1_carry[1];
-    level3_carry = ((level2_sum & level2_carry) | (level2_sum & level1_carry[1])
-                    | (level2_carry & level1_carry[1])) << 1;
-  end
-
-  // Kogge-Stone carries, written out because a plain add maps to a ripple
-  // chain that does not fit one 5 ns cycle at the slow corner.
-  function automatic logic [20:0] prefix_add(input logic [20:0] a, input logic [20:0] b);
-    logic [20:0] generate_bits;
-    logic [20:0] propagate_bits;
-    logic [20:0] generate_next;
-    logic [20:0] propagate_next;
-    generate_bits  = a & b;
-    propagate_bits = a | b;
-    for (int span = 1; span < 21; span = 2 * span) begin
-      generate_next  = generate_bits;
-      propagate_next = propagate_bits;
-      for (int i = span; i < 21; i++) begin
-        generate_next[i]  = generate_bits[i] | (propagate_bits[i] & generate_bits[i - span]);
-        propagate_next[i] = propagate_bits[i] & propagate_bits[i - span];
-      end
-      generate_bits  = generate_next;
-      propagate_bits = propagate_next;
-    end
-    prefix_add = a ^ b ^ {generate_bits[19:0], 1'b0};
-  endfunction
-
-  assign code_sum = prefix_add(product_sum, product_carry);
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      k_triple       <= '0;
-      fetch_valid    <= 1'b0;
-      fetch_timeout  <= 1'b0;
-      fetch_cal      <= 1'b0;
-      fetch_report   <= 1'b0;
-      fetch_mode     <= 1'b0;
-      decode_valid   <= 1'b0;
-      decode_cal     <= 1'b0;
-      decode_report  <= 1'b0;
-      decode_mode    <= 1'b0;
-      decode_fine    <= '0;
-      decode_coarse  <= '0;
-      decode_over    <= 1'b0;
-      product_valid  <= 1'b0;
-      product_mode   <= 1'b0;
-      product_fine   <= '0;
-      product_coarse <= '0;
-      product_over   <= 1'b0;
-      product_sum    <= '0;
-      product_carry  <= '0;
-      sum_valid      <= 1'b0;
-      sum_mode       <= 1'b0;
-      sum_fine       <= '0;
-      sum_coarse     <= '0;
-      sum_over       <= 1'b0;
-      sum_value      <= '0;
-      valid          <= 1'b0;
-      result_mode    <= 1'b0;
-      overrange      <= 1'b0;
-      code           <= '0;
-      raw_coarse     <= '0;
-      raw_fine       <= '0;
-    end else begin
-      k_triple <= {1'b0, k_factor, 1'b0} + {2'd0, k_factor};
-
-      // Stage registers load every cycle and only the valid flags qualify
-      // them, which keeps enable muxes off the arithmetic paths.
-      fetch_valid   <= new_capture | timeout;
-      fetch_timeout <= !new_capture;
-      fetch_cal     <= state == CAL_CONV_A || state == CAL_CONV_B;
-      fetch_report  <= state == RUN || state == DRAIN;
-      fetch_mode    <= watch_mode;
-
-      decode_valid  <= fetch_valid;
-      decode_cal    <= fetch_cal;
-      decode_report <= fetch_report;
-      decode_mode   <= fetch_mode;
-      decode_fine   <= (fetch_timeout || fine_bad) ? 9'h1ff : fine_value;
-      decode_coarse <= fetch_timeout ? 10'h3ff : fetched.coarse;
-      decode_over   <= fetch_timeout | fine_bad | fetched.overflow;
-
-      product_valid  <= decode_valid & decode_report;
-      product_mode   <= decode_mode;
-      product_fine   <= decode_fine;
-      product_coarse <= decode_coarse;
-      product_over   <= decode_over;
-      product_sum    <= level3_sum;
-      product_carry  <= level3_carry;
-
-      sum_valid  <= product_valid;
-      sum_mode   <= product_mode;
-      sum_fine   <= product_fine;
-      sum_coarse <= product_coarse;
-      sum_over   <= product_over;
-      sum_value  <= code_sum;
-
-      // code
-      valid <= sum_valid;
-      if (sum_valid) begin
-        result_mode <= sum_mode;
-        raw_fine    <= sum_fine;
-        raw_coarse  <= sum_coarse;
-        if (sum_over || (sum_mode && |sum_value[20:16])) begin
-          overrange   <= 1'b1;
-          code        <= 16'hffff;
-        end else begin
-          overrange   <= 1'b0;
-          code        <= sum_mode ? sum_value[15:0] : {7'd0, sum_fine};
-        end
-      end
+      busy_pipe  <= {busy_pipe[0], busy};
+      busy_seen  <= busy_pipe[1];
+      state      <= state_next;
+      wait_count <= (state_next != state) ? 2'd0 : settled ? wait_count : wait_count + 2'd1;
+      arm        <= state_next != CAL_WAIT_A && state_next != CAL_WAIT_B && state_next != DRAIN;
+      mode       <= (state_next == RUN || state_next == DRAIN)
+                    ? ((state == RUN || state == DRAIN) ? mode : range_sync) : 1'b1;
+      cal_zero   <= state_next == CAL_CONV_A || state_next == CAL_CONV_B;
+      cal_set    <= state_next == CAL_CONV_A || state_next == CAL_WAIT_B
+                    || state_next == CAL_ARM_B || state_next == CAL_CONV_B;
+      cal_hold   <= state_next != RUN && state_next != DRAIN;
+      ready      <= state_next == RUN;
+      cal_busy   <= state_next != RUN;
     end
 
 endmodule

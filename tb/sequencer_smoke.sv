@@ -6,11 +6,12 @@
 
 module sequencer_smoke;
 
-  localparam int FINE_A     = 90;
+  localparam int FINE_A     = 120;
   localparam int FINE_B     = 20;
   localparam int K_EXPECTED = FINE_A - FINE_B + 1;
   localparam int GUARD      = FINE_B;
   localparam int OFFSET     = 64;
+  localparam int W_CODE     = OFFSET + 36 * K_EXPECTED + GUARD - 150;
   localparam int WAIT_LIMIT = 400;
 
   logic        clk = 1'b0;
@@ -30,6 +31,7 @@ module sequencer_smoke;
   logic        mode;
   logic        cal_zero;
   logic        cal_set;
+  logic        cal_hold;
   logic        abort;
   logic [15:0] code;
   logic [9:0]  raw_coarse;
@@ -39,9 +41,15 @@ module sequencer_smoke;
   logic        cal_busy;
   logic        overrange;
 
-  int passed = 0;
-  int results = 0;
-  int aborts = 0;                 // the reset abort counts as the first
+  int  passed = 0;
+  int  results = 0;
+  int  aborts = 0;                // the reset abort counts as the first
+  int  cal_conversions = 0;
+  real start_ns = 0.0;
+  real abort_ns = 0.0;
+
+  // fine_A of the next calibrations, FINE_A once it is empty
+  int  cal_fine_a[$];
 
   tdc_sequencer dut (.*);
 
@@ -52,16 +60,23 @@ module sequencer_smoke;
   // --------------------------------------------------------------------------
 
   // Coarse periods and ring laps are compressed to 0.1 ns steps so that
-  // long conversions stay inside the watchdog windows. Every conversion
-  // still takes the 6 ns of the offset pulse's first pass, as the core's
-  // shortest does. late_ns holds done back, and a conversion without
-  // hand_over never reports a handed stop.
+  // long conversions stay inside the watchdog windows. The start edge is
+  // the call, the flag toggles 0.3 ns later, and every conversion still
+  // takes the 6 ns of the offset pulse's first pass, as the core's shortest
+  // does. handed_ns, when set, places the hand-over after the start edge,
+  // late_ns holds done back after it, and a conversion without hand_over
+  // never reports a handed stop.
   task automatic core_convert(input int fine, input int coarse, input bit hang,
-                              input int late_ns = 0, input bit hand_over = 1'b1);
-    int laps;
-    int stage;
+                              input real late_ns = 0.0, input bit hand_over = 1'b1,
+                              input real handed_ns = 0.0);
+    int  laps;
+    int  stage;
+    real start_edge;
     laps       = fine / 32;
     stage      = fine % 32;
+    start_edge = $realtime;
+    start_ns   = start_edge;
+    #0.3;
     busy       = 1'b1;
     start_flag = ~start_flag;
     #6.0;
@@ -71,6 +86,9 @@ module sequencer_smoke;
       cnt0 = period[0];
       cnt1 = period[1];
     end
+
+    if (handed_ns > 0.0) #(start_edge + handed_ns - $realtime);
+    if (mode && hand_over) handed = 1'b1;
 
     for (int lap = 0; lap < laps; lap++) begin
       #0.1 lap_a = 1'b1;
@@ -83,7 +101,6 @@ module sequencer_smoke;
       #0.1 lap_a = 1'b0;
     end
 
-    if (mode && hand_over) handed = 1'b1;
     #(late_ns);
 
     if (!hang) begin
@@ -111,12 +128,18 @@ module sequencer_smoke;
   always @(posedge arm) cal_early = cal_set;
 
   always @(posedge cal_zero) begin
+    int fine_a;
     if (!cal_set) $fatal(1, "calibration conversion without cal_set");
-    core_convert(cal_early ? FINE_B : FINE_A, 0, 1'b0);
+    if (!cal_hold) $fatal(1, "calibration conversion without cal_hold");
+    fine_a = FINE_A;
+    if (!cal_early && cal_fine_a.size() > 0) fine_a = cal_fine_a.pop_front();
+    cal_conversions++;
+    core_convert(cal_early ? FINE_B : fine_a, 0, 1'b0);
   end
 
   always @(posedge abort) begin
     aborts++;
+    abort_ns = $realtime - start_ns;
     #1.0 core_clear();
   end
 
@@ -150,14 +173,27 @@ module sequencer_smoke;
     @(posedge clk);
   endtask
 
+  // The core takes a user start only while arm is high and cal_hold low.
   task automatic external_conversion(input int fine, input int coarse, input bit hang,
-                                     input int late_ns = 0, input bit hand_over = 1'b1);
+                                     input real late_ns = 0.0, input bit hand_over = 1'b1,
+                                     input real handed_ns = 0.0, input real phase_ns = 1.3);
     @(posedge clk);
-    #1.3;
-    if (!arm) $fatal(1, "conversion requested while arm is low");
+    #(phase_ns);
+    if (!arm || cal_hold) $fatal(1, "conversion requested while the core holds off starts");
+    start_ns = $realtime;
     fork
-      core_convert(fine, coarse, hang, late_ns, hand_over);
+      core_convert(fine, coarse, hang, late_ns, hand_over, handed_ns);
     join_none
+  endtask
+
+  task automatic expect_abort(input string name, input int count, input real earliest_ns,
+                              input real latest_ns);
+    if (aborts != count) $fatal(1, "%s: %0d aborts, %0d expected", name, aborts, count);
+    if (abort_ns < earliest_ns || abort_ns > latest_ns)
+      $fatal(1, "%s: abort %0.1f ns after the start, expected %0.1f to %0.1f ns",
+             name, abort_ns, earliest_ns, latest_ns);
+    $display("%-14s abort %0.1f ns after the start", name, abort_ns);
+    passed++;
   endtask
 
   // no result and no abort for a number of cycles
@@ -177,17 +213,22 @@ module sequencer_smoke;
   // --------------------------------------------------------------------------
 
   initial begin
+    real slot_ns;
+
     rst_n = 1'b1;
     #1 rst_n = 1'b0;
     #3;
-    if (abort !== 1'b1) $fatal(1, "abort not held during reset");
+    if (abort !== 1'b1 || cal_hold !== 1'b1) $fatal(1, "abort or cal_hold not held during reset");
     passed++;
-    #20 rst_n = 1'b1;
 
-    // calibration for mode F
+    // calibration for mode F, K = 71 first, below the window
+    cal_fine_a.push_back(90);
+    #20 rst_n = 1'b1;
     wait_for_ready();
-    if (dut.k_factor !== 10'(K_EXPECTED)) $fatal(1, "K = %0d, expected %0d", dut.k_factor, K_EXPECTED);
-    $display("%-14s K=%0d", "calibration", dut.k_factor);
+    if (dut.k_factor !== 9'(K_EXPECTED)) $fatal(1, "K = %0d, expected %0d", dut.k_factor, K_EXPECTED);
+    if (cal_conversions != 4) $fatal(1, "%0d calibration conversions, 4 expected", cal_conversions);
+    if (cal_hold !== 1'b0) $fatal(1, "cal_hold high in the run state");
+    $display("%-14s K=%0d after %0d conversions", "calibration", dut.k_factor, cal_conversions);
     passed++;
 
     external_conversion(300, 0, 1'b0);
@@ -195,9 +236,10 @@ module sequencer_smoke;
 
     external_conversion(12, 0, 1'b1);
     expect_result("mode F hang", 0, 1'b1);
+    expect_abort("mode F hang", 2, 40.0, 46.0);
 
     // done just before the 45 ns watchdog, the next start 2 ns after clear
-    external_conversion(200, 0, 1'b0, 30);
+    external_conversion(200, 0, 1'b0, 30.0);
     wait (done);
     #3.2;
     fork
@@ -208,40 +250,64 @@ module sequencer_smoke;
     if (aborts != 2) $fatal(1, "mode F late: %0d aborts, 2 expected", aborts);
     expect_quiet("mode F late", 60);
 
-    // recalibration for mode W
+    // recalibration for mode W, K = 151 first, above the window
+    cal_conversions = 0;
+    cal_fine_a.push_back(170);
     range = 1'b1;
     repeat (4) @(posedge clk);
     if (!cal_busy) $fatal(1, "range change did not start a calibration");
     wait_for_ready();
     if (mode !== 1'b1) $fatal(1, "mode not set after calibration");
+    if (cal_conversions != 4) $fatal(1, "%0d calibration conversions, 4 expected", cal_conversions);
+    passed++;
 
     external_conversion(150, 37, 1'b0);
-    expect_result("mode W", OFFSET + 36 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_result("mode W", W_CODE, 1'b0);
 
     external_conversion(40, 1000, 1'b0);
     expect_result("mode W over", 0, 1'b1);
 
     // no stop in one slot, a good conversion in the next
-    external_conversion(0, 0, 1'b1, 0, 1'b0);
+    external_conversion(0, 0, 1'b1, 0.0, 1'b0);
+    slot_ns = start_ns;
+    #(slot_ns + 250.0 - $realtime);
+    expect_abort("mode W no stop", 3, 205.0, 225.0);
+    if (!arm || cal_hold) $fatal(1, "mode W no stop: not re-armed for the next slot");
+    fork
+      core_convert(150, 37, 1'b0);
+    join_none
     expect_result("mode W no stop", 0, 1'b1);
-    if (aborts != 3) $fatal(1, "mode W no stop: %0d aborts, 3 expected", aborts);
-    external_conversion(150, 37, 1'b0);
-    expect_result("mode W next", OFFSET + 36 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_result("mode W next", W_CODE, 1'b0);
     expect_quiet("mode W next", 60);
 
+    // hand-over at 202.5 ns at five start phases
+    for (int phase = 0; phase < 5; phase++) begin
+      external_conversion(150, 37, 1'b0, 30.0, 1'b1, 202.5, 0.3 + phase);
+      expect_result($sformatf("mode W 202.5/%0d", phase), W_CODE, 1'b0);
+      if (aborts != 3) $fatal(1, "mode W 202.5 ns at phase %0d: aborted", phase);
+    end
+
     // a handed-over conversion with a slow fine stage runs past the check
-    external_conversion(150, 37, 1'b0, 240);
-    expect_result("mode W long", OFFSET + 36 * K_EXPECTED + GUARD - 150, 1'b0);
+    external_conversion(150, 37, 1'b0, 215.0);
+    expect_result("mode W long", W_CODE, 1'b0);
     if (aborts != 3) $fatal(1, "mode W long: %0d aborts, 3 expected", aborts);
 
+    // handed over, but done never comes
+    external_conversion(150, 37, 1'b1);
+    expect_result("mode W hang", 0, 1'b1);
+    expect_abort("mode W hang", 4, 240.0, 246.0);
+    expect_quiet("mode W hang", 60);
+
     // range change while a conversion runs: it finishes in its own mode
-    external_conversion(150, 37, 1'b0, 60);
+    cal_conversions = 0;
+    external_conversion(150, 37, 1'b0, 60.0);
     repeat (2) @(posedge clk);
     range = 1'b0;
-    expect_result("mode W range", OFFSET + 36 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_result("mode W range", W_CODE, 1'b0);
     if (dut.result_mode !== 1'b1) $fatal(1, "mode W range: result labelled mode F");
     wait_for_ready();
     if (mode !== 1'b0) $fatal(1, "mode not cleared after calibration");
+    if (cal_conversions != 2) $fatal(1, "%0d calibration conversions, 2 expected", cal_conversions);
     external_conversion(300, 0, 1'b0);
     expect_result("mode F again", 300, 1'b0);
     if (dut.result_mode !== 1'b0) $fatal(1, "mode F again: result labelled mode W");
@@ -253,14 +319,14 @@ module sequencer_smoke;
     #4.0;
     if (!arm) $fatal(1, "mode F slip: arm fell before the synchronised range change");
     fork
-      core_convert(250, 0, 1'b0, 20);
+      core_convert(250, 0, 1'b0, 20.0);
     join_none
     expect_result("mode F slip", 250, 1'b0);
     if (dut.result_mode !== 1'b0) $fatal(1, "mode F slip: result labelled mode W");
     wait_for_ready();
     if (mode !== 1'b1) $fatal(1, "mode not set after the slipped conversion");
     external_conversion(150, 37, 1'b0);
-    expect_result("mode W after", OFFSET + 36 * K_EXPECTED + GUARD - 150, 1'b0);
+    expect_result("mode W after", W_CODE, 1'b0);
     expect_quiet("mode W after", 60);
 
     $display("sequencer smoke: %0d passed, 0 failed", passed);
