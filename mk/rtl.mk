@@ -23,3 +23,15 @@ $(RTL_BUILD)/sequencer_smoke.vvp: $(RTL_SOURCES) tb/sequencer_smoke.sv
 
 rtl-smoke: $(RTL_BUILD)/sequencer_smoke.vvp
 	$(VVP) -n $<
+
+# ----------------------------------------------------------------------------
+# Power estimate
+# ----------------------------------------------------------------------------
+# Synthesised netlist at tt with the switching of a 4 MS/s mode W run, no
+# clock tree and no wires. SEQ_POWER_REV names a commit to estimate instead
+# of the working tree.
+
+.PHONY: seq-power
+
+seq-power:
+	flow/sequencer_power.sh $(SEQ_POWER_REV)
