@@ -15,7 +15,7 @@ Symptom
 Cause
    The Icarus side of d_cosim holds each Verilog port in one 32-bit word.
 Fix
-   The co-simulation wrapper splits its 42 inputs and 44 outputs into ports
+   The co-simulation wrapper splits its 44 inputs and 45 outputs into ports
    of at most 32 bits. The deck still connects the nodes most significant
    bit first, in the order of the wrapper's table.
 
@@ -68,12 +68,12 @@ Fix
    flag and the capture bank select that were current when the timed
    conversion started, so a ``done`` or a new start that has not yet passed
    the synchronisers still drops the abort. In mode W the watchdog aborts
-   at about 205 ns only a conversion with no stop handed over, and a
-   handed-over conversion runs to a 300 ns backstop. The smoke test holds
-   the cases (a done 4 ns before the mode F watchdog with the next start
-   2 ns after ``clear``, a mode W slot without a stop followed by a good
-   one, a handed-over conversion that runs past 205 ns) and fails on any
-   result or abort that matches no conversion.
+   at its check only a conversion with no stop handed over, and a
+   handed-over conversion runs to a later backstop (entry 7 gives both).
+   The smoke test holds the cases (a done 4 ns before the mode F watchdog
+   with the next start 2 ns after ``clear``, a mode W slot without a stop
+   followed by a good one, a handed-over conversion that runs past the
+   check) and fails on any result or abort that matches no conversion.
 
 5. Results labelled with the present mode
 =========================================
@@ -91,9 +91,9 @@ Fix
    at least three cycles, once ``busy`` has been low for two cycles and no
    conversion is timed, flushed or newly started, so the conversion in
    flight, or one that the core took in the cycle before ``arm`` fell,
-   finishes in its own mode (entry 6). Each result carries the mode latched at
-   its own start through the pipeline (``result_mode``, kept internal), and
-   the wrapper logs that. The bench scripts match results to inputs by
+   finishes in its own mode (entry 6). Each result carries the mode of its
+   own conversion (``result_mode``, kept internal), and the wrapper logs
+   that. The bench scripts match results to inputs by
    their order and time and fail on a result left over.
 
 6. Conversion lost at a range change
@@ -111,3 +111,202 @@ Cause
 Fix
    The drain state of entry 5. The smoke test holds a start taken in the
    cycle before ``arm`` falls, which the earlier sequencer lost.
+
+7. Mode W check cut a conversion handed over near 200 ns
+=========================================================
+
+Symptom
+   On d4b799e, conversions handed over 201.4, 202.0 and 202.5 ns after
+   their start, each with ``done`` 30 ns later, were aborted and reported
+   overrange at every one of five start phases 1 ns apart. This was an
+   Icarus run of the smoke test's core model against that revision's RTL
+   with ``cal_hold`` added, a scratch bench that is not kept.
+Cause
+   The check read the hand-over at count 38, which samples ``handed``
+   between 190.3 and 195.3 ns after the start. A 200 ns input is handed
+   over up to 1.99 ns after its stop at ss_hot (hand-over note, section 5).
+Fix
+   The counts follow from the synchroniser depths. Time 0 is the start
+   edge, the start flag toggles d later, and the first ``clk`` edge after
+   the flag comes p after that, with p above 0 and at most 5 ns. The flag
+   passes two synchroniser flip-flops and the edge register, so the count
+   becomes n at 5n + 5 + d + p ns. A fire in the cycle at count N raises
+   ``abort`` at the next edge, 5N + 10 + d + p ns. The check at count N
+   reads ``handed`` through two flip-flops, so it sees a hand-over made
+   before the edge at which the count became N - 1, at 5N + d + p ns.
+
+   The table below gives the counts and the windows that follow from them
+   with d = 0.3 ns. The pulse former alone takes 270 to 618 ps from
+   ``start`` to ``busy`` over the corners (crossings note, section 5.5),
+   and the backstop stays inside 246 ns for d up to 1.0 ns.
+
+   ===========  =====  ===========================  ==========================
+   Count        Value  Condition                    ``abort`` after start (ns)
+   ===========  =====  ===========================  ==========================
+   ``F_LAST``   6      mode F, no capture           40.3 to 45.3
+   ``W_CHECK``  41     ``handed`` low at 205.3 + p  215.3 to 220.3
+   ``W_LAST``   46     mode W, no capture           240.3 to 245.3
+   ===========  =====  ===========================  ==========================
+
+   A hand-over by 202.5 ns is never cut, and a slot without a stop is
+   aborted, cleared and re-armed well before a start at 250 ns. A
+   conversion done just before the backstop fires toggles the capture
+   select first, so its abort stays gated off and its capture lands in the
+   flush window. The smoke test converts a hand-over at 202.5 ns with
+   ``done`` 30 ns later at five start phases 1 ns apart, and with the check
+   moved to count 40 it fails at the fourth phase. A scratch sweep over 50
+   start phases 0.1 ns apart measured aborts at 40.35 to 45.25 ns (mode F
+   without ``done``), 215.35 to 220.25 ns (mode W without a hand-over) and
+   240.35 to 245.25 ns (handed over, without ``done``), and converted a
+   hand-over at 202.5 ns with ``done`` at 240.0 ns at every phase.
+
+8. Calibration open to user edges, K unchecked
+===============================================
+
+Symptom
+   Read in d4b799e. In ``CAL_ARM_A`` and ``CAL_ARM_B`` ``arm`` is high while
+   ``cal_zero`` is still low, so the core's start gate passes a user start,
+   and its conversion is decoded as a calibration conversion. K was taken
+   whenever fine_A was at least fine_B, so every mode W code after such a
+   start would be off by (coarse - 1) times the error of K, unflagged.
+Cause
+   The calibration was kept apart from user starts only by the edge of
+   ``cal_zero``, and K had no plausibility check.
+Fix
+   A new output ``cal_hold``, declared after ``cal_set``, is high during
+   reset and in every calibration state (``CAL_WAIT_A`` to ``CAL_CONV_B``)
+   and low in ``RUN`` and ``DRAIN``. The core holds off the user's start
+   and stop while it is high. It is bit 40 of the co-simulation wrapper's
+   45-bit output vector, whose table gives the order.
+
+   K = fine_A - fine_B + 1 is accepted only from ``K_MIN`` = 80 to
+   ``K_MAX`` = 140. Outside that window, or after an overrange calibration
+   conversion, the calibration starts again from ``CAL_WAIT_A``. The table
+   below gives the coarse period over the fine LSB at the four corners,
+   with the period from the hand-over note (section 5, the ss_hot figure
+   also taken for ss_cold) and the LSB from the README.
+
+   ========  ========  ========  =====
+   Corner    T_c (ns)  LSB (ps)  Ratio
+   ========  ========  ========  =====
+   tt        0.878     8.77      100.1
+   ss_hot    1.236     12.50     98.9
+   ss_cold   1.236     11.07     111.7
+   ff_cold   0.662     6.43      103.0
+   ========  ========  ========  =====
+
+   The window runs from 0.8 times the least ratio (99) to 1.25 times the
+   greatest (112), with the lower bound of 79.2 rounded up to a whole code.
+   In the smoke test the calibration at reset first gives K = 71 and the
+   one after the range change first gives K = 151. Each is repeated, and
+   ``ready`` rises after four calibration conversions with K = 101.
+
+9. Sequencer power over the budget
+==================================
+
+Symptom
+   d4b799e draws 2.839 mW at tt with 4 MS/s mode W activity (table below),
+   against 0.3 mW for the sequencer and 2 mW for the whole channel.
+Cause
+   314 of its 440 flip-flops sit on the free-running 200 MHz ``clk``, and
+   they draw 2.678 mW of the total whether their data moves or not.
+Fix
+   Only the start and range synchronisers see every ``clk`` edge. Every
+   other register runs on a clock gate (``rtl/tdc_clock_gate.sv``), which
+   instantiates the kit's ``sky130_fd_sc_hd__dlclkp_1`` when ``SYNTHESIS``
+   is defined and is a latch and an AND gate in simulation. The latch is
+   transparent while its clock is low, so a flip-flop on a gated clock
+   still reads the values from before the edge. The table below lists the
+   clocks of this revision.
+
+   ===============  =====================================  ====================================  ==========
+   Clock            On                                     Registers                             Flip-flops
+   ===============  =====================================  ====================================  ==========
+   ``clk``          always                                 start and range synchronisers         4
+   ``watch_clk``    from a start until its capture or      capture synchroniser, watchdog        8
+                    the end of the flush window            count
+   ``late_clk``     at a start, in the two cycles before   ``start_seen``, ``watch_sel``,        8
+                    the check and after a fire             hand-over synchroniser, flush
+   ``control_clk``  in the wait states and on every        reset and busy synchronisers,         17
+                    state change                           state, wait count, control outputs
+   ``result_clk``   from a capture or time-out until       step, ``valid``, time-out queue       6
+                    ``valid`` falls
+   ``load_clk``     first cycle of a result                decoded fine and coarse, flags,       23
+                                                           ``decoded_sel``
+   ``arith_clk``    steps 1 to 6                           ``high``, ``low``                     21
+   ``output_clk``   step 7 of a reported result            ``code``, raw codes, ``overrange``,   36
+                                                           ``result_mode``
+   ``k_clk``,       steps 1 and 2 of a calibration         ``k_factor``, ``code_base``,          28
+   ``base_clk``     result                                 ``k_triple``
+   core inputs      ``done``, lap and count edges          capture banks and selects, lap and    127
+                                                           coarse counters
+   ===============  =====================================  ====================================  ==========
+
+   The code is formed serially. Calibration keeps K, 3K and
+   ``code_base`` = 64 + fine_B - K. Step 1 loads ``high`` with ``code_base``
+   less the fine code. Steps 2 to 6 each take one radix-4 digit of the
+   coarse count, least significant first, add 0, K, 2K or 3K to ``high``
+   and shift {``high``, ``low``} right by two bits, which leaves
+   64 + (coarse - 1) K + fine_B - fine as a signed number. Step 7 loads the
+   outputs and raises ``valid``, with overrange for a value below zero or
+   of 2^16 or more. ``valid`` now rises 9 to 10 ``clk`` cycles after
+   ``done`` (45.9 to 49.9 ns in the smoke test, for results that do not
+   wait), three cycles later than on d4b799e (31.5 to 33.9 ns in its smoke
+   test). A capture that arrives while the arithmetic is busy waits,
+   counted by the bank select, and a timed-out conversion waits in
+   ``timeout_pending``. The older of the two goes first. The mode changes
+   only when no conversion or result is in flight, so ``DRAIN`` also waits
+   for the arithmetic.
+
+   The decode reads the capture bank through its select in the load
+   cycle, as the first cut did (entry 3). The bank is written at least two
+   ``clk`` edges before it is loaded and the select changes a whole result
+   earlier, so the flow's constraints must give that path two cycles.
+
+   On the core side the coarse counter ripples, so only its first stage
+   runs at the ``cnt1`` rate. Each capture bank is clocked by ``done``
+   gated with ``bank_sel``, which toggles as ``done`` falls, so each bank
+   takes every second ``done``. The coarse count reaches the banks only
+   once ``handed`` is high and the count has stopped, because the banks'
+   input latches otherwise follow every count edge.
+
+   The power estimate is ``make seq-power`` (``flow/sequencer_power.sh``).
+   It synthesises the sequencer with yosys (``read_slang -D SYNTHESIS``,
+   ``synth -flatten``, ``dfflibmap`` and ``abc`` on
+   ``sky130_fd_sc_hd__tt_025C_1v80.lib``, without the ``lpflow`` cells),
+   fails on any latch other than the clock gates, and simulates the netlist
+   in Icarus under ``flow/sequencer_activity.sv``. That stimulus runs reset
+   and calibration in mode W and then 40 slots of 250 ns, each with one
+   conversion of 100 ns plus 0.05 ns per slot, whose start drifts 1.3 ns a
+   slot against ``clk``. Its core model uses the tt figures of the
+   hand-over, ring and crossings notes (coarse period 0.878 ns, guard
+   0.523 ns, guard code 70, K 100, leading stage 0.170 ns, pulse former and
+   clear timing), so ``done`` comes 116.8 to 133.8 ns after each start.
+   OpenSTA reads every cell pin's switching over the 40 slots from the VCD
+   (``read_vcd``), with ``create_clock`` on ``clk`` at 5 ns, and
+   ``report_power`` gives the figure. There is no clock tree, no wiring and
+   no glitch in the zero-delay logic, so the figure is a floor.
+   ``make seq-power SEQ_POWER_REV=d4b799e`` runs the same on that commit's
+   RTL. The table below compares the two, and both gave the same 40 codes
+   (11415 to 11637) in that run.
+
+   ==============================  =======  =============
+   Figure                          d4b799e  this revision
+   ==============================  =======  =============
+   Total at tt (mW)                2.839    0.254
+   Free-running flip-flops         314      4
+   Gated flip-flops                0        147
+   Core-timed flip-flops           126      127
+   Clock gates                     0        9
+   Free-running flip-flops (mW)    2.678    0.033
+   Gated flip-flops (mW)           0        0.100
+   Core-timed flip-flops (mW)      0.101    0.035
+   Clock gates (mW)                0        0.043
+   Other cells (mW)                0.060    0.043
+   Cell area (square um)           19357    10636
+   ==============================  =======  =============
+
+   The smoke test's inputs were recorded and replayed through ngspice 45's
+   ``d_cosim`` (``ivlng``) into the co-simulation wrapper, in a
+   transistor-free deck outside the repository. The 19 results and four
+   calibrations matched the Icarus run with and without added monitors.
