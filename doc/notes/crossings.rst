@@ -175,6 +175,22 @@ channel corners bound it and every crossing lies inside. The slow limit of
 Once stopped, by ``run`` or by ``resid_end``, no ring node moved by more
 than 0.1 mV.
 
+The table above predates the hand-over rework (merge 9174fed), which moved
+DFF1 and DFF2 to coarse nodes 6 and 14 and gave the ring two calibration
+taps, and whose port changes the block bench missed until 8309782 (ngspice
+read an empty netlist). On 8309782 the bench ran at the four channel
+corners only, with the results in the table below. The clock gap is now
+DFF1 to DFF2 on the reworked nodes, and every count is right.
+
+=======  ========  ===============  ==============  ============  ===============  =====================
+Corner   T_c (ps)  First edge (ps)  Clock gap (ps)  Count errors  Edges after run  Edges after resid_end
+=======  ========  ===============  ==============  ============  ===============  =====================
+tt       883       821              228             0             1                1
+ss_hot   1240      1170             321             0             1                1
+ss_cold  1243      1194             321             0             1                1
+ff_cold  670       615              172             0             1                1
+=======  ========  ===============  ==============  ============  ===============  =====================
+
 5.2 Sense-amplifier flip-flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -297,37 +313,80 @@ within 0.02 V of it.
 5.5 Pulse former
 ~~~~~~~~~~~~~~~~
 
-The table below gives times in ps from ``start`` to ``lead``, from ``stop``
-to ``trail`` and their difference in mode F, ``start`` to ``busy`` and
-``clear`` to ``lead`` falling in mode F, and in mode W ``start`` to
-``run``, ``stop`` to ``stop_c`` and to ``lead``, ``resid_end`` to
-``trail`` and ``clear`` to ``run`` falling.
+The pulse former was changed after the runs of section 5 (stop enable, own
+start hold and ``cal_hold``, design review section 6, U2 to U4). Its rows
+below come from ``make block-crossings`` with ``--blocks coarse_ring
+pulse_former`` on the working tree of 8309782. The table below gives times
+in ps from ``start`` to ``lead``, from ``stop`` to ``trail`` and their
+difference in mode F, ``start`` to ``busy`` and ``clear`` to ``lead``
+falling in mode F, and in mode W ``start`` to ``run``, ``stop`` to
+``stop_c`` and to ``lead``, ``resid_end`` to ``trail`` and ``clear`` to
+``run`` falling.
 
 ===============  ======  =======  ======  ======  ===============  =====  ========  ======  =======  ==============
 Corner           Lead F  Trail F  Skew F  Busy F  Clear to lead F  Run W  stop_c W  Lead W  Trail W  Clear to run W
 ===============  ======  =======  ======  ======  ===============  =====  ========  ======  =======  ==============
-tt               445     442      -3.4    384     330              390    381       457     155      294
-ss_hot           672     667      -4.9    582     500              583    580       688     232      445
-ss_cold          700     694      -5.7    618     503              610    610       717     234      446
-ff_cold          312     310      -2.6    270     230              274    265       322     113      205
-ss_cold_high     461     457      -3.9    407     334              401    401       475     160      299
-ff_hot_low       441     438      -3.6    374     331              389    371       451     153      294
-sf_cold_low      585     579      -6.2    508     414              520    496       600     192      367
-sf_cold_high     389     385      -4.0    339     279              343    331       400     134      249
-sf_hot_low       544     538      -5.1    463     400              480    457       556     183      355
-sf_hot_high      395     391      -3.8    339     291              345    333       404     138      260
-fs_cold_low      543     540      -3.7    473     404              472    472       555     188      358
-fs_cold_high     372     369      -2.6    324     276              322    323       382     133      248
-fs_hot_low       554     551      -3.4    475     421              482    477       566     193      375
-fs_hot_high      400     397      -3.0    344     302              344    343       410     143      272
-ss_hot_rc_low    672     667      -4.9    582     500              583    580       688     232      445
-ff_cold_rc_high  312     310      -2.6    270     230              274    265       322     113      205
+tt               541     544      3.0     481     356              487    486       560     155      322
+ss_hot           811     815      4.4     724     540              723    734       836     232      488
+ss_cold          851     855      4.0     772     540              764    778       878     234      484
+ff_cold          382     383      1.8     339     247              344    340       395     113      224
+ss_cold_high     562     566      4.3     510     358              503    515       583     160      326
+ff_hot_low       535     537      2.2     467     358              484    471       550     153      324
+sf_cold_low      716     718      2.3     636     442              654    637       740     192      397
+sf_cold_high     476     478      2.6     425     299              431    426       493     134      270
+sf_hot_low       661     664      2.6     579     431              599    583       682     183      388
+sf_hot_high      481     484      2.3     425     314              432    427       497     138      284
+fs_cold_low      657     660      2.9     590     436              589    598       676     188      393
+fs_cold_high     451     454      2.9     405     298              403    411       467     133      272
+fs_hot_low       668     671      3.3     591     456              596    602       687     193      414
+fs_hot_high      483     486      2.9     429     327              428    436       499     143      300
+ss_hot_rc_low    811     815      4.4     724     540              723    734       836     232      488
+ff_cold_rc_high  382     383      1.8     339     247              344    340       395     113      224
 ===============  ======  =======  ======  ======  ===============  =====  ========  ======  =======  ==============
 
 The pulse former works in both modes at every point. ``run`` stays low in
 mode F, ``lead`` stays low until the stop in mode W, and every output falls
-with ``clear``. The trailing path is 2.6 to 6.2 ps faster than the leading
-one, which the zero calibration takes out at each corner.
+with ``clear``. The two clock inverters that let the stop enable settle add
+about 100 ps to both paths at tt. The trailing path is now 1.8 to 4.4 ps
+slower than the leading one, which the zero calibration takes out at each
+corner.
+
+The next table gives the cases of the stop enable, each followed by
+``clear``: the peak of ``stop_c`` after a stop with no start and after a
+stop 0.4 ns before its start, the delay from ``stop`` to ``stop_c`` for a
+stop that comes with its start and for a stop after ``arm`` fell during the
+conversion (ps), the least ``busy`` after a second start in that drain, and
+the peaks of ``busy`` and ``stop_c`` for a start and a stop under
+``cal_hold``.
+
+===============  ==============  ==============  ===============  =============  =================  =============  ===============
+Corner           Stray stop (V)  Early stop (V)  Stop with start  Stop in drain  Busy in drain (V)  Busy held (V)  stop_c held (V)
+===============  ==============  ==============  ===============  =============  =================  =============  ===============
+tt               0.0000          0.0000          486              486            1.80               0.0000         0.0000
+ss_hot           0.0000          0.0000          733              734            1.62               0.0000         0.0000
+ss_cold          0.0000          0.0000          778              778            1.62               0.0000         0.0000
+ff_cold          0.0000          0.0000          341              341            1.98               0.0000         0.0000
+ss_cold_high     0.0000          0.0000          515              515            1.98               0.0000         0.0000
+ff_hot_low       0.0001          0.0001          471              471            1.62               0.0001         0.0000
+sf_cold_low      0.0000          0.0000          638              638            1.62               0.0000         0.0000
+sf_cold_high     0.0000          0.0000          426              426            1.98               0.0000         0.0000
+sf_hot_low       0.0000          0.0000          583              583            1.62               0.0000         0.0000
+sf_hot_high      0.0000          0.0000          427              427            1.98               0.0000         0.0000
+fs_cold_low      0.0000          0.0000          598              598            1.62               0.0000         0.0000
+fs_cold_high     0.0000          0.0000          411              411            1.98               0.0000         0.0000
+fs_hot_low       0.0000          0.0001          602              602            1.62               0.0001         0.0000
+fs_hot_high      0.0001          0.0001          436              436            1.98               0.0001         0.0000
+ss_hot_rc_low    0.0000          0.0000          733              734            1.62               0.0000         0.0000
+ff_cold_rc_high  0.0000          0.0000          341              341            1.98               0.0000         0.0000
+===============  ==============  ==============  ===============  =============  =================  =============  ===============
+
+A stray or early stop leaves ``stop_c`` below 0.1 mV at every point. A
+stop that comes with its start, or one after ``arm`` fell, is taken as
+fast as an ordinary stop, a second start in a drain leaves ``busy`` at the
+supply, and ``cal_hold`` keeps both edges out. At tt a stop is still taken
+up to about 80 ps before its start without delay, and 120 ps before it
+with 48 ps of delay (scratch copies of the block bench with the stop moved,
+not kept). At ff_cold a stop 120 ps early is no longer taken.
 
 5.6 Injector
 ~~~~~~~~~~~~
