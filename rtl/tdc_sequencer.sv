@@ -127,13 +127,13 @@ module tdc_sequencer (
   // Capture banks
   // --------------------------------------------------------------------------
 
-  capture_t capture_now;
-  capture_t bank0;
-  capture_t bank1;
-  logic     write_sel;
-  logic     bank_sel;
-  logic     done0;
-  logic     done1;
+  capture_t   capture_now;
+  capture_t   bank0;
+  capture_t   bank1;
+  logic [1:0] write_count;
+  logic       bank_sel;
+  logic       done0;
+  logic       done1;
 
   // The coarse count reaches the banks only once the stop is handed over,
   // when the count has stopped. The count runs at up to 0.7 GHz, and the
@@ -143,12 +143,13 @@ module tdc_sequencer (
 
   // Banks alternate, so the clock domain reads one bank while the next
   // conversion is captured into the other and re-arming never waits for clk.
-  // write_sel toggles as done rises and names the capture to the clock
-  // domain. bank_sel follows it as done falls, so each bank's clock is done
-  // gated by a select that is still while done is high.
+  // write_count is a Gray count of captures that steps as done rises, and
+  // capture k lands in bank k mod 2. bank_sel follows it as done falls, so
+  // each bank's clock is done gated by a select that is still while done is
+  // high.
   always_ff @(posedge done or negedge reset_n)
-    if (!reset_n) write_sel <= 1'b0;
-    else          write_sel <= ~write_sel;
+    if (!reset_n) write_count <= '0;
+    else          write_count <= {write_count[0], ~write_count[1]};
 
   always_ff @(negedge done or negedge reset_n)
     if (!reset_n) bank_sel <= 1'b0;
@@ -190,10 +191,15 @@ module tdc_sequencer (
 
   logic       watch_clk;
   logic       late_clk;
-  logic [1:0] capture_pipe;
+  logic [1:0] capture_first;
+  logic [1:0] capture_count;
   logic [1:0] handed_pipe;
   logic [5:0] watch_count;
-  logic       watch_sel;
+  logic [1:0] watch_base;
+  logic       watching;
+  logic       unmatched;
+  logic       stray;
+  logic       base_step;
   logic [3:0] flush;
   logic       timing;
   logic       captured;
@@ -202,11 +208,29 @@ module tdc_sequencer (
   logic       timeout;
   logic       abort_hold;
 
-  // A count of zero means no conversion is timed.
+  // watch_base counts the captures of every conversion before the timed
+  // one, and watching is high until the timed conversion is captured or
+  // timed out, so a capture past watch_base belongs to the timed conversion.
+  // Its done comes before the next start flag, so at that start's new_start
+  // the capture has passed the synchroniser, and one past watch_base is
+  // counted to the old conversion.
   assign timing     = watch_count != '0;
-  assign captured   = capture_pipe[1] != watch_sel;
+  assign unmatched  = capture_count != watch_base;
+  assign captured   = unmatched && watching;
+
+  // Two starts less than a clk period apart (a zero mode F input restarted
+  // at once at ff_cold) can fall between the same two edges, and the start
+  // synchroniser then sees neither. The first one's capture arrives with
+  // nothing timed, and it starts the count for the second one, which may
+  // never finish.
+  assign stray      = unmatched && !watching && !new_start;
   assign watch_late = mode ? (watch_count == W_LAST || (watch_count == W_CHECK && !handed_pipe[1]))
                            : (watch_count == F_LAST);
+
+  // watch_base holds still while the abort is held, so the abort gate below
+  // cannot glitch as the hold falls. A capture then steps it one cycle
+  // later, except at a new start, which never comes while the abort is held.
+  assign base_step  = new_start ? captured : (unmatched && !abort_hold);
 
   // A start or a capture in the same cycle wins over the count, so a fire
   // always times the conversion that is still running.
@@ -221,36 +245,43 @@ module tdc_sequencer (
   assign abort_hold = flush[2];
   assign timeout    = flush[0] && !captured && (!flush[1] || new_start);
 
-  // The abort names its conversion by the start flag and the capture bank
+  // The abort names its conversion by the start flag and the capture count
   // at that conversion's start. Both inputs gate it without a clock, so a
   // done or a new start that beats the synchronisers still drops it, and an
   // abort never reaches the next conversion.
-  assign abort = !reset_n || (abort_hold && (start_flag == start_seen) && (write_sel == watch_sel));
+  assign abort = !reset_n || (abort_hold && (start_flag == start_seen) && (write_count == watch_base));
 
-  // The watchdog clock runs while a conversion is timed or flushed. The
-  // start registers take the late clock only as a start is seen, and the
-  // hand-over synchroniser and the flush register only in the two cycles
-  // before the check and after a fire.
+  // The watchdog clock runs while a conversion is timed or flushed or a
+  // capture is not yet counted, and on every edge in mode F. There two
+  // starts can come less than a clk period apart and pass the start
+  // synchroniser as none, and the capture synchroniser must still take
+  // their captures. In mode W and calibration every conversion is longer
+  // than a period. The late clock takes the start registers as a start is
+  // seen, watch_base as it steps, and the hand-over synchroniser and the
+  // flush register only in the two cycles before the check and after a
+  // fire.
   tdc_clock_gate watch_gate (
     .clk       (clk),
-    .enable    (timing || new_start || flush[0]),
+    .enable    (!mode || timing || new_start || flush[0] || unmatched),
     .gated_clk (watch_clk)
   );
 
   tdc_clock_gate late_gate (
     .clk       (watch_clk),
-    .enable    (new_start || watch_fire || flush[0] || watch_count == W_CHECK - 6'd2
+    .enable    (new_start || unmatched || watch_fire || flush[0] || watch_count == W_CHECK - 6'd2
                 || watch_count == W_CHECK - 6'd1),
     .gated_clk (late_clk)
   );
 
   always_ff @(posedge watch_clk or negedge reset_n)
     if (!reset_n) begin
-      capture_pipe <= '0;
-      watch_count  <= '0;
+      capture_first <= '0;
+      capture_count <= '0;
+      watch_count   <= '0;
     end else begin
-      capture_pipe <= {capture_pipe[0], write_sel};
-      if (new_start)                   watch_count <= 6'd1;
+      capture_first <= write_count;
+      capture_count <= capture_first;
+      if (new_start || stray)          watch_count <= 6'd1;
       else if (captured || watch_fire) watch_count <= '0;
       else if (timing)                 watch_count <= watch_count + 6'd1;
     end
@@ -258,12 +289,15 @@ module tdc_sequencer (
   always_ff @(posedge late_clk or negedge reset_n)
     if (!reset_n) begin
       start_seen  <= 1'b0;
-      watch_sel   <= 1'b0;
+      watch_base  <= '0;
+      watching    <= 1'b0;
       handed_pipe <= '0;
       flush       <= '0;
     end else begin
       start_seen  <= start_pipe[1];
-      if (new_start) watch_sel <= capture_pipe[1];
+      if (base_step)                  watch_base <= {watch_base[0], ~watch_base[1]};
+      if (new_start || stray)         watching <= 1'b1;
+      else if (base_step || timeout)  watching <= 1'b0;
       handed_pipe <= {handed_pipe[0], handed};
       if (watch_fire)                 flush <= 4'b1111;
       else if (captured || timeout)   flush <= '0;
@@ -274,22 +308,32 @@ module tdc_sequencer (
   // Result queue
   // --------------------------------------------------------------------------
 
-  // Captures are counted by the bank select, so one capture can wait while
-  // the arithmetic is busy. A timed-out conversion waits in timeout_pending,
-  // and timeout_first tells whether it is older than the waiting capture.
+  // Captures wait in their banks, counted by write_count against
+  // load_count, and are loaded in order. A timed-out conversion waits in
+  // timeout_pending behind the timeout_mark captures that came before it.
+  // A mode F result skips the arithmetic, from the load in step 0 straight
+  // to the output in step 7.
   logic       result_clk;
   logic [2:0] step;
-  logic       decoded_sel;
+  logic [1:0] load_count;
+  logic       load_bank;
   logic       pending;
   logic       timeout_pending;
-  logic       timeout_first;
+  logic [1:0] timeout_mark;
   logic       result_start;
   logic       take_timeout;
   logic       result_report;
+  logic       banks_full;
 
-  assign pending      = capture_pipe[1] ^ decoded_sel;
-  assign result_start = (step == 3'd0) && (pending || timeout_pending);
-  assign take_timeout = timeout_pending && (timeout_first || !pending);
+  assign pending      = capture_count != load_count;
+  assign load_bank    = load_count[1] ^ load_count[0];
+  assign take_timeout = timeout_pending && (load_count == timeout_mark);
+  assign result_start = (step == 3'd0) && (pending || take_timeout);
+
+  // Both banks hold unread captures when the two Gray counts differ in both
+  // bits. arm falls with the done that fills them, without a clock, since
+  // the core re-arms within 2.4 ns of done and would write over the older.
+  assign banks_full = (write_count[1] != load_count[1]) && (write_count[0] != load_count[0]);
 
   tdc_clock_gate result_gate (
     .clk       (clk),
@@ -302,9 +346,9 @@ module tdc_sequencer (
       step            <= '0;
       valid           <= 1'b0;
       timeout_pending <= 1'b0;
-      timeout_first   <= 1'b0;
+      timeout_mark    <= '0;
     end else begin
-      if (result_start)           step <= 3'd1;
+      if (result_start)           step <= mode ? 3'd1 : 3'd7;
       else if (step == 3'd7)      step <= '0;
       else if (step != 3'd0)      step <= step + 3'd1;
 
@@ -312,11 +356,9 @@ module tdc_sequencer (
 
       if (timeout) begin
         timeout_pending <= 1'b1;
-        timeout_first   <= !pending || (result_start && !take_timeout);
+        timeout_mark    <= watch_base;
       end else if (result_start && take_timeout) begin
         timeout_pending <= 1'b0;
-      end else if (result_start) begin
-        timeout_first   <= 1'b1;
       end
     end
 
@@ -346,9 +388,10 @@ module tdc_sequencer (
 
   // The decode may take two clk cycles. A bank is written at least two
   // edges before it is loaded, through the capture synchroniser, and
-  // decoded_sel changes a whole result earlier, so the constraints can
-  // carry a multicycle path from both to the load registers.
-  assign bank_read = decoded_sel ? bank1 : bank0;
+  // load_count changes at the previous load, at least two cycles earlier,
+  // so the constraints can carry a multicycle path from both to the load
+  // registers.
+  assign bank_read = load_bank ? bank1 : bank0;
   assign detect    = first_detect(bank_read.sample);
 
   // Read the lap counter whose tap lies farthest from the detecting stage,
@@ -364,8 +407,8 @@ module tdc_sequencer (
   );
 
   always_ff @(posedge load_clk or negedge reset_n)
-    if (!reset_n) decoded_sel <= 1'b0;
-    else          decoded_sel <= decoded_sel ^ !take_timeout;
+    if (!reset_n)           load_count <= '0;
+    else if (!take_timeout) load_count <= {load_count[0], ~load_count[1]};
 
   always_ff @(posedge load_clk) begin
     result_fine   <= (take_timeout || fine_bad) ? 9'h1ff : fine_value;
@@ -510,6 +553,7 @@ module tdc_sequencer (
   logic       settled;
   logic       drained;
   logic [2:0] cal_step;
+  logic       armed;
 
   // The busy synchroniser runs on the control clock, which is on through
   // every wait state, and is read only once three cycles have flushed it.
@@ -523,7 +567,7 @@ module tdc_sequencer (
   // and its conversion then finishes in its own mode before calibration.
   // The mode changes only when no conversion or result is in flight, so the
   // watchdog and the arithmetic read it directly.
-  assign drained = settled && busy_quiet && !timing && flush == '0 && !new_start
+  assign drained = settled && busy_quiet && !timing && flush == '0 && !new_start && !unmatched
                    && step == 3'd0 && !pending && !timeout_pending;
 
   // The core tells the two conversions apart by cal_set at the rise of arm.
@@ -560,7 +604,7 @@ module tdc_sequencer (
       busy_seen  <= 1'b0;
       state      <= CAL_WAIT_A;
       wait_count <= '0;
-      arm        <= 1'b0;
+      armed      <= 1'b0;
       mode       <= 1'b1;
       cal_zero   <= 1'b0;
       cal_set    <= 1'b0;
@@ -572,7 +616,7 @@ module tdc_sequencer (
       busy_seen  <= busy_pipe[1];
       state      <= state_next;
       wait_count <= (state_next != state) ? 2'd0 : settled ? wait_count : wait_count + 2'd1;
-      arm        <= state_next != CAL_WAIT_A && state_next != CAL_WAIT_B && state_next != DRAIN;
+      armed      <= state_next != CAL_WAIT_A && state_next != CAL_WAIT_B && state_next != DRAIN;
       mode       <= (state_next == RUN || state_next == DRAIN)
                     ? ((state == RUN || state == DRAIN) ? mode : range_sync) : 1'b1;
       cal_zero   <= state_next == CAL_CONV_A || state_next == CAL_CONV_B;
@@ -582,5 +626,8 @@ module tdc_sequencer (
       ready      <= state_next == RUN;
       cal_busy   <= state_next != RUN;
     end
+
+  // A start refused while both banks are full gives no result.
+  assign arm = armed && !banks_full;
 
 endmodule

@@ -7,6 +7,7 @@
 module logic_bench;
 
   localparam int  CORNERS       = 4;
+  localparam real CLK_PERIOD    = 5.0;
   localparam int  SLOTS         = 8192;
   localparam int  OFFSET        = 64;
   localparam int  K_MIN         = 80;
@@ -20,6 +21,10 @@ module logic_bench;
   localparam int  QUIET_CYCLES  = 60;
 
   localparam int  SHOWN_FAILURES = 400;
+
+  // starts of the fast case in each mode, re-arm waits in 10 ps steps
+  localparam int  FAST_STARTS   = 200;
+  localparam int  REARM_STEPS   = REARM_CYCLES * 500;
 
   // watchdog windows, ns from the start edge
   localparam real F_ABORT_MIN   = 40.0;
@@ -78,7 +83,7 @@ module logic_bench;
   logic        cal_busy;
   logic        overrange;
 
-  always #2.5 clk = ~clk;
+  always #(CLK_PERIOD / 2.0) clk = ~clk;
 
   tdc_sequencer dut (
     .clk        (clk),
@@ -169,10 +174,20 @@ module logic_bench;
   // Results
   // --------------------------------------------------------------------------
 
-  int next_result = 0;
-  bit result_seen [SLOTS];
-  int result_code [SLOTS];
-  bit result_over [SLOTS];
+  int  next_result    = 0;
+  int  results_taken  = 0;
+  int  refused_starts = 0;
+  bit  result_seen [SLOTS];
+  int  result_code [SLOTS];
+  bit  result_over [SLOTS];
+  real valid_rise     = 0.0;
+  real previous_rise  = 0.0;
+
+  // done to valid, per mode, over one case, of finished conversions whose
+  // done came after the result before them and 60 ns after the last
+  // calibration done, so that no result ahead held them up
+  real latency_min [2];
+  real latency_max [2];
 
   bit expect_good;
   int expect_code;
@@ -199,10 +214,33 @@ module logic_bench;
     expect_good = 1'b1;
   endtask
 
+  task automatic note_latency(bit wide, real latency);
+    if (latency < latency_min[wide]) latency_min[wide] = latency;
+    if (latency > latency_max[wide]) latency_max[wide] = latency;
+  endtask
+
+  function automatic real calibration_done(int id);
+    calibration_done = -1.0e9;
+    for (int earlier = id - 1; earlier >= 0; earlier--)
+      if (!core.conv_user[earlier] && core.conv_outcome[earlier] == FINISHED)
+        return core.conv_start[earlier] + core.conv_end[earlier];
+  endfunction
+
+  // Captures that the model holds unread: user conversions done and not
+  // yet answered. The sequencer frees a bank when it loads the capture,
+  // before the result comes out, so this count is never below its own.
+  function automatic int unread_captures();
+    unread_captures = 0;
+    for (int id = next_result; id < core.conversions; id++)
+      if (core.conv_user[id] && core.conv_outcome[id] == FINISHED && !result_seen[id])
+        unread_captures++;
+  endfunction
+
   // Results answer user conversions in order. Calibration conversions and
   // those cut by a reset give none.
   task automatic take_result();
-    int id;
+    int  id;
+    real done_time;
     id = next_result;
     while (id < core.conversions && (!core.conv_user[id] || core.conv_outcome[id] == RESET)) id++;
     if (id >= core.conversions) begin
@@ -217,6 +255,11 @@ module logic_bench;
     result_seen[id] = 1'b1;
     result_code[id] = code;
     result_over[id] = overrange;
+    results_taken++;
+    done_time = core.conv_start[id] + core.conv_end[id];
+    if (core.conv_outcome[id] == FINISHED && done_time > previous_rise
+        && done_time > calibration_done(id) + 60.0)
+      note_latency(core.conv_wide[id], valid_rise - done_time);
     expectation(id);
     if (expect_good)
       check(overrange === 1'b0 && code === 16'(expect_code) && raw_coarse === 10'(expect_coarse)
@@ -230,6 +273,11 @@ module logic_bench;
                       id, core.conv_wide[id] ? "W" : "F", expect_coarse, expect_fine,
                       core.conv_outcome[id], code, overrange));
   endtask
+
+  always @(posedge valid) begin
+    previous_rise = valid_rise;
+    valid_rise    = $realtime;
+  end
 
   always @(negedge clk)
     if (rst_n === 1'b1 && valid === 1'b1) take_result();
@@ -263,6 +311,8 @@ module logic_bench;
   // --------------------------------------------------------------------------
 
   task automatic begin_case(string name);
+    latency_min     = '{1.0e9, 1.0e9};
+    latency_max     = '{0.0, 0.0};
     case_name       = name;
     case_checks     = checks;
     case_failures   = failures;
@@ -355,12 +405,54 @@ module logic_bench;
   // Conversions
   // --------------------------------------------------------------------------
 
+  // A start may be refused, by arm alone, only while both banks are full,
+  // which the model knows from its own dones and results. A refused start
+  // gives no conversion.
   task automatic start(output int id);
     bit accepted;
+    bit full;
+    int unread;
+    unread = unread_captures();
+    full   = unread >= 2 && !core.active && cal_hold === 1'b0 && arm !== 1'b1;
     core.user_start(accepted);
     id = accepted ? core.current : -1;
-    check(accepted, $sformatf("start refused (arm %b, cal_hold %b, core busy %b)",
-                              arm, cal_hold, core.active));
+    if (!accepted && full) refused_starts++;
+    check(accepted || full,
+          $sformatf("start refused with %0d captures unread (arm %b, cal_hold %b, core busy %b)",
+                    unread, arm, cal_hold, core.active));
+  endtask
+
+  // until the model holds fewer than two captures unread
+  task automatic wait_room();
+    int cycles;
+    cycles = 0;
+    while (unread_captures() >= 2 && cycles < RESULT_CYCLES) begin
+      @(posedge clk);
+      cycles++;
+    end
+    check(unread_captures() < 2, "two captures still unread");
+  endtask
+
+  // until the core is re-armed, to 10 ps
+  task automatic wait_rearm();
+    int steps;
+    steps = 0;
+    while (core.active && steps < REARM_STEPS) begin
+      #0.01;
+      steps++;
+    end
+    check(!core.active, "core not re-armed");
+  endtask
+
+  // until arm is high, to 10 ps
+  task automatic wait_arm();
+    int steps;
+    steps = 0;
+    while (arm !== 1'b1 && steps < REARM_STEPS) begin
+      #0.01;
+      steps++;
+    end
+    check(arm === 1'b1, "arm not raised again after a refused start");
   endtask
 
   task automatic wait_end(int id);
@@ -372,13 +464,7 @@ module logic_bench;
       cycles++;
     end
     check(core.conv_outcome[id] != RUNNING, $sformatf("conversion %0d never ended", id));
-
-    // re-armed, to 10 ps
-    cycles = 0;
-    while (core.active && cycles < REARM_CYCLES * 500) begin
-      #0.01;
-      cycles++;
-    end
+    wait_rearm();
   endtask
 
   task automatic expect_finished(int id, string what);
@@ -815,6 +901,8 @@ module logic_bench;
       align(i % 5);
       convert(inputs[i], id);
     end
+    wait_result(id);
+    show_latency(1'b0);
     end_case();
   endtask
 
@@ -864,7 +952,132 @@ module logic_bench;
       align(i % 5);
       convert(inputs[i], id);
     end
+    wait_result(id);
+    show_latency(1'b1);
     end_case();
+  endtask
+
+  // Starts at the core's fastest rate: each comes as the core re-arms, or
+  // as arm rises again after a refusal. Inputs run from 0 to 1.5 ns in
+  // mode F, a third of them zero, and from 0.3 to 9.9 ns in mode W.
+  task automatic fast_run(bit wide);
+    int  id;
+    int  taken_count;
+    int  refused_before;
+    int  results_before;
+    real input_ns;
+    real refused_at;
+    real longest_before;
+    real longest_hold;
+    taken_count    = 0;
+    refused_before = refused_starts;
+    results_before = results_taken;
+    longest_before = 0.0;
+    longest_hold   = 0.0;
+    for (int i = 0; i < FAST_STARTS; i++) begin
+      input_ns = wide ? 0.3 + ((i * 53) % 97) * 0.1
+                      : ((i % 3 == 0) ? 0.0 : ((i * 37) % 151) * 0.01);
+      wait_rearm();
+      start(id);
+      if (id < 0) begin
+        refused_at = $realtime;
+        if (core.conv_end[core.current] > longest_before)
+          longest_before = core.conv_end[core.current];
+        wait_arm();
+        if ($realtime - refused_at > longest_hold) longest_hold = $realtime - refused_at;
+        start(id);
+      end
+      if (id < 0) continue;
+      taken_count++;
+      #(input_ns);
+      core.user_stop();
+      wait_rearm();
+      expect_finished(id, $sformatf("fast mode %s %0.2f ns", wide ? "W" : "F", input_ns));
+    end
+    wait_result(id);
+    check(results_taken - results_before == taken_count,
+          $sformatf("%0d results for %0d starts taken", results_taken - results_before,
+                    taken_count));
+    if (wide)
+      check(refused_starts > refused_before, "no start refused in mode W at the fastest rate");
+    if (refused_starts == refused_before)
+      $display("fast %-8s mode %s: %0d starts taken, none refused", core.corner,
+               wide ? "W" : "F", taken_count);
+    else
+      $display("fast %-8s mode %s: %0d starts taken, %0d refused, after conversions of at most %0.2f ns, each for at most %0.2f ns",
+               core.corner, wide ? "W" : "F", taken_count, refused_starts - refused_before,
+               longest_before, longest_hold);
+  endtask
+
+  task automatic case_fast();
+    begin_case("fast_starts");
+    power_up(1'b0);
+    fast_run(1'b0);
+    change_range(1'b1);
+    fast_run(1'b1);
+    end_case();
+  endtask
+
+  // clk edges up to each start flag
+  int clk_edges       = 0;
+  int edges_at_flag   = 0;
+  int edges_at_before = -1;
+
+  always @(posedge clk) clk_edges++;
+
+  always @(start_flag) begin
+    edges_at_before = edges_at_flag;
+    edges_at_flag   = clk_edges;
+  end
+
+  // A zero mode F input restarted as the core re-arms, the first start
+  // 4.605 to 4.995 ns after a clk edge. Where both start flags fall between
+  // the same two edges the sequencer sees neither start, and the second
+  // conversion must still be timed: it runs to its stop, or without one to
+  // the watchdog.
+  task automatic case_start_pairs();
+    int  first;
+    int  second;
+    int  hidden;
+    real least_gap;
+    begin_case("start_pairs");
+    power_up(1'b0);
+    hidden    = 0;
+    least_gap = 1.0e9;
+    for (int hang = 0; hang < 2; hang++) begin
+      for (int step = 0; step < 40; step++) begin
+        align(4.605 + 0.01 * step);
+        start(first);
+        if (first < 0) continue;
+        core.user_stop();
+        wait_rearm();
+        start(second);
+        if (second < 0) continue;
+        if (!hang) core.user_stop();
+        wait_end(second);
+        if (core.conv_start[second] - core.conv_start[first] < least_gap)
+          least_gap = core.conv_start[second] - core.conv_start[first];
+        if (edges_at_flag == edges_at_before) hidden++;
+        if (hang)
+          check(core.conv_outcome[second] == ABORTED && core.conv_end[second] >= F_ABORT_MIN
+                && core.conv_end[second] <= F_ABORT_MAX,
+                $sformatf("second of a pair without a stop: outcome %0d at %0.3f ns",
+                          core.conv_outcome[second], core.conv_end[second]));
+        else
+          expect_finished(second, "second of a pair");
+        wait_result(second);
+      end
+    end
+    if (least_gap < CLK_PERIOD - 0.02)
+      check(hidden > 0, "no pair of start flags between two clk edges");
+    $display("pairs %-8s starts %0.2f ns apart at least, %0d pairs between two clk edges",
+             core.corner, least_gap, hidden);
+    end_case();
+  endtask
+
+  task automatic show_latency(bit wide);
+    $display("latency %-8s mode %s: done to valid %0.1f to %0.1f ns", core.corner,
+             wide ? "W" : "F", latency_min[wide], latency_max[wide]);
   endtask
 
   // detection at stages 15, 16, 31 and 0 of every lap, with the lap edge
@@ -881,6 +1094,7 @@ module logic_bench;
         if (fine < lowest || fine > highest) continue;
         variants = (fine % 32 == 15 || fine % 32 == 31) ? 3 : 1;
         for (int v = 0; v < variants; v++) begin
+          wait_room();
           core.lap_skewed = v > 0;
           core.lap_skew   = (v == 1) ? -0.02 : 0.02;
           align(1.0 + v);
@@ -973,6 +1187,8 @@ module logic_bench;
       case_mode_w();
       case_laps();
       case_overrange();
+      case_fast();
+      case_start_pairs();
     end
 
     $display("checks = %0d", checks);

@@ -65,8 +65,8 @@ Fix
    starts on each synchronised change of the flag and stops on the
    conversion's capture. A start or a capture in the same cycle wins over
    the count. The ``abort`` output is gated, without a clock, by the start
-   flag and the capture bank select that were current when the timed
-   conversion started, so a ``done`` or a new start that has not yet passed
+   flag and the capture count that were current when the timed conversion
+   started (entry 10), so a ``done`` or a new start that has not yet passed
    the synchronisers still drops the abort. In mode W the watchdog aborts
    at its check only a conversion with no stop handed over, and a
    handed-over conversion runs to a later backstop (entry 7 gives both).
@@ -211,35 +211,39 @@ Cause
    314 of its 440 flip-flops sit on the free-running 200 MHz ``clk``, and
    they draw 2.678 mW of the total whether their data moves or not.
 Fix
-   Only the start and range synchronisers see every ``clk`` edge. Every
-   other register runs on a clock gate (``rtl/tdc_clock_gate.sv``), which
-   instantiates the kit's ``sky130_fd_sc_hd__dlclkp_1`` when ``SYNTHESIS``
-   is defined and is a latch and an AND gate in simulation. The latch is
+   Only the start and range synchronisers see every ``clk`` edge, and in
+   mode F also the watchdog clock (entry 10). Every other register runs on
+   a clock gate (``rtl/tdc_clock_gate.sv``), which instantiates the kit's
+   ``sky130_fd_sc_hd__dlclkp_1`` when ``SYNTHESIS`` is defined and is a
+   latch and an AND gate in simulation. The latch is
    transparent while its clock is low, so a flip-flop on a gated clock
    still reads the values from before the edge. The table below lists the
-   clocks of this revision.
+   clocks as entry 10 left them.
 
    ===============  =====================================  ====================================  ==========
    Clock            On                                     Registers                             Flip-flops
    ===============  =====================================  ====================================  ==========
    ``clk``          always                                 start and range synchronisers         4
-   ``watch_clk``    from a start until its capture or      capture synchroniser, watchdog        8
-                    the end of the flush window            count
-   ``late_clk``     at a start, in the two cycles before   ``start_seen``, ``watch_sel``,        8
-                    the check and after a fire             hand-over synchroniser, flush
+   ``watch_clk``    from a start until its capture is      capture synchroniser, watchdog        10
+                    counted or the flush window ends,      count
+                    and always in mode F
+   ``late_clk``     at a start, as a capture is counted,   ``start_seen``, ``watch_base``,       10
+                    in the two cycles before the check     ``watching``, hand-over
+                    and after a fire                       synchroniser, flush
    ``control_clk``  in the wait states and on every        reset and busy synchronisers,         17
                     state change                           state, wait count, control outputs
-   ``result_clk``   from a capture or time-out until       step, ``valid``, time-out queue       6
+   ``result_clk``   from a capture or time-out until       step, ``valid``, time-out queue       7
                     ``valid`` falls
-   ``load_clk``     first cycle of a result                decoded fine and coarse, flags,       23
-                                                           ``decoded_sel``
+   ``load_clk``     first cycle of a result                decoded fine and coarse, flags,       24
+                                                           ``load_count``
    ``arith_clk``    steps 1 to 6                           ``high``, ``low``                     21
    ``output_clk``   step 7 of a reported result            ``code``, raw codes, ``overrange``,   36
                                                            ``result_mode``
    ``k_clk``,       steps 1 and 2 of a calibration         ``k_factor``, ``code_base``,          28
    ``base_clk``     result                                 ``k_triple``
-   core inputs      ``done``, lap and count edges          capture banks and selects, lap and    127
-                                                           coarse counters
+   core inputs      ``done``, lap and count edges          capture banks, ``write_count``,       128
+                                                           ``bank_sel``, lap and coarse
+                                                           counters
    ===============  =====================================  ====================================  ==========
 
    The code is formed serially. Calibration keeps K, 3K and
@@ -249,19 +253,20 @@ Fix
    and shift {``high``, ``low``} right by two bits, which leaves
    64 + (coarse - 1) K + fine_B - fine as a signed number. Step 7 loads the
    outputs and raises ``valid``, with overrange for a value below zero or
-   of 2^16 or more. ``valid`` now rises 9 to 10 ``clk`` cycles after
-   ``done`` (45.9 to 49.9 ns in the smoke test, for results that do not
-   wait), three cycles later than on d4b799e (31.5 to 33.9 ns in its smoke
-   test). A capture that arrives while the arithmetic is busy waits,
-   counted by the bank select, and a timed-out conversion waits in
-   ``timeout_pending``. The older of the two goes first. The mode changes
-   only when no conversion or result is in flight, so ``DRAIN`` also waits
-   for the arithmetic.
+   of 2^16 or more. In mode W ``valid`` now rises 9 to 10 ``clk`` cycles
+   after ``done`` (45.9 to 49.9 ns in the smoke test, for results that do
+   not wait), three cycles later than on d4b799e (31.5 to 33.9 ns in its
+   smoke test). Mode F results skip steps 1 to 6 (entry 10). Captures that
+   arrive while the arithmetic is busy wait in their banks, and a timed-out
+   conversion waits behind the captures ahead of it (entry 10). The mode
+   changes only when no conversion or result is in flight, so ``DRAIN``
+   also waits for the arithmetic.
 
-   The decode reads the capture bank through its select in the load
+   The decode reads the capture bank named by ``load_count`` in the load
    cycle, as the first cut did (entry 3). The bank is written at least two
-   ``clk`` edges before it is loaded and the select changes a whole result
-   earlier, so the flow's constraints must give that path two cycles.
+   ``clk`` edges before it is loaded and ``load_count`` changes at the
+   previous load, at least two cycles earlier, so the flow's constraints
+   must give that path two cycles.
 
    On the core side the coarse counter ripples, so only its first stage
    runs at the ``cnt1`` rate. Each capture bank is clocked by ``done``
@@ -287,12 +292,13 @@ Fix
    ``report_power`` gives the figure. There is no clock tree, no wiring and
    no glitch in the zero-delay logic, so the figure is a floor.
    ``make seq-power SEQ_POWER_REV=d4b799e`` runs the same on that commit's
-   RTL. The table below compares the two, and both gave the same 40 codes
-   (11415 to 11637) in that run.
+   RTL. The table below compares it with 04cad4c, which brought in the
+   clock gates, and both gave the same 40 codes (11415 to 11637) in that
+   run. Entry 10 gives the present figure.
 
-   ==============================  =======  =============
-   Figure                          d4b799e  this revision
-   ==============================  =======  =============
+   ==============================  =======  =======
+   Figure                          d4b799e  04cad4c
+   ==============================  =======  =======
    Total at tt (mW)                2.839    0.254
    Free-running flip-flops         314      4
    Gated flip-flops                0        147
@@ -304,9 +310,151 @@ Fix
    Clock gates (mW)                0        0.043
    Other cells (mW)                0.060    0.043
    Cell area (square um)           19357    10636
-   ==============================  =======  =============
+   ==============================  =======  =======
 
    The smoke test's inputs were recorded and replayed through ngspice 45's
    ``d_cosim`` (``ivlng``) into the co-simulation wrapper, in a
    transistor-free deck outside the repository. The 19 results and four
    calibrations matched the Icarus run with and without added monitors.
+
+10. Captures lost while the arithmetic was busy
+===============================================
+
+Symptom
+   On 04cad4c the logic bench (``python3 benches/logic.py``) gave
+   ``failures = 335``, in the ``mode_f``, ``f_watchdog`` and
+   ``lap_counters`` cases at every corner. At tt, mode F conversions 199
+   and 200 of that run (fine codes 7 and 18) were done at 22206.95 and
+   22219.58 ns and gave a single load. From conversion 200 on, each result
+   carried the code of the conversion two after its own (64 for fine code
+   18, 92 for 35), and the last two conversions of the case gave none.
+Cause
+   A result took eight ``clk`` cycles, and the captures waiting for it were
+   counted with one bit, the synchronised bank select against the decoded
+   one. The core re-arms 2.4 ns after ``done`` at tt, and in the
+   testbench's core model two zero mode F inputs start 6.90 ns apart
+   (``start_pairs`` case below), so two captures could arrive while the
+   arithmetic ran. The one-bit count then cancelled, both captures were
+   lost, and nothing held the core off while both banks were unread.
+Fix
+   Captures are counted in 2-bit Gray code. ``write_count`` steps as
+   ``done`` rises, and capture k lands in bank k mod 2. The count reaches
+   ``clk`` through a two-stage synchroniser (``capture_count``), and the
+   clock domain loads a capture whenever ``capture_count`` differs from its
+   own Gray ``load_count``, so every capture is loaded once and in order. A
+   timed-out conversion waits in ``timeout_pending`` together with
+   ``timeout_mark``, the number of captures ahead of it, and goes out when
+   ``load_count`` reaches that number.
+
+   Both banks hold unread captures when ``write_count`` and ``load_count``
+   differ in both bits. ``arm`` is the control state's ``armed`` with that
+   condition taken out, without a clock, so it falls with the ``done`` that
+   fills the second bank, before the core can re-arm, and rises with the
+   load that frees the first. While both banks are full, neither count
+   moves except by that load, so ``arm`` cannot rise early. A ``done`` and
+   a load at the same instant can lower it briefly, which is harmless
+   because the pulse former samples ``arm`` only at a start edge. The
+   netlist must keep this path free of hazards, and no flow checks that
+   yet. A start refused by ``arm`` is not converted and gives no result.
+   This is the defined behaviour.
+
+   A mode F result needs no multiply, so it goes from the load (step 0)
+   straight to the output (step 7) and takes two cycles. Mode W and
+   calibration results keep the serial arithmetic of entry 9. The table
+   below gives ``done`` to the rise of ``valid`` in the ``mode_f`` and
+   ``mode_w`` cases of the logic bench, for results that no result ahead
+   held up. That is three to four cycles in mode F (two synchroniser
+   edges, the load and the output) and nine to ten in mode W.
+
+   ========  ===================  ===================
+   Corner    Mode F (ns)          Mode W (ns)
+   ========  ===================  ===================
+   tt        18.3 to 19.4         46.2 to 49.5
+   ss_hot    16.6 to 17.3         45.4 to 49.6
+   ss_cold   17.7 to 18.3         45.9 to 49.8
+   ff_cold   15.2 to 19.9         45.3 to 50.0
+   ========  ===================  ===================
+
+   The watchdog names its conversion by the capture count. ``watch_base``
+   counts the captures of the conversions before the timed one, and
+   ``watching`` stays high until the timed conversion is captured or timed
+   out. A capture past ``watch_base`` belongs to the timed conversion, or
+   at a new start to the one before it, whose ``done`` always comes before
+   the new start flag. The abort gate compares ``write_count`` with
+   ``watch_base``, which holds still while the abort is held so that the
+   gate cannot glitch as the hold falls.
+
+   At ff_cold two zero mode F inputs started at once come 4.93 ns apart
+   (``start_pairs``), less than a ``clk`` period. Where both start flags
+   fall between the same two edges the start synchroniser sees neither, so
+   in mode F the watchdog clock, which carries the capture synchroniser,
+   runs on every edge. A capture that arrives with nothing timed then
+   starts the count for the second conversion of the pair, which may have
+   no stop. Mode W and calibration conversions are longer than a period.
+
+   The testbench's ``start`` task accepts a refused start only while its
+   own model holds two captures unread (user conversions done and not yet
+   answered) and ``arm`` is low. The model frees a bank when the result
+   comes out, later than the sequencer, which frees it at the load, so the
+   model never counts fewer unread captures than the sequencer. At ff_cold
+   the mode W conversions of ``lap_counters`` come faster than one result
+   per eight cycles, so that case now waits for room before each start,
+   and all of its checks remain. The ``fast_starts`` case fires 200 starts
+   in each mode as the core re-arms, or as ``arm`` rises after a refusal,
+   with mode F inputs of 0 to 1.5 ns (a third of them zero) and mode W
+   inputs of 0.3 to 9.9 ns. Every result must match its own conversion,
+   the results must be as many as the accepted starts, and mode W must see
+   at least one refusal. The table below gives the refusals, the longest
+   conversion (start to ``done``) just before a refusal and the longest
+   wait for ``arm``.
+
+   ========  ===================================  ===================================
+   Corner    Mode F refused, after, wait          Mode W refused, after, wait
+   ========  ===================================  ===================================
+   tt        84, 10.67 ns, 5.63 ns                193, 36.97 ns, 22.63 ns
+   ss_hot    19, 6.50 ns, 1.29 ns                 57, 35.72 ns, 13.29 ns
+   ss_cold   21, 7.34 ns, 1.36 ns                 108, 36.13 ns, 15.99 ns
+   ff_cold   94, 9.56 ns, 8.71 ns                 197, 30.39 ns, 26.69 ns
+   ========  ===================================  ===================================
+
+   A capture is loaded two to three cycles after its ``done``. In mode F a
+   start was therefore refused only right after a conversion of at most
+   10.67 ns (an input near zero), and the longer mode F inputs of the case
+   never met the flow control at the core's fastest rate. Mode W
+   conversions of a few nanoseconds come faster than the serial
+   arithmetic, so there the refusals pace the starts. The ``start_pairs``
+   case restarts a zero mode F input at once with the first start 4.605 to
+   4.995 ns after a ``clk`` edge, with the second conversion stopped or
+   left without a stop. At ff_cold 14 of its 80 pairs had both flags
+   between two edges. The second conversion of every pair gave its own
+   result, and each one without a stop was aborted 40 to 50 ns after its
+   start.
+   Without the count started by an untimed capture the case fails there
+   with 31 failures.
+
+   The logic bench gives ``checks = 19156``, ``failures = 0`` and
+   ``unknown_outputs = 0``. With ``tests/faults/logic_k.patch`` applied to a
+   copy of ``rtl/`` it gives ``failures = 1260``, and run on the RTL of
+   04cad4c it gives ``failures = 1910``. The smoke test passes, and
+   ``make seq-power`` gives the figures below against 04cad4c, with the
+   same 40 codes. The rise comes from the capture synchroniser's two added
+   flip-flops, which run with the watchdog clock through each conversion,
+   and from the wider counts and compares. The estimate runs mode W only,
+   so it leaves out the watchdog clock that mode F keeps running. The
+   co-simulation replay of entry 9 was not run again.
+
+   ==============================  =======  =============
+   Figure                          04cad4c  this revision
+   ==============================  =======  =============
+   Total at tt (mW)                0.254    0.273
+   Free-running flip-flops         4        4
+   Gated flip-flops                147      153
+   Core-timed flip-flops           127      128
+   Clock gates                     9        9
+   Free-running flip-flops (mW)    0.033    0.033
+   Gated flip-flops (mW)           0.100    0.111
+   Core-timed flip-flops (mW)      0.035    0.036
+   Clock gates (mW)                0.043    0.045
+   Other cells (mW)                0.043    0.048
+   Cell area (square um)           10636    10930
+   ==============================  =======  =============
