@@ -42,7 +42,7 @@ wrasse-tdc cases bench: faults of timing and control, each followed by a good co
 .param t_c_ok  = 800n
 .param t_d     = 860n
 .param t_d_ok  = 1110n
-.param t_end   = 1180n
+.param t_end   = 1220n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------

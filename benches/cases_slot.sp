@@ -31,7 +31,7 @@ wrasse-tdc slot cases bench: 200 ns conversions and an early stop in mode W
 .param t_n     = 450n   in_n = 2n
 .param t_s     = 500n
 .param t_g     = 750n   in_g = 2n
-.param t_end   = 800n
+.param t_end   = 870n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------

@@ -22,7 +22,9 @@ wrasse-tdc stop cases bench: starts and stops outside their conversions
 * ----------------------------------------------------------------------------
 * Mode W from reset.
 *   B  a start and a stop every 3 ns through the start-up calibration's
-*      first states, one of them in its arm window: no result, a good K
+*      first states: no result, a good K. arm rises 37.5 ns and cal_zero
+*      42.5 ns after power-up (Icarus run of the sequencer alone), so the
+*      starts at 38 and 41 ns fall in the arm window of conversion A.
 *   Y  a stop with no start                no result
 *   G1, G2 two inputs after Y              good codes
 *   R  range changed 50 ns into a 100 ns input, which gives a mode W code,
@@ -39,7 +41,7 @@ wrasse-tdc stop cases bench: starts and stops outside their conversions
 .param t_range = 400n
 .param t_e     = 680n
 .param t_f     = 740n   in_f  = 0.5n
-.param t_end   = 790n
+.param t_end   = 810n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------
