@@ -10,7 +10,8 @@ Each finding below was shown by a concrete case worked through the plan,
 and the plan was fixed before the first circuit was written. A second
 reading of the plan added the cases in section 3. The first cut was then
 reviewed by reading its netlists and by short block runs (section 4), and
-the plan revised after that review was read once more (section 5). No
+the plan revised after that review was read once more (section 5). The
+drawn channel was reviewed by reading and by runs (section 6). No
 requirement was eased.
 
 2 Findings on the plan
@@ -295,8 +296,8 @@ fixes and their state in this revision.
      - serious
      - Fixed. The watchdog times each start of the core's start flag and
        stops on that conversion's capture, and its abort is gated without a
-       clock by the flag and bank select of that conversion (sequencer note,
-       entry 4).
+       clock by the flag and capture count of that conversion (sequencer
+       note, entries 4 and 10).
      - Sequencer smoke test: a done 4 ns before the watchdog followed 2 ns
        after clear by the next start. The bench scripts fail on a result
        that matches no start. ``make review-cases`` at tt: a 1.49 ns mode F
@@ -361,3 +362,110 @@ gives its five findings and their state in this revision.
        of the 50 ps cap. Each bench's time is recorded in the channel note
        (entry 11) and the CI log (``cpu-budget``).
      - CI log.
+
+6 Review of the drawn ring and the hand-over
+============================================
+
+The channel with the drawn and extracted ring, the reworked hand-over, the
+watchdog tied to its conversion and the drain on a range change (d4b799e)
+was reviewed by reading its netlists, sequencer and benches, by runs of its
+decks with new timelines and by a synthesis of the sequencer. Every
+transistor row was met at the four corners, and the faults lay where the
+sequencer meets the pulse former and the budgets. The table below gives the
+seven findings and their state in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix and state
+     - Covered by
+   * - U1
+     - The mode W check read the hand-over about 190 to 195 ns after the
+       start, so a 200 ns input (handed over at 201.4 ns at tt, 202.0 ns
+       at ss_hot) was aborted and reported overrange.
+     - blocking
+     - Fixed. The check reads the hand-over at count 41 and sees every
+       hand-over made by 205.3 ns after the start, and aborts a slot
+       without one 215.3 to 220.3 ns after its start. The backstop fires
+       240.3 to 245.3 ns after the start, inside the slot (sequencer
+       note, entry 7).
+     - ``logic`` bench (row ``logic_bench``): a stop handed over at 200 ns
+       plus each corner's guard, at five clock phases 1 ns apart, gives
+       its code at every corner's timing; a slot without a stop and the
+       backstop fire inside their windows. ``make review-cases``,
+       ``cases_slot``: a 199.5 ns input at tt and ss_hot, then a start
+       250 ns after it.
+   * - U2
+     - A stop with no start set the stop flip-flop, which sampled ``arm``,
+       and in mode W filled the ring, so the next two conversions gave no
+       result. A stop 0.4 ns before its start gave a valid code.
+     - blocking
+     - Fixed in the pulse former. The stop flip-flop samples a stop enable,
+       high once the start flip-flop is set or while an armed start is
+       rising. The start leg is one gate from the pin, and two inverters
+       on both clocks let it settle before a stop that comes with its
+       start is sampled (crossings note, section 5.5).
+     - Pulse former block bench at sixteen points (stray, early and
+       coincident stops); ``function`` (a zero input in mode F at every
+       corner); ``make review-cases``, ``cases_stop`` (a stray stop, then
+       two good conversions) and ``cases_slot`` and ``cases_stop`` (a stop
+       0.4 ns before its start in both modes).
+   * - U3
+     - After a range change the drain lowered ``arm``, and the stop of the
+       mode W conversion in flight sampled it low, so the conversion was
+       aborted and flagged.
+     - serious
+     - Fixed by the stop enable of U2, which does not read ``arm`` once
+       the start is taken. The start flip-flop also holds its own state,
+       so a second start during the drain cannot undo it.
+     - ``make review-cases``, ``cases_stop``: the range changed 50 ns into
+       a 100 ns mode W input. Pulse former block bench (stop and second
+       start after ``arm`` fell). ``logic`` bench (range changes in flight).
+   * - U4
+     - In the two arm states of calibration the user's start passed the
+       start gate and was decoded as a calibration conversion, and K was
+       taken unchecked.
+     - serious
+     - Fixed. The sequencer's new output ``cal_hold`` is high through
+       every calibration state, and the pulse former holds off the user's
+       start and stop by that level. K is accepted only from 80 to 140
+       codes, 0.8 and 1.25 times the coarse period over the LSB at the
+       corners, and the calibration runs again outside that window
+       (sequencer note, entry 8).
+     - ``logic`` bench: starts and stops in each of the six calibration
+       states, and K forced outside the window. ``make review-cases``,
+       ``cases_stop``: starts every 3 ns through the first calibration's
+       first states, and K equal to the next calibration's.
+   * - U5
+     - 314 of the sequencer's 440 flip-flops ran on the free-running
+       200 MHz clock, about 2.8 mW at tt against 2 mW for the channel.
+     - blocking
+     - Fixed in the logic. Only the start and range synchronisers see
+       every clock edge; the rest runs through the kit's clock gate, and
+       the code arithmetic is serial. The estimate of the synthesised
+       netlist without clock tree is 0.254 mW at tt with 4 MS/s mode W
+       activity (sequencer note, entry 9).
+     - ``make seq-power`` (estimate). The routed figure and the power row
+       need the sequencer's flow, which is not built yet
+       (``signoff/pending``).
+   * - U6
+     - CI took 77 minutes on 8 cores and 452 CPU-minutes on one machine,
+       before the model, logic and flow benches.
+     - serious
+     - Open. The whole-channel decks are cut in the work on the
+       sequencer's flow and power row (``cpu-budget`` in
+       ``signoff/pending``).
+     - The CI log's times.
+   * - U7
+     - The built-in offset is about 0.4 stage delays short of sixteen ring
+       stages, so the zero code rests on the flip-flops' timing, and no
+       detection threshold enters the mismatch.
+     - serious
+     - Open. The model is to carry each detector's threshold from seeded
+       block runs and state the replica's margin from it.
+     - Model rows ``fine_inl`` and ``fine_dnl`` over 20 seeds, not built
+       yet (``signoff/pending``).
