@@ -218,3 +218,35 @@ Fix
    The extracted ring of wider stages costs no more time than the second
    cut's schematic ring. Its conversions are shorter (1.5 ns in 31.4 ns at
    ss_hot against 39.2 ns).
+
+13. Stops and starts outside their own conversion
+=================================================
+
+Symptom
+   The stop-cases deck (``benches/cases_stop.sp``) run at tt on d4b799e
+   gave K = 44 after a burst of user starts through the first calibration,
+   against 102 from the calibration after the range change. A stop with
+   no start at 200 ns left the starts at 250 and 300 ns without any
+   result, the 100 ns mode W input whose range changed 50 ns after its
+   start came out flagged overrange, and the mode F input whose stop came
+   0.4 ns before its start gave no result (1389 s of one core).
+Cause
+   The stop flip-flop sampled ``arm``, so a stop was taken with no start,
+   and in mode W its ``lead`` filled the ring while ``busy`` stayed low. A
+   range change lowered ``arm`` under the conversion in flight, whose stop
+   then sampled it low. In the two arm states of calibration the user's
+   start passed the start gate, which was closed only while ``cal_zero``
+   was high.
+Fix
+   The stop flip-flop now samples a stop enable, high once the start
+   flip-flop is set or while an armed start is rising. The start leg is a
+   single gate from the pin, and two inverters on both flip-flop clocks
+   let the enable settle before a stop that comes with its start is
+   sampled, so a zero input is still taken at every corner. The start
+   flip-flop samples ``arm`` or its own output, so a second start during a
+   drain cannot undo a conversion in flight. The user's start and stop
+   gates read the sequencer's ``cal_hold``, a level that is high through
+   every calibration state. Equal dummy loads on the stop pin and on
+   ``q_p`` keep the leading and trailing paths within 1.8 to 4.4 ps of
+   each other (crossings note, section 5.5), where they were 2.6 to 6.2 ps
+   apart before.
