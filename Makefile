@@ -6,6 +6,11 @@ SIGNOFF_CONFIG := signoff/wrasse_tdc.toml
 RING_CONFIG    := signoff/ps_ring.toml
 PYTHON         ?= python3
 
+# Every whole-channel run holds about 2 GB, mostly the PDK's models, so
+# fewer jobs may be given where other runs share the machine's memory.
+CHANNEL_JOBS   ?= 6
+RING_JOBS      ?= 2
+
 .PHONY: all check test review-cases demo power signoff signoff-channel signoff-ring clean
 
 all: rtl
@@ -27,10 +32,10 @@ signoff: all
 	$(MAKE) -j2 -Oline --no-print-directory signoff-channel signoff-ring
 
 signoff-channel: all
-	signoff run -j 6 $(SIGNOFF_CONFIG)
+	signoff run -j $(CHANNEL_JOBS) $(SIGNOFF_CONFIG)
 
 signoff-ring: all
-	signoff run -j 2 $(RING_CONFIG)
+	signoff run -j $(RING_JOBS) $(RING_CONFIG)
 
 clean:
 	rm -rf build
