@@ -146,6 +146,12 @@ Fix
    At most twelve such runs are started at once on these machines. The CI
    sign-off of the first cut ran on eight cores without this failure.
 
+   The same kill met two review-case runs and one run of a local
+   ``.ci/run`` when the eight sign-off runs started beside six review runs
+   and a scratch run (15 in all, 1.65 to 1.92 GB each). The Makefile's
+   ``CHANNEL_JOBS`` and ``RING_JOBS`` (6 and 2 by default) lower the
+   sign-off's jobs where other runs share the memory.
+
 11. Whole-channel decks near the CI limit
 =========================================
 
