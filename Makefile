@@ -62,7 +62,7 @@ endef
 # user reads it
 DEMO_CONFIG := build/demo/demo.toml
 DEMO_RUN    := build/demo/run
-DEMO_SHOW   := python3 benches/codes.py show --inputs 1.5 17.4 --starts 200 250
+DEMO_SHOW   := python3 benches/codes.py show --inputs 17.4 --starts 155
 
 demo: all
 	$(call bench_config,$(DEMO_CONFIG),demo,benches/demo.sp,$(DEMO_SHOW),30)
@@ -83,10 +83,10 @@ power: all
 # printed as met or missed.
 REVIEW_CONFIG  := build/review/cases.toml
 REVIEW_CORNERS ?= tt,ss_hot
-REVIEW_EXPECT  := flagged:F:150 good:F:240 good:F:470 good:F:520 good:F:560 good:F:620 good:W:800 \
-                  flagged:W:860 good:W:1110
+REVIEW_EXPECT  := flagged:F:150 good:F:240 good:F:470 good:F:520 good:F:560 good:F:620 good:W:830 \
+                  flagged:W:890 good:W:1140
 SLOT_EXPECT    := good:W:200 good:W:450 flagged:W:500 good:W:750
-STOP_EXPECT    := good:W:250 good:W:300 good:W:350 flagged:F:680 good:F:740
+STOP_EXPECT    := good:W:250 good:W:300 good:W:350 flagged:F:710 good:F:770
 
 review-cases: all
 	@mkdir -p $(dir $(REVIEW_CONFIG))

@@ -28,7 +28,10 @@ wrasse-tdc cases bench: faults of timing and control, each followed by a good co
 *   E  1.49 ns mode F, next start 40 ns after it, about 2 ns after re-arm
 *   C  range change 2 ns into a mode F conversion, which finishes first
 *   D  mode W start with no stop          watchdog at about 205 ns, flagged
-* The starts are repeated in the Makefile's REVIEW_EXPECT.
+* The calibration for mode W is ready about 803 ns (tt) and 818 ns (ss_hot)
+* after power-up, since the serial arithmetic holds each calibration result
+* for eight clk cycles, and a result of mode W comes about 50 ns after its
+* done. The starts are repeated in the Makefile's REVIEW_EXPECT.
 .param t_reset = 10n
 .param t_a     = 150n
 .param t_a_ok  = 240n
@@ -39,10 +42,10 @@ wrasse-tdc cases bench: faults of timing and control, each followed by a good co
 .param t_e_ok  = 560n
 .param t_c     = 620n
 .param t_c_rng = 622n
-.param t_c_ok  = 800n
-.param t_d     = 860n
-.param t_d_ok  = 1110n
-.param t_end   = 1220n
+.param t_c_ok  = 830n
+.param t_d     = 890n
+.param t_d_ok  = 1140n
+.param t_end   = 1280n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------

@@ -31,7 +31,9 @@ wrasse-tdc stop cases bench: starts and stops outside their conversions
 *      then the calibration for mode F, whose K must match the first
 *   E  mode F stop 0.4 ns before its start no stop taken, watchdog, flagged
 *   F  mode F input after E                a good code
-* The starts are repeated in the Makefile's STOP_EXPECT.
+* The calibration for mode F ends about 170 ns after the mode W result of
+* R, which the drain waits for. The starts are repeated in the Makefile's
+* STOP_EXPECT.
 .param t_reset = 10n
 .param t_burst = 14n
 .param t_y     = 200n
@@ -39,9 +41,9 @@ wrasse-tdc stop cases bench: starts and stops outside their conversions
 .param t_g2    = 300n   in_g2 = 1n
 .param t_r     = 350n   in_r  = 100n
 .param t_range = 400n
-.param t_e     = 680n
-.param t_f     = 740n   in_f  = 0.5n
-.param t_end   = 810n
+.param t_e     = 710n
+.param t_f     = 770n   in_f  = 0.5n
+.param t_end   = 840n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------
