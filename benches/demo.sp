@@ -1,4 +1,4 @@
-wrasse-tdc demo: calibration and two mode W conversions at typical
+wrasse-tdc demo: calibration and one mode W conversion at typical
 * ----------------------------------------------------------------------------
 * demo.sp             Short channel sequence in mode W, codes printed
 * ----------------------------------------------------------------------------
@@ -20,14 +20,14 @@ wrasse-tdc demo: calibration and two mode W conversions at typical
 * ----------------------------------------------------------------------------
 * Timeline (ns)
 * ----------------------------------------------------------------------------
-* Reset in mode W, the start-up calibration and two inputs. A mode F
-* input would need a range change and a second calibration, which would
-* double the run. The starts and inputs are repeated in the Makefile's
-* demo target.
+* Reset in mode W, the start-up calibration and one input, which starts
+* once the calibration is ready (147.5 ns). Each whole-channel conversion
+* costs minutes of one core, and a mode F input would need a range change
+* and a second calibration. The start and input are repeated in the
+* Makefile's demo target.
 .param t_reset = 10n
-.param t_w0    = 200n   in_w0 = 1.5n
-.param t_w1    = 250n   in_w1 = 17.4n
-.param t_end   = 330n
+.param t_w0    = 155n   in_w0 = 17.4n
+.param t_end   = 265n
 .param edge    = 30p
 
 * ----------------------------------------------------------------------------
@@ -44,11 +44,9 @@ vclk    clk_s   0  pulse(0 {vdd} 2.5n {edge} {edge} 2.47n 5n)
 vrst    rst_s   0  pwl(0 0 {t_reset} 0 {t_reset + edge} {vdd})
 vrange  range_s 0  {vdd}
 vstart  start_s 0  pwl(0 0
-+  {t_w0} 0 {t_w0 + edge} {vdd} {t_w0 + 5n} {vdd} {t_w0 + 5n + edge} 0
-+  {t_w1} 0 {t_w1 + edge} {vdd} {t_w1 + 5n} {vdd} {t_w1 + 5n + edge} 0)
++  {t_w0} 0 {t_w0 + edge} {vdd} {t_w0 + 5n} {vdd} {t_w0 + 5n + edge} 0)
 vstop   stop_s  0  pwl(0 0
-+  {t_w0 + in_w0} 0 {t_w0 + in_w0 + edge} {vdd} {t_w0 + in_w0 + 5n} {vdd} {t_w0 + in_w0 + 5n + edge} 0
-+  {t_w1 + in_w1} 0 {t_w1 + in_w1 + edge} {vdd} {t_w1 + in_w1 + 5n} {vdd} {t_w1 + in_w1 + 5n + edge} 0)
++  {t_w0 + in_w0} 0 {t_w0 + in_w0 + edge} {vdd} {t_w0 + in_w0 + 5n} {vdd} {t_w0 + in_w0 + 5n + edge} 0)
 
 * source impedance of the pixel front end and the clock tree
 rclk    clk_s    clk    500
@@ -77,12 +75,12 @@ xdut  start stop range clk rst_n valid ready cal_busy overrange
 .tran 50p {t_end} 0 1n uic
 .save v(start) v(stop) v(xdut.done) v(valid) v(xdut.cnt0)
 
-* Coarse period from four count edges of the long input, for the LSB that
+* Coarse period from four count edges of the input, for the LSB that
 * calibration implies (period over K). The codes are logged by the
 * sequencer's wrapper and printed by codes.py. With these .meas cards a
 * .control section would run the transient twice.
-.meas tran count_span trig v(xdut.cnt0) val={vdd/2} rise=1 td={t_w1 + 2n}
-+                     targ v(xdut.cnt0) val={vdd/2} rise=3 td={t_w1 + 2n}
+.meas tran count_span trig v(xdut.cnt0) val={vdd/2} rise=1 td={t_w0 + 2n}
++                     targ v(xdut.cnt0) val={vdd/2} rise=3 td={t_w0 + 2n}
 .meas tran coarse_period_ps param='count_span / 4 * 1e12'
 
 .end
