@@ -78,7 +78,7 @@ power: all
 	signoff sim $(POWER_CONFIG) power --corner tt
 
 # The fault cases of the design review are three whole-channel runs at
-# typical and at the slow hot corner, about an hour of one core each, too
+# typical and at the slow hot corner, one to two hours of one core each, too
 # long for the CI budget next to the signed-off benches. Every case is
 # printed as met or missed.
 REVIEW_CONFIG  := build/review/cases.toml
@@ -92,10 +92,10 @@ review-cases: all
 	@mkdir -p $(dir $(REVIEW_CONFIG))
 	@{ $(CONFIG_HEAD); \
 	   echo '[[bench]]'; echo 'name = "cases"'; echo 'deck = "benches/cases.sp"'; \
-	   echo 'post = "python3 benches/cases.py $(REVIEW_EXPECT)"'; echo 'minutes = 120'; echo; \
+	   echo 'post = "python3 benches/cases.py $(REVIEW_EXPECT)"'; echo 'minutes = 240'; echo; \
 	   echo '[[bench]]'; echo 'name = "cases_slot"'; echo 'deck = "benches/cases_slot.sp"'; \
-	   echo 'post = "python3 benches/cases.py $(SLOT_EXPECT)"'; echo 'minutes = 120'; echo; \
+	   echo 'post = "python3 benches/cases.py $(SLOT_EXPECT)"'; echo 'minutes = 240'; echo; \
 	   echo '[[bench]]'; echo 'name = "cases_stop"'; echo 'deck = "benches/cases_stop.sp"'; \
-	   echo 'post = "python3 benches/cases.py --k-spread 2 $(STOP_EXPECT)"'; echo 'minutes = 120'; \
+	   echo 'post = "python3 benches/cases.py --k-spread 2 $(STOP_EXPECT)"'; echo 'minutes = 240'; \
 	 } > $(REVIEW_CONFIG)
 	signoff sim -j 6 $(REVIEW_CONFIG) cases cases_slot cases_stop --corner $(REVIEW_CORNERS)

@@ -8,7 +8,9 @@ a built-in offset pulse. In mode F (`range` low) the ring alone converts
 lifetime bins up to 1.5 ns. In mode W (`range` high) a 15-stage gated ring
 oscillator counts coarse periods up to 200 ns and the ring converts the
 residue. A SystemVerilog sequencer runs the calibration of the coarse period
-and assembles the code.
+and assembles the code. A stop is taken only by a conversion that has
+started, the user's start and stop are held off through every calibration
+state, and the watchdog lets a 200 ns conversion finish.
 
 ```
               +--------------+  lead  +------------------+  inj    +--------------------+ lap_a, lap_b
@@ -30,13 +32,14 @@ and assembles the code.
 ## Results
 
 The table below gives the figures of this revision. The channel rows come
-from the sign-off run of a local `.ci/run` of commit 8123f61 (clean clone,
-empty HOME, CI=true, exit 0 in 38 minutes on 8 cores), which gave the same
-figures as one of 9174fed, and in which every bench simulated the drawn PS ring as
+from the sign-off run of a local `.ci/run` of commit a40a469 (clean clone,
+empty HOME, CI=true, exit 0). Every bench simulated the drawn PS ring as
 extracted (wiring capacitance included) and the other blocks as schematics
-with estimated wire loads. The core's power comes from `make power` on the
-second-cut ring (working tree of 70fbcfe) and has not been run again since
-the ring was re-sized.
+with estimated wire loads. That run shared the machine with the review
+cases, so it was given four channel jobs and one ring job
+(`CHANNEL_JOBS=4 RING_JOBS=1`) and took 131 minutes. The core's power was
+last simulated on the second-cut ring (`make power` on the working tree of
+70fbcfe) and has not been run again since the ring was re-sized.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -45,12 +48,20 @@ the ring was re-sized.
 | Worst conversion from the fitted line (LSB) | at most 2 | 0.78 | 0.00 | 0.99 | 1.06 | ring |
 | Gap of the widest pulse (stages) | at least 1.5 | 6.41 | 9.37 | 8.09 | 2.95 | ring |
 | Code of a zero input | at least 3 | 7 | 7 | 12 | 7 | ring |
-| Mode W over mode F slope | 0.95 to 1.05 | 0.9998 | 1.0266 | 1.0222 | 1.0082 | function |
-| Mode F conversion of 1.5 ns (ns) | at most 40 | 29.7 | 31.4 | 29.7 | 29.0 | function |
-| Mode W code error, four inputs (LSB) | 2 at tt, 4 | 0.584 | 0.075 | 0.358 | 0.21 | code_w |
+| Mode W over mode F slope | 0.95 to 1.05 | 1.0069 | 1.0150 | 1.0030 | 1.0053 | function |
+| Mode F conversion of 1.5 ns (ns) | at most 40 | 29.9 | 31.6 | 30.3 | 29.1 | function |
+| Mode W code error, four inputs (LSB) | 2 at tt, 4 | 1.148 | 0.882 | 0.409 | 0.464 | code_w |
 | Sum of the 32 taps after one abort of a full ring (V) | at most 0.2 | 0.0001 | 0.0004 | 0.00002 | 0.0001 | full_ring |
 | Conversion of 0.5 ns after that abort (ns) | at most 40 | 12.97 | 14.59 | 14.19 | 12.07 | full_ring |
-| Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.562 | | | | power (make power) |
+| Sequencer testbench, failed checks of 19156 | 0 | 0 | | | | logic |
+| Sequencer outputs unknown after reset | 0 | 0 | | | | logic |
+| Core power, 4 MS/s mode W, sequencer excluded (mW) | total at most 2 | 0.562 | | | | power (make power, second-cut ring) |
+| Sequencer power, 4 MS/s mode W, estimate (mW) | 0.3 in the plan | 0.273 | | | | make seq-power, no clock tree |
+
+The testbench runs every case at the block timing of each of the four
+corners (sequencer note, entries 7 to 10). The planted faults (the leading
+stack of the ring stage written narrower, a missing contact in the ring
+layout, and the +1 dropped from K) were each caught in that run.
 
 The drawn ring's own configuration (`signoff/ps_ring.toml`) signs off its
 DRC, LVS, the planted contact fault and `fine_lsb` on its extraction at the
@@ -71,9 +82,8 @@ at tt and ss_hot on the second-cut ring (`make stop-sweep` on commit
 step (within 1.4 LSB of the mean), but the step at the coarse boundary
 differs from K by 1.5 LSB, over the 1 LSB allowed (`signoff/pending`).
 
-Rows not met, parts not built yet (model, sequencer bench and flow,
-datasheet) and two planted faults are listed in `signoff/pending`, which
-CI prints. The coarse ring runs at 0.88 ns (tt), 1.24 ns (ss) and 0.66 ns
+Rows not met, parts not built yet (model, sequencer flow, datasheet) and
+one planted fault are listed in `signoff/pending`, which CI prints. The coarse ring runs at 0.88 ns (tt), 1.24 ns (ss) and 0.66 ns
 (ff_cold) per period (doc/notes/handover.rst). The bare ring stage is
 tabulated at the four corners by `make stage-table` (doc/notes/ring.rst,
 section 2).
@@ -90,13 +100,16 @@ for the drawn PS ring alone, with its DRC, LVS and fine LSB on the
 extraction. `make check` signs off both, side by side, and each
 prints its own last line.
 
-One short conversion sequence at typical (reset and calibration, a 1 ns
-mode F input, a range change with its calibration and a 2 ns mode W input),
-with its codes printed. It is one whole-channel transient of 400 ns, six
-conversions in all, on the schematic ring with the extracted wire loads. On
-commit 04dae84, alone on the machine, it printed the
-codes 123 (mode F) and 297 (mode W) and an analysis time of 728 s of one
-core, over the 10 minutes it is meant to take (`signoff/pending`):
+One short conversion sequence at typical: reset and the start-up
+calibration in mode W, then one 17.4 ns input, printed as a user reads it
+(mode, input, code, and the code's time at the LSB that calibration gives,
+the coarse period over K). It is one whole-channel transient of 265 ns,
+three conversions in all, on the schematic ring with the extracted wire
+loads. On commit 0befe3c it printed K = 101 codes for a coarse period of
+881.9 ps (8.73 ps a code) and code 2048 for the 17.4 ns input (coarse
+count 21, fine code 98), 17324 ps at that LSB. It took 1145 s of one core
+with ten other whole-channel runs on the machine, over the 10 minutes it
+is meant to take (`signoff/pending`):
 
 ```
 make demo
@@ -108,12 +121,25 @@ The tests and the whole sign-off, as CI runs them:
 make check
 ```
 
-The fault cases of the design review (missing stops, reset and range change
-during a conversion, a start about 2 ns after the re-arm of the last, unknown
-power-up state) are one longer run at typical, kept outside CI:
+The fault cases of the design review are three whole-channel runs, kept
+outside CI because of their length: missing stops, a reset and a range
+change during a conversion, a start about 2 ns after the re-arm of the
+last and an unknown power-up state (`cases`); a 199.5 ns input followed by
+a start 250 ns after it, and an early stop in mode W (`cases_slot`); user
+edges through the first calibration, a stop with no start, a range change
+during a mode W conversion and an early stop in mode F (`cases_stop`).
+Each case is printed as met or missed (doc/notes/cases.rst):
 
 ```
 make review-cases
+```
+
+The sequencer's power is estimated from its synthesised netlist at tt, with
+switching from an Icarus run of 4 MS/s mode W conversions and without clock
+tree or wiring (sequencer note, entries 9 and 10):
+
+```
+make seq-power
 ```
 
 The core's power at typical (one 100 ns mode W conversion and the idle rest
@@ -159,7 +185,8 @@ make stage-crossings
 |---|---|
 | spice/ | one analog block a file |
 | benches/ | ngspice decks, the channel testbench top with the co-simulated sequencer (channel.spice), and the scripts that read them |
-| rtl/, tb/ | sequencer and its co-simulation wrapper and smoke test |
+| rtl/, tb/ | sequencer, its co-simulation wrapper, smoke test, self-checking testbench with its core model, and reset test |
+| flow/ | power estimate of the synthesised sequencer (`make seq-power`) |
 | layout/ | gdstk script of the drawn PS ring (`make layout`) and its picture |
 | model/ | sizing tables (`make tables`, `make stage-table`, `make stage-crossings`) |
 | signoff/ | sign-off configurations of the channel and the ring, locked limits and the pending list |
