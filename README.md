@@ -107,9 +107,9 @@ the coarse period over K). It is one whole-channel transient of 265 ns,
 three conversions in all, on the schematic ring with the extracted wire
 loads. On commit 0befe3c it printed K = 101 codes for a coarse period of
 881.9 ps (8.73 ps a code) and code 2048 for the 17.4 ns input (coarse
-count 21, fine code 98), 17324 ps at that LSB. It took 1145 s of one core
-with ten other whole-channel runs on the machine, over the 10 minutes it
-is meant to take (`signoff/pending`):
+count 21, fine code 98), 17324 ps at that LSB. It took 834 s of one core
+with two to four other runs on the machine (1145 s with ten), over the
+10 minutes it is meant to take (`signoff/pending`):
 
 ```
 make demo
