@@ -75,6 +75,9 @@ B             rises in CAL_WAIT_B, before arm  from the start     30         g
 ============  ===============================  =================  =========  ==========
 
 K is fine_A - fine_B + 1, as before, and fine_B is kept as the guard code.
+K holds at the temperature and supply at which it was taken (the coarse
+period spans 98.9 fine codes at ss_hot and 111.7 at ss_cold), so the channel
+must be calibrated again, by a range change, after either has moved.
 
 3. Code
 -------

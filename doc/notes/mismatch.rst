@@ -176,7 +176,8 @@ Limit                           Verdict  Figure
 shrink sigma, at most 20% LSB   met      12.2 to 13.5% on the mean, 15.9% in
                                          the worst seed (ss_cold)
 zero code, at least 3           met      least 7 at tt, ss_hot and ff_cold,
-                                         12 at ss_cold
+                                         12 at ss_cold, with lead and trail
+                                         rising together at the injector
 ==============================  =======  =====================================
 
 The second cut, whose ring devices were a sixth as wide, missed the shrink

@@ -8,9 +8,13 @@ a built-in offset pulse. In mode F (`range` low) the ring alone converts
 lifetime bins up to 1.5 ns. In mode W (`range` high) a 15-stage gated ring
 oscillator counts coarse periods up to 200 ns and the ring converts the
 residue. A SystemVerilog sequencer runs the calibration of the coarse period
-and assembles the code. A stop is taken only by a conversion that has
-started, the user's start and stop are held off through every calibration
-state, and the watchdog lets a 200 ns conversion finish.
+and assembles the code. K holds at the temperature and supply at which it
+was taken (the coarse period spans 98.9 fine codes at ss_hot and 111.7 at
+ss_cold), so the channel must be calibrated again, by a range change, after
+either has moved. A stop is taken only by a conversion that has started, the
+user's start and stop are held off through every calibration state, and the
+watchdog lets a 200 ns conversion finish. `clk` must run at 200 MHz, because
+the watchdog's limits are counted in its cycles.
 
 ```
               +--------------+  lead  +------------------+  inj    +--------------------+ lap_a, lap_b
@@ -71,7 +75,8 @@ channel's, with the same figures. The ring is 123.8 um by 28.9 um
 
 Over seeds 1 to 20 at the four corners the per-stage shrink has a sigma of
 12.2 to 13.5 % of the LSB on the mean and 15.9 % at worst, against a budget
-of 20 %, and a zero input codes at least 7 (`make mismatch`,
+of 20 %, and with lead and trail rising together at the injector, a zero
+input codes at least 7 (`make mismatch`,
 doc/notes/mismatch.rst). At ten crossings of supply, temperature and skewed
 process the bare stage keeps its LSB inside 5 to 14 ps, and the channel
 meets its rows at the two fs crossings at 85 C (doc/notes/ring.rst,
