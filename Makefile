@@ -21,7 +21,7 @@ include $(wildcard mk/*.mk)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: all rtl-smoke
+test: all rtl-smoke layout-rules
 	$(PYTHON) -m pytest -q tests
 
 check: test signoff

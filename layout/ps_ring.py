@@ -242,13 +242,18 @@ RAIL = 0.24      # half width of a met1 rail
 
 def rail(cell, width, y, kind):
     """A supply rail centred on y, over a p-tap (vss) or an n-tap (vdd).
-    The n-tap stops 0.2 um short of the cell edges, which the n-well must
-    pass by 0.18 um."""
+    The p-tap runs to the cell edges and its psdm 0.125 um past them, so
+    that the tap at either end of a row keeps its enclosure (psd.5a). The
+    n-tap stops 0.2 um short of the cell edges, which the n-well must pass
+    by 0.18 um, so its nsdm ends at the edges."""
     box(cell, MET1, 0, y - RAIL, width, y + RAIL)
-    inset = 0.0 if kind == "vss" else 0.2
-    box(cell, TAP, inset, y - 0.205, width - inset, y + 0.205)
+    if kind == "vss":
+        box(cell, TAP, 0, y - 0.205, width, y + 0.205)
+        box(cell, PSDM, -0.125, y - 0.33, width + 0.125, y + 0.33)
+    else:
+        box(cell, TAP, 0.2, y - 0.205, width - 0.2, y + 0.205)
+        box(cell, NSDM, 0, y - 0.33, width, y + 0.33)
     box(cell, LI, 0, y - 0.205, width, y + 0.205)
-    box(cell, PSDM if kind == "vss" else NSDM, 0, y - 0.33, width, y + 0.33)
     # contacts symmetric about the centre, so a cell turned by 180 degrees
     # puts them on the same places as its neighbour across the rail
     count = int((width - 0.55) / 0.5) + 1
@@ -405,9 +410,12 @@ def stage(entry):
     for x, y in contacts_at:
         poly_contact(cell, x, y)
 
-    # npc over the contacts, clear of every gate by 0.09 um
-    box(cell, NPC, bi_x - 0.235, max(N1_TOP, N2_TOP) + 0.09, g["t2a"][0], P_BOT1 - 0.09)
-    box(cell, NPC, g["t2a"][0], max(N1_TOP, N2_TOP) + 0.09, ib_x + 0.185, P_BOT2 - 0.09)
+    # npc over the contacts, clear of every gate by 0.09 um and past every
+    # poly licon by 0.1 um (licon.15), so the second box starts 0.1 um left
+    # of the xp2t tie's licon
+    npc_step = min(g["t2a"][0], centre(g["t2a"]) - 0.185)
+    box(cell, NPC, bi_x - 0.235, max(N1_TOP, N2_TOP) + 0.09, npc_step, P_BOT1 - 0.09)
+    box(cell, NPC, npc_step, max(N1_TOP, N2_TOP) + 0.09, ib_x + 0.185, P_BOT2 - 0.09)
     box(cell, NPC, ib_x + 0.185, CL_TOP + 0.09, bo_x + 0.235, P_BOT2 - 0.09)
     box(cell, NPC, clear_x - 0.185, CLEAR_Y - 0.185, clear_x + 0.185, CLEAR_Y + 0.185)
 

@@ -17,6 +17,12 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS) &: layout/ps_ring.py spice/ps_stage.spice spice/ps_entry.spice
 	$(PYTHON) layout/ps_ring.py --out $(LAYOUT_BUILD)
 
+# psd.5a and licon.15, which sky130A_mr.drc does not hold, on the ring
+.PHONY: layout-rules
+
+layout-rules: $(LAYOUT_BUILD)/ps_ring.gds
+	$(PYTHON) layout/rules.py $< --report build/rules/ps_ring.lyrdb
+
 # LVS netlists of the drawn cells
 # The schematics carry wire estimates for the channel's simulations. LVS
 # refuses ideal capacitors and the drawn wires replace them, so the copies
