@@ -80,10 +80,10 @@ implants included).
 ===============  ===============  ==========================================
 Cell             Size (um)        Contents
 ===============  ===============  ==========================================
-ps_stage         7.52 x 11.36     one ring stage, 20 fingers, pitch 7.42
-ps_entry         7.52 x 11.36     stage 0, 20 fingers
-ps_ring_load     7.52 x 4.17      dummy loads of one stage's node inverters
-ps_ring_lap      7.52 x 4.17      the same with the lap gate for tap 15 or 31
+ps_stage         7.67 x 11.36     one ring stage, 20 fingers, pitch 7.42
+ps_entry         7.67 x 11.36     stage 0, 20 fingers
+ps_ring_load     7.67 x 4.17      dummy loads of one stage's node inverters
+ps_ring_lap      7.67 x 4.17      the same with the lap gate for tap 15 or 31
 ps_ring          123.77 x 28.85   the ring, 800 devices as LVS counts them
 ===============  ===============  ==========================================
 
@@ -213,6 +213,22 @@ ps_entry    no violation         16 devices, 9 ports     17.44
 ps_ring     no violation         800 devices, 70 ports   650.57
 ==========  ===================  ======================  ================
 
+On commit 9f65b61, with the fixes of sections 4.20 and 4.21, the same
+run passed DRC, LVS and the planted fault of ``ps_ring``, with 650.57 fF of
+wiring and an area of 3570.6 um2. Magic extracted the same netlist of
+``ps_ring`` from that commit as from 2806764, whose layout lacked those
+fixes.
+
+The kit's KLayout deck does not hold two rules that the ring must meet,
+psd.5a (psdm past p-diffusion and p-tap by 0.125 um) and licon.15 (npc
+past a poly licon by 0.1 um). ``make layout-rules``, part of ``make test``,
+runs both on ``ps_ring`` with ``layout/rules.drc`` and fails on any marker
+or on a report that it can't read. On 9f65b61 neither rule gave a marker.
+Two planted faults in ``tests/test_layout_rules.py`` must fail the check,
+and on 9f65b61 both did. ``tests/faults/layout_npc.patch`` gave 32
+licon.15 markers and ``tests/faults/layout_psdm.patch`` gave 6 psd.5a
+markers.
+
 Antenna and density rules are not run. The planted fault
 (``tests/faults/layout_contact.patch``) leaves out the via2 that lands the
 tap 4 wire on the in stub of stage 5, which splits tap 4 into two nets. LVS
@@ -254,7 +270,7 @@ because the replica of that configuration carried no wiring.
 -----------
 
 Sections 4.1 to 4.6 were met in the first cut, 4.7 to 4.13 in the second
-and 4.14 to 4.19 in the third.
+and 4.14 to 4.21 in the third.
 
 4.1 Licons 5 nm narrow
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -485,6 +501,30 @@ Cause
 Fix
    Both follow the end of the ``xpt`` diffusion, and the two LVTN boxes
    overlap.
+
+4.20 psdm at the ends of the vss rails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom
+   psd.5a at both ends of the three vss rails of the ring, 6 markers.
+Cause
+   The p-tap of a vss rail runs to the cell edges so that neighbours join,
+   and its psdm ended at the same edges. The tap at the end of a row had no
+   psdm past it.
+Fix
+   The psdm of a vss rail runs 0.125 um past both cell edges.
+
+4.21 npc at the xp2t gate tie
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom
+   licon.15 at the licon of the left xp2t gate tie, once in every stage.
+Cause
+   The npc boxes changed at the left edge of the xp2t line, which the
+   licon centred on that 0.35 um line passes by 0.09 um, and the box to the
+   left ends below the tie.
+Fix
+   The step between the two npc boxes lies 0.1 um left of that licon.
 
 5. Earlier cuts
 ---------------

@@ -71,7 +71,9 @@ The drawn ring's own configuration (`signoff/ps_ring.toml`) signs off its
 DRC, LVS, the planted contact fault and `fine_lsb` on its extraction at the
 four corners, and that run ended in `SIGNOFF PASS`. Its ring bench is the
 channel's, with the same figures. The ring is 123.8 um by 28.9 um
-(doc/notes/layout.rst).
+(doc/notes/layout.rst). The kit's KLayout deck does not hold psd.5a or
+licon.15, so `make test` runs these two rules on the ring
+(`make layout-rules`), and a planted fault of each must fail them.
 
 Over seeds 1 to 20 at the four corners the per-stage shrink has a sigma of
 12.2 to 13.5 % of the LSB on the mean and 15.9 % at worst, against a budget
@@ -192,7 +194,7 @@ make stage-crossings
 | benches/ | ngspice decks, the channel testbench top with the co-simulated sequencer (channel.spice), and the scripts that read them |
 | rtl/, tb/ | sequencer, its co-simulation wrapper, smoke test, self-checking testbench with its core model, and reset test |
 | flow/ | power estimate of the synthesised sequencer (`make seq-power`) |
-| layout/ | gdstk script of the drawn PS ring (`make layout`) and its picture |
+| layout/ | gdstk script of the drawn PS ring (`make layout`), its picture, and the two kit rules that the kit's KLayout deck lacks |
 | model/ | sizing tables (`make tables`, `make stage-table`, `make stage-crossings`) |
 | signoff/ | sign-off configurations of the channel and the ring, locked limits and the pending list |
 | tests/ | tests of the project's scripts; planted faults in tests/faults/ |
