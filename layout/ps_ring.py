@@ -245,7 +245,7 @@ def rail(cell, width, y, kind):
     The p-tap runs to the cell edges and its psdm 0.125 um past them, so
     that the tap at either end of a row keeps its enclosure (psd.5a). The
     n-tap stops 0.2 um short of the cell edges, which the n-well must pass
-    by 0.18 um, so its nsdm ends at the edges."""
+    by 0.18 um, and its nsdm ends at the edges."""
     box(cell, MET1, 0, y - RAIL, width, y + RAIL)
     if kind == "vss":
         box(cell, TAP, 0, y - 0.205, width, y + 0.205)
